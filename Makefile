@@ -1,0 +1,47 @@
+# desfuse build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/desfuse.toml
+SEQ_SRC := rtl/desfuse_seq_cosim.sv rtl/desfuse_seq.sv
+
+.PHONY: all seq tables read test unit logic cosim signoff clean
+
+all: seq
+
+# co-simulated sequencer for the row bench, compiled by Verilator through ngspice's vlnggen
+seq: build/seq/desfuse_seq_cosim.so
+
+build/seq/desfuse_seq_cosim.so: $(SEQ_SRC)
+	rm -rf build/seq/vl && mkdir -p build/seq/vl
+	cp rtl/desfuse_seq_cosim.sv build/seq/vl/desfuse_seq_cosim.v
+	cp rtl/desfuse_seq.sv build/seq/vl/desfuse_seq.v
+	cd build/seq/vl && ngspice -- vlnggen -sv desfuse_seq_cosim.v desfuse_seq.v > ../vlnggen.log 2>&1
+	test -f build/seq/vl/desfuse_seq_cosim.so
+	cp build/seq/vl/desfuse_seq_cosim.so $@
+
+tables:
+	$(PYTHON) tools/gmid_sweep.py
+	$(PYTHON) tools/inverter_delay.py
+	$(PYTHON) tools/sizing_summary.py
+
+read: seq
+	$(SIGNOFF) sim $(CONFIG) row --corner tt --samples 1
+	$(PYTHON) tools/show_row.py build/signoff/desfuse.sim.row/spec/row
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	sh tests/seq/run.sh
+
+cosim: seq
+	sh tests/seq/cosim_smoke.sh
+
+signoff: seq
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit logic cosim signoff
+
+clean:
+	rm -rf build spec

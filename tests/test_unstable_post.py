@@ -1,0 +1,65 @@
+# Unstable-bit figures
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import unstable_post  # noqa: E402
+
+
+def log(sign_of, thresholds=None):
+    lines = []
+    for cell in range(unstable_post.CELLS):
+        value = thresholds[cell] if thresholds else 100.0 * (1 if cell % 2 else -1)
+        lines.append(f"threshold {cell} {value}")
+    for supply in unstable_post.SUPPLIES:
+        for temperature in unstable_post.TEMPERATURES:
+            for cell in range(unstable_post.CELLS):
+                lines.append(f"sign {supply} {int(temperature)} {cell} {sign_of(cell, supply, temperature)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_steady_population_has_no_unstable_bit():
+    results = unstable_post.figures(log(lambda c, s, t: 0.3 if c % 3 else -0.3))
+    assert results["unstable_pct"] == 0
+    assert results["mean_abs_threshold_na"] == pytest.approx(100.0)
+
+
+def test_flip_at_one_corner_counts_once():
+    flips = {4, 17}
+    results = unstable_post.figures(
+        log(lambda c, s, t: -0.2 if c in flips and (s, t) == (1.32, 105.0) else 0.2))
+    assert results["unstable_pct"] == pytest.approx(4.0)
+
+
+def test_flip_in_either_direction_counts():
+    up = unstable_post.figures(log(lambda c, s, t: 0.1 if (c == 3 and t > 0) else -0.1))
+    down = unstable_post.figures(log(lambda c, s, t: -0.1 if (c == 3 and t > 0) else 0.1))
+    assert up["unstable_pct"] == down["unstable_pct"] == pytest.approx(2.0)
+
+
+def test_mean_threshold_is_of_magnitudes():
+    thresholds = [(-1) ** c * (c + 1.0) for c in range(unstable_post.CELLS)]
+    results = unstable_post.figures(log(lambda c, s, t: 0.1, thresholds))
+    assert results["mean_abs_threshold_na"] == pytest.approx(25.5)
+
+
+def test_missing_point_fails():
+    text = log(lambda c, s, t: 0.1).replace("sign 1.2 27 7 ", "sign 1.2 28 7 ")
+    with pytest.raises(unstable_post.BenchError):
+        unstable_post.figures(text)
+
+
+def test_garbled_line_fails():
+    text = log(lambda c, s, t: 0.1).replace("sign 1.08 -20 0 0.1", "sign 1.08 -20 0 nan")
+    with pytest.raises(unstable_post.BenchError):
+        unstable_post.figures(text)
+
+
+def test_missing_threshold_fails():
+    text = log(lambda c, s, t: 0.1).replace("threshold 12 ", "threshold x ")
+    with pytest.raises(unstable_post.BenchError):
+        unstable_post.figures(text)
