@@ -26,7 +26,7 @@ tables:
 	$(PYTHON) tools/sizing_summary.py
 
 read: seq
-	$(SIGNOFF) sim $(CONFIG) row --corner tt --samples 1
+	$(SIGNOFF) sim $(CONFIG) row --corner tt --samples 2
 	$(PYTHON) tools/show_row.py build/signoff/desfuse.sim.row/spec/row
 
 unit:

@@ -49,6 +49,17 @@ bcal2_6 0 xrow.xtile3.xcella.in2 i=v(cal2)*1e-9
 bcal1_7 0 xrow.xtile3.xcellb.in1 i=v(cal1)*1e-9
 bcal2_7 0 xrow.xtile3.xcellb.in2 i=v(cal2)*1e-9
 
+* nulling loop that holds each cell at balance in the balance state, 1 uA per mV
+vnull null 0 dc 0
+bnull0 0 xrow.xtile0.xcella.in1 i=v(null)*1e-3*(v(xrow.xtile0.xcella.in2)-v(xrow.xtile0.xcella.in1))
+bnull1 0 xrow.xtile0.xcellb.in1 i=v(null)*1e-3*(v(xrow.xtile0.xcellb.in2)-v(xrow.xtile0.xcellb.in1))
+bnull2 0 xrow.xtile1.xcella.in1 i=v(null)*1e-3*(v(xrow.xtile1.xcella.in2)-v(xrow.xtile1.xcella.in1))
+bnull3 0 xrow.xtile1.xcellb.in1 i=v(null)*1e-3*(v(xrow.xtile1.xcellb.in2)-v(xrow.xtile1.xcellb.in1))
+bnull4 0 xrow.xtile2.xcella.in1 i=v(null)*1e-3*(v(xrow.xtile2.xcella.in2)-v(xrow.xtile2.xcella.in1))
+bnull5 0 xrow.xtile2.xcellb.in1 i=v(null)*1e-3*(v(xrow.xtile2.xcellb.in2)-v(xrow.xtile2.xcellb.in1))
+bnull6 0 xrow.xtile3.xcella.in1 i=v(null)*1e-3*(v(xrow.xtile3.xcella.in2)-v(xrow.xtile3.xcella.in1))
+bnull7 0 xrow.xtile3.xcellb.in1 i=v(null)*1e-3*(v(xrow.xtile3.xcellb.in2)-v(xrow.xtile3.xcellb.in1))
+
 .save v(vdd_pkg) v(VDDA) v(xrow.xtile0.xcella.vg) v(xrow.xtile0.xcellb.vg) v(xrow.xtile1.xcella.vg) v(xrow.xtile1.xcellb.vg) v(xrow.xtile2.xcella.vg) v(xrow.xtile2.xcellb.vg) v(xrow.xtile3.xcella.vg) v(xrow.xtile3.xcellb.vg)
 
 .control
@@ -58,6 +69,7 @@ let corner = v(vdd_pkg)
 set corner = "$&corner"
 
 * balance: no tilt, every neuron carries its own 1 uA
+alter vnull = 1
 alter rtp_low 1k
 alter rtp_high 1e12
 alter vcal1 = 0
@@ -147,6 +159,7 @@ let part = vecmin(part)*1e3
 echo "headroom_balance_mv = $&part"
 
 * winner: TMAG = 7 plus tilt, neuron 1 wins with 1.35 uA
+alter vnull = 0
 alter rtp_low 1e12
 alter rtp_high 1k
 alter vcal1 = 0

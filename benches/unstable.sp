@@ -224,58 +224,58 @@ xrst49 VDDA 0 O49A O49B ON CP49 CN49 desfuse_restore
 rcp49 VDDA CP49 100k
 rcn49 VDDA CN49 100k
 
-* threshold injection into neuron 1 of every cell, swept together
-vsweep sweep 0 dc 0
-binj0 0 xcell0.in1 i=v(sweep)*1e-9
-binj1 0 xcell1.in1 i=v(sweep)*1e-9
-binj2 0 xcell2.in1 i=v(sweep)*1e-9
-binj3 0 xcell3.in1 i=v(sweep)*1e-9
-binj4 0 xcell4.in1 i=v(sweep)*1e-9
-binj5 0 xcell5.in1 i=v(sweep)*1e-9
-binj6 0 xcell6.in1 i=v(sweep)*1e-9
-binj7 0 xcell7.in1 i=v(sweep)*1e-9
-binj8 0 xcell8.in1 i=v(sweep)*1e-9
-binj9 0 xcell9.in1 i=v(sweep)*1e-9
-binj10 0 xcell10.in1 i=v(sweep)*1e-9
-binj11 0 xcell11.in1 i=v(sweep)*1e-9
-binj12 0 xcell12.in1 i=v(sweep)*1e-9
-binj13 0 xcell13.in1 i=v(sweep)*1e-9
-binj14 0 xcell14.in1 i=v(sweep)*1e-9
-binj15 0 xcell15.in1 i=v(sweep)*1e-9
-binj16 0 xcell16.in1 i=v(sweep)*1e-9
-binj17 0 xcell17.in1 i=v(sweep)*1e-9
-binj18 0 xcell18.in1 i=v(sweep)*1e-9
-binj19 0 xcell19.in1 i=v(sweep)*1e-9
-binj20 0 xcell20.in1 i=v(sweep)*1e-9
-binj21 0 xcell21.in1 i=v(sweep)*1e-9
-binj22 0 xcell22.in1 i=v(sweep)*1e-9
-binj23 0 xcell23.in1 i=v(sweep)*1e-9
-binj24 0 xcell24.in1 i=v(sweep)*1e-9
-binj25 0 xcell25.in1 i=v(sweep)*1e-9
-binj26 0 xcell26.in1 i=v(sweep)*1e-9
-binj27 0 xcell27.in1 i=v(sweep)*1e-9
-binj28 0 xcell28.in1 i=v(sweep)*1e-9
-binj29 0 xcell29.in1 i=v(sweep)*1e-9
-binj30 0 xcell30.in1 i=v(sweep)*1e-9
-binj31 0 xcell31.in1 i=v(sweep)*1e-9
-binj32 0 xcell32.in1 i=v(sweep)*1e-9
-binj33 0 xcell33.in1 i=v(sweep)*1e-9
-binj34 0 xcell34.in1 i=v(sweep)*1e-9
-binj35 0 xcell35.in1 i=v(sweep)*1e-9
-binj36 0 xcell36.in1 i=v(sweep)*1e-9
-binj37 0 xcell37.in1 i=v(sweep)*1e-9
-binj38 0 xcell38.in1 i=v(sweep)*1e-9
-binj39 0 xcell39.in1 i=v(sweep)*1e-9
-binj40 0 xcell40.in1 i=v(sweep)*1e-9
-binj41 0 xcell41.in1 i=v(sweep)*1e-9
-binj42 0 xcell42.in1 i=v(sweep)*1e-9
-binj43 0 xcell43.in1 i=v(sweep)*1e-9
-binj44 0 xcell44.in1 i=v(sweep)*1e-9
-binj45 0 xcell45.in1 i=v(sweep)*1e-9
-binj46 0 xcell46.in1 i=v(sweep)*1e-9
-binj47 0 xcell47.in1 i=v(sweep)*1e-9
-binj48 0 xcell48.in1 i=v(sweep)*1e-9
-binj49 0 xcell49.in1 i=v(sweep)*1e-9
+* nulling loop for the thresholds, 1 uA per mV of imbalance while vnull is 1
+vnull null 0 dc 0
+bnull0 0 xcell0.in1 i=v(null)*1e-3*(v(xcell0.in2)-v(xcell0.in1))
+bnull1 0 xcell1.in1 i=v(null)*1e-3*(v(xcell1.in2)-v(xcell1.in1))
+bnull2 0 xcell2.in1 i=v(null)*1e-3*(v(xcell2.in2)-v(xcell2.in1))
+bnull3 0 xcell3.in1 i=v(null)*1e-3*(v(xcell3.in2)-v(xcell3.in1))
+bnull4 0 xcell4.in1 i=v(null)*1e-3*(v(xcell4.in2)-v(xcell4.in1))
+bnull5 0 xcell5.in1 i=v(null)*1e-3*(v(xcell5.in2)-v(xcell5.in1))
+bnull6 0 xcell6.in1 i=v(null)*1e-3*(v(xcell6.in2)-v(xcell6.in1))
+bnull7 0 xcell7.in1 i=v(null)*1e-3*(v(xcell7.in2)-v(xcell7.in1))
+bnull8 0 xcell8.in1 i=v(null)*1e-3*(v(xcell8.in2)-v(xcell8.in1))
+bnull9 0 xcell9.in1 i=v(null)*1e-3*(v(xcell9.in2)-v(xcell9.in1))
+bnull10 0 xcell10.in1 i=v(null)*1e-3*(v(xcell10.in2)-v(xcell10.in1))
+bnull11 0 xcell11.in1 i=v(null)*1e-3*(v(xcell11.in2)-v(xcell11.in1))
+bnull12 0 xcell12.in1 i=v(null)*1e-3*(v(xcell12.in2)-v(xcell12.in1))
+bnull13 0 xcell13.in1 i=v(null)*1e-3*(v(xcell13.in2)-v(xcell13.in1))
+bnull14 0 xcell14.in1 i=v(null)*1e-3*(v(xcell14.in2)-v(xcell14.in1))
+bnull15 0 xcell15.in1 i=v(null)*1e-3*(v(xcell15.in2)-v(xcell15.in1))
+bnull16 0 xcell16.in1 i=v(null)*1e-3*(v(xcell16.in2)-v(xcell16.in1))
+bnull17 0 xcell17.in1 i=v(null)*1e-3*(v(xcell17.in2)-v(xcell17.in1))
+bnull18 0 xcell18.in1 i=v(null)*1e-3*(v(xcell18.in2)-v(xcell18.in1))
+bnull19 0 xcell19.in1 i=v(null)*1e-3*(v(xcell19.in2)-v(xcell19.in1))
+bnull20 0 xcell20.in1 i=v(null)*1e-3*(v(xcell20.in2)-v(xcell20.in1))
+bnull21 0 xcell21.in1 i=v(null)*1e-3*(v(xcell21.in2)-v(xcell21.in1))
+bnull22 0 xcell22.in1 i=v(null)*1e-3*(v(xcell22.in2)-v(xcell22.in1))
+bnull23 0 xcell23.in1 i=v(null)*1e-3*(v(xcell23.in2)-v(xcell23.in1))
+bnull24 0 xcell24.in1 i=v(null)*1e-3*(v(xcell24.in2)-v(xcell24.in1))
+bnull25 0 xcell25.in1 i=v(null)*1e-3*(v(xcell25.in2)-v(xcell25.in1))
+bnull26 0 xcell26.in1 i=v(null)*1e-3*(v(xcell26.in2)-v(xcell26.in1))
+bnull27 0 xcell27.in1 i=v(null)*1e-3*(v(xcell27.in2)-v(xcell27.in1))
+bnull28 0 xcell28.in1 i=v(null)*1e-3*(v(xcell28.in2)-v(xcell28.in1))
+bnull29 0 xcell29.in1 i=v(null)*1e-3*(v(xcell29.in2)-v(xcell29.in1))
+bnull30 0 xcell30.in1 i=v(null)*1e-3*(v(xcell30.in2)-v(xcell30.in1))
+bnull31 0 xcell31.in1 i=v(null)*1e-3*(v(xcell31.in2)-v(xcell31.in1))
+bnull32 0 xcell32.in1 i=v(null)*1e-3*(v(xcell32.in2)-v(xcell32.in1))
+bnull33 0 xcell33.in1 i=v(null)*1e-3*(v(xcell33.in2)-v(xcell33.in1))
+bnull34 0 xcell34.in1 i=v(null)*1e-3*(v(xcell34.in2)-v(xcell34.in1))
+bnull35 0 xcell35.in1 i=v(null)*1e-3*(v(xcell35.in2)-v(xcell35.in1))
+bnull36 0 xcell36.in1 i=v(null)*1e-3*(v(xcell36.in2)-v(xcell36.in1))
+bnull37 0 xcell37.in1 i=v(null)*1e-3*(v(xcell37.in2)-v(xcell37.in1))
+bnull38 0 xcell38.in1 i=v(null)*1e-3*(v(xcell38.in2)-v(xcell38.in1))
+bnull39 0 xcell39.in1 i=v(null)*1e-3*(v(xcell39.in2)-v(xcell39.in1))
+bnull40 0 xcell40.in1 i=v(null)*1e-3*(v(xcell40.in2)-v(xcell40.in1))
+bnull41 0 xcell41.in1 i=v(null)*1e-3*(v(xcell41.in2)-v(xcell41.in1))
+bnull42 0 xcell42.in1 i=v(null)*1e-3*(v(xcell42.in2)-v(xcell42.in1))
+bnull43 0 xcell43.in1 i=v(null)*1e-3*(v(xcell43.in2)-v(xcell43.in1))
+bnull44 0 xcell44.in1 i=v(null)*1e-3*(v(xcell44.in2)-v(xcell44.in1))
+bnull45 0 xcell45.in1 i=v(null)*1e-3*(v(xcell45.in2)-v(xcell45.in1))
+bnull46 0 xcell46.in1 i=v(null)*1e-3*(v(xcell46.in2)-v(xcell46.in1))
+bnull47 0 xcell47.in1 i=v(null)*1e-3*(v(xcell47.in2)-v(xcell47.in1))
+bnull48 0 xcell48.in1 i=v(null)*1e-3*(v(xcell48.in2)-v(xcell48.in1))
+bnull49 0 xcell49.in1 i=v(null)*1e-3*(v(xcell49.in2)-v(xcell49.in1))
 
 .save v(vdd_pkg) v(xcell0.in1) v(xcell0.in2) v(xcell1.in1) v(xcell1.in2) v(xcell2.in1) v(xcell2.in2) v(xcell3.in1) v(xcell3.in2) v(xcell4.in1) v(xcell4.in2) v(xcell5.in1) v(xcell5.in2) v(xcell6.in1) v(xcell6.in2) v(xcell7.in1) v(xcell7.in2) v(xcell8.in1) v(xcell8.in2) v(xcell9.in1) v(xcell9.in2) v(xcell10.in1) v(xcell10.in2) v(xcell11.in1) v(xcell11.in2) v(xcell12.in1) v(xcell12.in2) v(xcell13.in1) v(xcell13.in2) v(xcell14.in1) v(xcell14.in2) v(xcell15.in1) v(xcell15.in2) v(xcell16.in1) v(xcell16.in2) v(xcell17.in1) v(xcell17.in2) v(xcell18.in1) v(xcell18.in2) v(xcell19.in1) v(xcell19.in2) v(xcell20.in1) v(xcell20.in2) v(xcell21.in1) v(xcell21.in2) v(xcell22.in1) v(xcell22.in2) v(xcell23.in1) v(xcell23.in2) v(xcell24.in1) v(xcell24.in2) v(xcell25.in1) v(xcell25.in2) v(xcell26.in1) v(xcell26.in2) v(xcell27.in1) v(xcell27.in2) v(xcell28.in1) v(xcell28.in2) v(xcell29.in1) v(xcell29.in2) v(xcell30.in1) v(xcell30.in2) v(xcell31.in1) v(xcell31.in2) v(xcell32.in1) v(xcell32.in2) v(xcell33.in1) v(xcell33.in2) v(xcell34.in1) v(xcell34.in2) v(xcell35.in1) v(xcell35.in2) v(xcell36.in1) v(xcell36.in2) v(xcell37.in1) v(xcell37.in2) v(xcell38.in1) v(xcell38.in2) v(xcell39.in1) v(xcell39.in2) v(xcell40.in1) v(xcell40.in2) v(xcell41.in1) v(xcell41.in2) v(xcell42.in1) v(xcell42.in2) v(xcell43.in1) v(xcell43.in2) v(xcell44.in1) v(xcell44.in2) v(xcell45.in1) v(xcell45.in2) v(xcell46.in1) v(xcell46.in2) v(xcell47.in1) v(xcell47.in2) v(xcell48.in1) v(xcell48.in2) v(xcell49.in1) v(xcell49.in2)
 
@@ -283,157 +283,109 @@ binj49 0 xcell49.in1 i=v(sweep)*1e-9
 set num_threads=1
 
 * thresholds at the corner's own supply and temperature, in nA
-dc vsweep -2000 2000 20
-let d0 = v(xcell0.in1)-v(xcell0.in2)
-meas dc t0 when d0=0 cross=1
-echo "threshold 0 $&t0"
-let d1 = v(xcell1.in1)-v(xcell1.in2)
-meas dc t1 when d1=0 cross=1
-echo "threshold 1 $&t1"
-let d2 = v(xcell2.in1)-v(xcell2.in2)
-meas dc t2 when d2=0 cross=1
-echo "threshold 2 $&t2"
-let d3 = v(xcell3.in1)-v(xcell3.in2)
-meas dc t3 when d3=0 cross=1
-echo "threshold 3 $&t3"
-let d4 = v(xcell4.in1)-v(xcell4.in2)
-meas dc t4 when d4=0 cross=1
-echo "threshold 4 $&t4"
-let d5 = v(xcell5.in1)-v(xcell5.in2)
-meas dc t5 when d5=0 cross=1
-echo "threshold 5 $&t5"
-let d6 = v(xcell6.in1)-v(xcell6.in2)
-meas dc t6 when d6=0 cross=1
-echo "threshold 6 $&t6"
-let d7 = v(xcell7.in1)-v(xcell7.in2)
-meas dc t7 when d7=0 cross=1
-echo "threshold 7 $&t7"
-let d8 = v(xcell8.in1)-v(xcell8.in2)
-meas dc t8 when d8=0 cross=1
-echo "threshold 8 $&t8"
-let d9 = v(xcell9.in1)-v(xcell9.in2)
-meas dc t9 when d9=0 cross=1
-echo "threshold 9 $&t9"
-let d10 = v(xcell10.in1)-v(xcell10.in2)
-meas dc t10 when d10=0 cross=1
-echo "threshold 10 $&t10"
-let d11 = v(xcell11.in1)-v(xcell11.in2)
-meas dc t11 when d11=0 cross=1
-echo "threshold 11 $&t11"
-let d12 = v(xcell12.in1)-v(xcell12.in2)
-meas dc t12 when d12=0 cross=1
-echo "threshold 12 $&t12"
-let d13 = v(xcell13.in1)-v(xcell13.in2)
-meas dc t13 when d13=0 cross=1
-echo "threshold 13 $&t13"
-let d14 = v(xcell14.in1)-v(xcell14.in2)
-meas dc t14 when d14=0 cross=1
-echo "threshold 14 $&t14"
-let d15 = v(xcell15.in1)-v(xcell15.in2)
-meas dc t15 when d15=0 cross=1
-echo "threshold 15 $&t15"
-let d16 = v(xcell16.in1)-v(xcell16.in2)
-meas dc t16 when d16=0 cross=1
-echo "threshold 16 $&t16"
-let d17 = v(xcell17.in1)-v(xcell17.in2)
-meas dc t17 when d17=0 cross=1
-echo "threshold 17 $&t17"
-let d18 = v(xcell18.in1)-v(xcell18.in2)
-meas dc t18 when d18=0 cross=1
-echo "threshold 18 $&t18"
-let d19 = v(xcell19.in1)-v(xcell19.in2)
-meas dc t19 when d19=0 cross=1
-echo "threshold 19 $&t19"
-let d20 = v(xcell20.in1)-v(xcell20.in2)
-meas dc t20 when d20=0 cross=1
-echo "threshold 20 $&t20"
-let d21 = v(xcell21.in1)-v(xcell21.in2)
-meas dc t21 when d21=0 cross=1
-echo "threshold 21 $&t21"
-let d22 = v(xcell22.in1)-v(xcell22.in2)
-meas dc t22 when d22=0 cross=1
-echo "threshold 22 $&t22"
-let d23 = v(xcell23.in1)-v(xcell23.in2)
-meas dc t23 when d23=0 cross=1
-echo "threshold 23 $&t23"
-let d24 = v(xcell24.in1)-v(xcell24.in2)
-meas dc t24 when d24=0 cross=1
-echo "threshold 24 $&t24"
-let d25 = v(xcell25.in1)-v(xcell25.in2)
-meas dc t25 when d25=0 cross=1
-echo "threshold 25 $&t25"
-let d26 = v(xcell26.in1)-v(xcell26.in2)
-meas dc t26 when d26=0 cross=1
-echo "threshold 26 $&t26"
-let d27 = v(xcell27.in1)-v(xcell27.in2)
-meas dc t27 when d27=0 cross=1
-echo "threshold 27 $&t27"
-let d28 = v(xcell28.in1)-v(xcell28.in2)
-meas dc t28 when d28=0 cross=1
-echo "threshold 28 $&t28"
-let d29 = v(xcell29.in1)-v(xcell29.in2)
-meas dc t29 when d29=0 cross=1
-echo "threshold 29 $&t29"
-let d30 = v(xcell30.in1)-v(xcell30.in2)
-meas dc t30 when d30=0 cross=1
-echo "threshold 30 $&t30"
-let d31 = v(xcell31.in1)-v(xcell31.in2)
-meas dc t31 when d31=0 cross=1
-echo "threshold 31 $&t31"
-let d32 = v(xcell32.in1)-v(xcell32.in2)
-meas dc t32 when d32=0 cross=1
-echo "threshold 32 $&t32"
-let d33 = v(xcell33.in1)-v(xcell33.in2)
-meas dc t33 when d33=0 cross=1
-echo "threshold 33 $&t33"
-let d34 = v(xcell34.in1)-v(xcell34.in2)
-meas dc t34 when d34=0 cross=1
-echo "threshold 34 $&t34"
-let d35 = v(xcell35.in1)-v(xcell35.in2)
-meas dc t35 when d35=0 cross=1
-echo "threshold 35 $&t35"
-let d36 = v(xcell36.in1)-v(xcell36.in2)
-meas dc t36 when d36=0 cross=1
-echo "threshold 36 $&t36"
-let d37 = v(xcell37.in1)-v(xcell37.in2)
-meas dc t37 when d37=0 cross=1
-echo "threshold 37 $&t37"
-let d38 = v(xcell38.in1)-v(xcell38.in2)
-meas dc t38 when d38=0 cross=1
-echo "threshold 38 $&t38"
-let d39 = v(xcell39.in1)-v(xcell39.in2)
-meas dc t39 when d39=0 cross=1
-echo "threshold 39 $&t39"
-let d40 = v(xcell40.in1)-v(xcell40.in2)
-meas dc t40 when d40=0 cross=1
-echo "threshold 40 $&t40"
-let d41 = v(xcell41.in1)-v(xcell41.in2)
-meas dc t41 when d41=0 cross=1
-echo "threshold 41 $&t41"
-let d42 = v(xcell42.in1)-v(xcell42.in2)
-meas dc t42 when d42=0 cross=1
-echo "threshold 42 $&t42"
-let d43 = v(xcell43.in1)-v(xcell43.in2)
-meas dc t43 when d43=0 cross=1
-echo "threshold 43 $&t43"
-let d44 = v(xcell44.in1)-v(xcell44.in2)
-meas dc t44 when d44=0 cross=1
-echo "threshold 44 $&t44"
-let d45 = v(xcell45.in1)-v(xcell45.in2)
-meas dc t45 when d45=0 cross=1
-echo "threshold 45 $&t45"
-let d46 = v(xcell46.in1)-v(xcell46.in2)
-meas dc t46 when d46=0 cross=1
-echo "threshold 46 $&t46"
-let d47 = v(xcell47.in1)-v(xcell47.in2)
-meas dc t47 when d47=0 cross=1
-echo "threshold 47 $&t47"
-let d48 = v(xcell48.in1)-v(xcell48.in2)
-meas dc t48 when d48=0 cross=1
-echo "threshold 48 $&t48"
-let d49 = v(xcell49.in1)-v(xcell49.in2)
-meas dc t49 when d49=0 cross=1
-echo "threshold 49 $&t49"
+alter vnull = 1
+op
+let t = 1e6*(v(xcell0.in2)-v(xcell0.in1))
+echo "threshold 0 $&t"
+let t = 1e6*(v(xcell1.in2)-v(xcell1.in1))
+echo "threshold 1 $&t"
+let t = 1e6*(v(xcell2.in2)-v(xcell2.in1))
+echo "threshold 2 $&t"
+let t = 1e6*(v(xcell3.in2)-v(xcell3.in1))
+echo "threshold 3 $&t"
+let t = 1e6*(v(xcell4.in2)-v(xcell4.in1))
+echo "threshold 4 $&t"
+let t = 1e6*(v(xcell5.in2)-v(xcell5.in1))
+echo "threshold 5 $&t"
+let t = 1e6*(v(xcell6.in2)-v(xcell6.in1))
+echo "threshold 6 $&t"
+let t = 1e6*(v(xcell7.in2)-v(xcell7.in1))
+echo "threshold 7 $&t"
+let t = 1e6*(v(xcell8.in2)-v(xcell8.in1))
+echo "threshold 8 $&t"
+let t = 1e6*(v(xcell9.in2)-v(xcell9.in1))
+echo "threshold 9 $&t"
+let t = 1e6*(v(xcell10.in2)-v(xcell10.in1))
+echo "threshold 10 $&t"
+let t = 1e6*(v(xcell11.in2)-v(xcell11.in1))
+echo "threshold 11 $&t"
+let t = 1e6*(v(xcell12.in2)-v(xcell12.in1))
+echo "threshold 12 $&t"
+let t = 1e6*(v(xcell13.in2)-v(xcell13.in1))
+echo "threshold 13 $&t"
+let t = 1e6*(v(xcell14.in2)-v(xcell14.in1))
+echo "threshold 14 $&t"
+let t = 1e6*(v(xcell15.in2)-v(xcell15.in1))
+echo "threshold 15 $&t"
+let t = 1e6*(v(xcell16.in2)-v(xcell16.in1))
+echo "threshold 16 $&t"
+let t = 1e6*(v(xcell17.in2)-v(xcell17.in1))
+echo "threshold 17 $&t"
+let t = 1e6*(v(xcell18.in2)-v(xcell18.in1))
+echo "threshold 18 $&t"
+let t = 1e6*(v(xcell19.in2)-v(xcell19.in1))
+echo "threshold 19 $&t"
+let t = 1e6*(v(xcell20.in2)-v(xcell20.in1))
+echo "threshold 20 $&t"
+let t = 1e6*(v(xcell21.in2)-v(xcell21.in1))
+echo "threshold 21 $&t"
+let t = 1e6*(v(xcell22.in2)-v(xcell22.in1))
+echo "threshold 22 $&t"
+let t = 1e6*(v(xcell23.in2)-v(xcell23.in1))
+echo "threshold 23 $&t"
+let t = 1e6*(v(xcell24.in2)-v(xcell24.in1))
+echo "threshold 24 $&t"
+let t = 1e6*(v(xcell25.in2)-v(xcell25.in1))
+echo "threshold 25 $&t"
+let t = 1e6*(v(xcell26.in2)-v(xcell26.in1))
+echo "threshold 26 $&t"
+let t = 1e6*(v(xcell27.in2)-v(xcell27.in1))
+echo "threshold 27 $&t"
+let t = 1e6*(v(xcell28.in2)-v(xcell28.in1))
+echo "threshold 28 $&t"
+let t = 1e6*(v(xcell29.in2)-v(xcell29.in1))
+echo "threshold 29 $&t"
+let t = 1e6*(v(xcell30.in2)-v(xcell30.in1))
+echo "threshold 30 $&t"
+let t = 1e6*(v(xcell31.in2)-v(xcell31.in1))
+echo "threshold 31 $&t"
+let t = 1e6*(v(xcell32.in2)-v(xcell32.in1))
+echo "threshold 32 $&t"
+let t = 1e6*(v(xcell33.in2)-v(xcell33.in1))
+echo "threshold 33 $&t"
+let t = 1e6*(v(xcell34.in2)-v(xcell34.in1))
+echo "threshold 34 $&t"
+let t = 1e6*(v(xcell35.in2)-v(xcell35.in1))
+echo "threshold 35 $&t"
+let t = 1e6*(v(xcell36.in2)-v(xcell36.in1))
+echo "threshold 36 $&t"
+let t = 1e6*(v(xcell37.in2)-v(xcell37.in1))
+echo "threshold 37 $&t"
+let t = 1e6*(v(xcell38.in2)-v(xcell38.in1))
+echo "threshold 38 $&t"
+let t = 1e6*(v(xcell39.in2)-v(xcell39.in1))
+echo "threshold 39 $&t"
+let t = 1e6*(v(xcell40.in2)-v(xcell40.in1))
+echo "threshold 40 $&t"
+let t = 1e6*(v(xcell41.in2)-v(xcell41.in1))
+echo "threshold 41 $&t"
+let t = 1e6*(v(xcell42.in2)-v(xcell42.in1))
+echo "threshold 42 $&t"
+let t = 1e6*(v(xcell43.in2)-v(xcell43.in1))
+echo "threshold 43 $&t"
+let t = 1e6*(v(xcell44.in2)-v(xcell44.in1))
+echo "threshold 44 $&t"
+let t = 1e6*(v(xcell45.in2)-v(xcell45.in1))
+echo "threshold 45 $&t"
+let t = 1e6*(v(xcell46.in2)-v(xcell46.in1))
+echo "threshold 46 $&t"
+let t = 1e6*(v(xcell47.in2)-v(xcell47.in1))
+echo "threshold 47 $&t"
+let t = 1e6*(v(xcell48.in2)-v(xcell48.in1))
+echo "threshold 48 $&t"
+let t = 1e6*(v(xcell49.in2)-v(xcell49.in1))
+echo "threshold 49 $&t"
+alter vnull = 0
 
 * zero-tilt sign at three supplies and three temperatures
 foreach supply 1.08 1.2 1.32
