@@ -1,29 +1,29 @@
 desfuse_bias block bench
 
-* supply: VDDA steps up 100 ns after the host reference starts
+* Step VDDA up 100 ns after the host reference starts
 vsup sup 0 pwl(0 0 100n 0 105n {vdd-0.015})
 rsup sup vdda 20
 cdec vdda 0 10p
 vam vdda vdda_b 0
 
-* host reference: 2 uA with 10 Mohm and 0.5 pF
+* Source the host reference, 2 uA with 10 Mohm and 0.5 pF
 iref 0 iref pwl(0 0 1n 2u)
 rhost iref 0 10meg
 chost iref 0 0.5p
 xbias vdda_b 0 iref vbp vbpc vbn vbnc vbst ok desfuse_bias
 
-* second instance with the reference pin open
+* Leave the reference pin of a second instance open
 rhost2 iref2 0 10meg
 chost2 iref2 0 0.5p
 xopen vdda 0 iref2 vbp2 vbpc2 vbn2 vbnc2 vbst2 ok2 desfuse_bias
 
-* third instance for the detector threshold
+* Sweep the reference of a third instance for the detector threshold
 vsup3 vdda3 0 {vdd-0.015}
 ith 0 iref3 1u
 rhost3 iref3 0 10meg
 xthr vdda3 0 iref3 vbp3 vbpc3 vbn3 vbnc3 vbst3 ok3 desfuse_bias
 
-* array gate load, 64 cells with ON low, lumped by gate area
+* Load the bias nets with the gates of 64 cells with ON low, lumped by area
 xln0 0 vbn 0 0 sg13_lv_nmos w=16u l=1u
 xln1 0 vbn 0 0 sg13_lv_nmos w=16u l=1u
 xln2 0 vbn 0 0 sg13_lv_nmos w=16u l=1u
@@ -76,7 +76,7 @@ xls6 vdda vbst vdda vdda sg13_lv_pmos w=16u l=1u
 xls7 vdda vbst vdda vdda sg13_lv_pmos w=16u l=1u
 cpc vbpc 0 34f
 
-* cell devices that measure the biases
+* Measure the biases with the cell's own devices
 vsnk sd 0 0.6
 xsc sd vbnc sx 0 sg13_lv_nmos w=1u l=0.5u
 xsu0 sx vbn 0 0 sg13_lv_nmos w=0.5u l=1u
@@ -93,11 +93,15 @@ xstu std vbst vdda vdda sg13_lv_pmos w=0.5u l=1u
 .save v(vdda3) v(vdda) v(vbp) v(vbpc) v(vbn) v(vbnc) v(vbst) v(ok) v(ok2) v(ok3) v(sx) v(ms) i(vam) i(vsnk) i(vmir) i(vstd)
 .control
 set num_threads=1
+
+* Find the reference current at which BIAS_OK rises
 dc ith 0.2u 1.5u 0.01u
 let vh3 = v(vdda3)[0]/2
 meas dc ith_on when v(ok3)=vh3 rise=1
 let iref_threshold_ua = ith_on*1e6
 print iref_threshold_ua
+
+* Settle the cell currents to 0.5% and the cascode gates to 0.5%
 tran 0.5n 1.5u
 let ibn = -i(vsnk)/4
 let ibp = i(vmir)

@@ -1,6 +1,6 @@
 desfuse_header block bench
 
-* DC drop at 110 uA, corner supply and 0.1 V below it
+* Load two headers with 110 uA, at the corner supply and 0.1 V below it
 vsa vdd_a 0 {vdd}
 vpa pon_a 0 {vdd}
 ila vdda_a 0 110u
@@ -14,7 +14,7 @@ xdcb vdd_b vdda_b pon_b
 + b_colp0 b_colp1 b_colp2 b_colp3 b_colp4 b_colp5 b_colp6 b_colp7 b_coln0 b_coln1 b_coln2 b_coln3 b_coln4 b_coln5 b_coln6 b_coln7
 + ok_b 0 desfuse_header
 
-* pull-up current into columns held at 0 V
+* Hold every column of a third header at 0 V
 vsd vdd_d 0 {vdd}
 vpd pon_d 0 {vdd}
 rld vdda_d 0 {vdd/100u}
@@ -38,7 +38,7 @@ vcol_coln5 d_coln5 0 0
 vcol_coln6 d_coln6 0 0
 vcol_coln7 d_coln7 0 0
 
-* wake, standby and read transient
+* Run standby, wake-up and a read on a fourth header
 vsup sup 0 {vdd}
 rsup sup vdd_c 0.5
 vpon pon_src 0 pwl(0 0 0.6u 0 0.6001u {vdd})
@@ -48,15 +48,16 @@ xtr vdd_c vdda_c pon_c
 + ok_c 0 desfuse_header
 vam vdda_c load 0
 rload load 0 {vdd/100u}
-* one row of eight cells switching on, 200 fC in 2 ns
+* Draw 200 fC in 2 ns as a row of eight cells turns on
 irow load 0 pwl(0 0 1.2u 0 1.2002u 100u 1.2018u 100u 1.202u 0)
-* restore pull-down on COLP0, on between 1.30 and 1.35 us
+* Pull COLP0 low through a restore stage from 1.30 to 1.35 us
 vrs rs 0 pwl(0 0 1.3u 0 1.3001u {vdd} 1.35u {vdd} 1.3501u 0)
 xrs1 c_colp0 rs rsm 0 sg13_lv_nmos w=1u l=0.13u
 xrs2 rsm rs 0 0 sg13_lv_nmos w=1u l=0.13u
-* bias detector output left to a weak pull-up
+* Tie BIAS_OK to a weak pull-up to show the clamp
 vok okpull 0 {vdd}
 rok ok_c okpull 10meg
+* Load each column with 60 fF
 ccol_colp0 c_colp0 0 60f
 ccol_colp1 c_colp1 0 60f
 ccol_colp2 c_colp2 0 60f
@@ -80,6 +81,8 @@ ccol_coln7 c_coln7 0 60f
 + v(vdd_c) v(vdda_c) v(pon_c) v(c_colp0) v(c_coln7) v(ok_c) v(rs) i(vam) i(vsup)
 .control
 set num_threads=1
+
+* Measure drops and pull-up currents at DC
 op
 let drop_mv = 1000*(v(vdd_a)-v(vdda_a))
 let drop_low_mv = 1000*(v(vdd_b)-v(vdda_b))
@@ -199,11 +202,13 @@ if x > pullup_ua_max
 let pullup_ua_max = x
 end
 print pullup_ua_min pullup_ua_max
+
+* Measure standby, wake-up, read drop and column recovery
 tran 0.1n 1.5u
-meas tran leak_na avg i(vam) from=0.3u to=0.6u
-let leak_na = leak_na*1e9
-meas tran i_vdd_na avg i(vsup) from=0.3u to=0.6u
-let i_vdd_na = -i_vdd_na*1e9
+meas tran i_leak avg i(vam) from=0.3u to=0.6u
+let leak_na = i_leak*1e9
+meas tran i_vdd avg i(vsup) from=0.3u to=0.6u
+let i_vdd_na = -i_vdd*1e9
 meas tran col_off avg v(c_colp0) from=0.3u to=0.6u
 let col_off_mv = col_off*1000
 meas tran ok_off avg v(ok_c) from=0.3u to=0.6u

@@ -3,8 +3,8 @@ desfuse supply headroom of the header, mirror and neuron stack
 .include $ROOT/spice/desfuse_tile.spice
 .include $ROOT/spice/desfuse_row.spice
 
-* supply through package resistance, swept down from the corner's
-vsup vdd_pkg 0 {vdd}
+* supply through package resistance: 6 us at the corner's, then down by 0.4 V over 20 us
+vsup vdd_pkg 0 pwl(0 {vdd} 6u {vdd} 26u {vdd-0.4})
 rpkg vdd_pkg VDD 0.5
 
 * host reference, 2 uA with 10 Mohm and 0.5 pF; the pin sits on an NMOS diode, so the
@@ -29,9 +29,10 @@ xtilt VDDA 0 VBN TMAG_A0 TMAG_A1 TMAG_A2 VTP VTN desfuse_tiltdac
 xrow VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ON TP TN COLP0 COLN0 COLP1 COLN1 COLP2 COLN2 COLP3 COLN3 COLP4 COLN4 COLP5 COLN5 COLP6 COLN6 COLP7 COLN7 desfuse_row
 cbias_ok BIAS_OK 0 5f
 
-* calibration injection, in nA, into neuron 1 and into neuron 2
-vcal1 cal1 0 dc 0
-vcal2 cal2 0 dc 0
+* calibration injection of 1% of the input current, in nA, from 3 us to 5 us
+vcal1 cal1 0 pwl(0 0 3u 0 3.01u {cal1} 5u {cal1} 5.01u 0)
+vcal2 cal2 0 pwl(0 0 3u 0 3.01u {cal2} 5u {cal2} 5.01u 0)
+.param cal1=10 cal2=10
 bcal1_0 0 xrow.xtile0.xcella.in1 i=v(cal1)*1e-9
 bcal2_0 0 xrow.xtile0.xcella.in2 i=v(cal2)*1e-9
 bcal1_1 0 xrow.xtile0.xcellb.in1 i=v(cal1)*1e-9
@@ -64,87 +65,59 @@ bnull7 0 xrow.xtile3.xcellb.in1 i=v(null)*1e-3*(v(xrow.xtile3.xcellb.in2)-v(xrow
 
 .control
 set num_threads=1
-op
-let corner = v(vdd_pkg)
-set corner = "$&corner"
 
-* balance: no tilt, every neuron carries its own 1 uA
+* balance: no tilt, every neuron carries its own 1 uA, held at balance by the nulling loop
 alter vnull = 1
 alter rtp_low 1k
 alter rtp_high 1e12
-alter vcal1 = 0
-alter vcal2 = 0
-op
-let v0 = v(xrow.xtile0.xcella.vg)
-set v0 = "$&v0"
-let v1 = v(xrow.xtile0.xcellb.vg)
-set v1 = "$&v1"
-let v2 = v(xrow.xtile1.xcella.vg)
-set v2 = "$&v2"
-let v3 = v(xrow.xtile1.xcellb.vg)
-set v3 = "$&v3"
-let v4 = v(xrow.xtile2.xcella.vg)
-set v4 = "$&v4"
-let v5 = v(xrow.xtile2.xcellb.vg)
-set v5 = "$&v5"
-let v6 = v(xrow.xtile3.xcella.vg)
-set v6 = "$&v6"
-let v7 = v(xrow.xtile3.xcellb.vg)
-set v7 = "$&v7"
-* add 1% of the input current and note the shift of the M1 gates
-alter vcal1 = 10
-alter vcal2 = 10
-op
-let shift0 = v(xrow.xtile0.xcella.vg)-$v0
-set s0 = "$&shift0"
-let shift1 = v(xrow.xtile0.xcellb.vg)-$v1
-set s1 = "$&shift1"
-let shift2 = v(xrow.xtile1.xcella.vg)-$v2
-set s2 = "$&shift2"
-let shift3 = v(xrow.xtile1.xcellb.vg)-$v3
-set s3 = "$&shift3"
-let shift4 = v(xrow.xtile2.xcella.vg)-$v4
-set s4 = "$&shift4"
-let shift5 = v(xrow.xtile2.xcellb.vg)-$v5
-set s5 = "$&shift5"
-let shift6 = v(xrow.xtile3.xcella.vg)-$v6
-set s6 = "$&shift6"
-let shift7 = v(xrow.xtile3.xcellb.vg)-$v7
-set s7 = "$&shift7"
-alter vcal1 = 0
-alter vcal2 = 0
-dc vsup $corner 0.5 -0.005
-let g0 = v(xrow.xtile0.xcella.vg)-$v0 + $s0
-meas dc fail0 when g0=0 cross=1
-let margin = $corner - fail0
+tran 10n 26u 0 20n
+meas tran base0 avg v(xrow.xtile0.xcella.vg) from=2.5u to=3u
+meas tran cal0 avg v(xrow.xtile0.xcella.vg) from=4.5u to=5u
+let g0 = v(xrow.xtile0.xcella.vg)-base0+(cal0-base0)
+meas tran fail0 when g0=0 cross=last
+let margin = 0.4*(fail0-6u)/20u
 set m0 = "$&margin"
-let g1 = v(xrow.xtile0.xcellb.vg)-$v1 + $s1
-meas dc fail1 when g1=0 cross=1
-let margin = $corner - fail1
+meas tran base1 avg v(xrow.xtile0.xcellb.vg) from=2.5u to=3u
+meas tran cal1 avg v(xrow.xtile0.xcellb.vg) from=4.5u to=5u
+let g1 = v(xrow.xtile0.xcellb.vg)-base1+(cal1-base1)
+meas tran fail1 when g1=0 cross=last
+let margin = 0.4*(fail1-6u)/20u
 set m1 = "$&margin"
-let g2 = v(xrow.xtile1.xcella.vg)-$v2 + $s2
-meas dc fail2 when g2=0 cross=1
-let margin = $corner - fail2
+meas tran base2 avg v(xrow.xtile1.xcella.vg) from=2.5u to=3u
+meas tran cal2 avg v(xrow.xtile1.xcella.vg) from=4.5u to=5u
+let g2 = v(xrow.xtile1.xcella.vg)-base2+(cal2-base2)
+meas tran fail2 when g2=0 cross=last
+let margin = 0.4*(fail2-6u)/20u
 set m2 = "$&margin"
-let g3 = v(xrow.xtile1.xcellb.vg)-$v3 + $s3
-meas dc fail3 when g3=0 cross=1
-let margin = $corner - fail3
+meas tran base3 avg v(xrow.xtile1.xcellb.vg) from=2.5u to=3u
+meas tran cal3 avg v(xrow.xtile1.xcellb.vg) from=4.5u to=5u
+let g3 = v(xrow.xtile1.xcellb.vg)-base3+(cal3-base3)
+meas tran fail3 when g3=0 cross=last
+let margin = 0.4*(fail3-6u)/20u
 set m3 = "$&margin"
-let g4 = v(xrow.xtile2.xcella.vg)-$v4 + $s4
-meas dc fail4 when g4=0 cross=1
-let margin = $corner - fail4
+meas tran base4 avg v(xrow.xtile2.xcella.vg) from=2.5u to=3u
+meas tran cal4 avg v(xrow.xtile2.xcella.vg) from=4.5u to=5u
+let g4 = v(xrow.xtile2.xcella.vg)-base4+(cal4-base4)
+meas tran fail4 when g4=0 cross=last
+let margin = 0.4*(fail4-6u)/20u
 set m4 = "$&margin"
-let g5 = v(xrow.xtile2.xcellb.vg)-$v5 + $s5
-meas dc fail5 when g5=0 cross=1
-let margin = $corner - fail5
+meas tran base5 avg v(xrow.xtile2.xcellb.vg) from=2.5u to=3u
+meas tran cal5 avg v(xrow.xtile2.xcellb.vg) from=4.5u to=5u
+let g5 = v(xrow.xtile2.xcellb.vg)-base5+(cal5-base5)
+meas tran fail5 when g5=0 cross=last
+let margin = 0.4*(fail5-6u)/20u
 set m5 = "$&margin"
-let g6 = v(xrow.xtile3.xcella.vg)-$v6 + $s6
-meas dc fail6 when g6=0 cross=1
-let margin = $corner - fail6
+meas tran base6 avg v(xrow.xtile3.xcella.vg) from=2.5u to=3u
+meas tran cal6 avg v(xrow.xtile3.xcella.vg) from=4.5u to=5u
+let g6 = v(xrow.xtile3.xcella.vg)-base6+(cal6-base6)
+meas tran fail6 when g6=0 cross=last
+let margin = 0.4*(fail6-6u)/20u
 set m6 = "$&margin"
-let g7 = v(xrow.xtile3.xcellb.vg)-$v7 + $s7
-meas dc fail7 when g7=0 cross=1
-let margin = $corner - fail7
+meas tran base7 avg v(xrow.xtile3.xcellb.vg) from=2.5u to=3u
+meas tran cal7 avg v(xrow.xtile3.xcellb.vg) from=4.5u to=5u
+let g7 = v(xrow.xtile3.xcellb.vg)-base7+(cal7-base7)
+meas tran fail7 when g7=0 cross=last
+let margin = 0.4*(fail7-6u)/20u
 set m7 = "$&margin"
 let part = vector(8)
 let part[0] = $m0
@@ -158,82 +131,61 @@ let part[7] = $m7
 let part = vecmin(part)*1e3
 echo "headroom_balance_mv = $&part"
 
-* winner: TMAG = 7 plus tilt, neuron 1 wins with 1.35 uA
+* winner: TMAG = 7 plus tilt, neuron 1 wins with 1.35 uA; calibration into neuron 1 only
 alter vnull = 0
 alter rtp_low 1e12
 alter rtp_high 1k
-alter vcal1 = 0
-alter vcal2 = 0
-op
-let v0 = v(xrow.xtile0.xcella.vg)
-set v0 = "$&v0"
-let v1 = v(xrow.xtile0.xcellb.vg)
-set v1 = "$&v1"
-let v2 = v(xrow.xtile1.xcella.vg)
-set v2 = "$&v2"
-let v3 = v(xrow.xtile1.xcellb.vg)
-set v3 = "$&v3"
-let v4 = v(xrow.xtile2.xcella.vg)
-set v4 = "$&v4"
-let v5 = v(xrow.xtile2.xcellb.vg)
-set v5 = "$&v5"
-let v6 = v(xrow.xtile3.xcella.vg)
-set v6 = "$&v6"
-let v7 = v(xrow.xtile3.xcellb.vg)
-set v7 = "$&v7"
-* add 1% of the input current and note the shift of the M1 gates
-alter vcal1 = 13.5
-op
-let shift0 = v(xrow.xtile0.xcella.vg)-$v0
-set s0 = "$&shift0"
-let shift1 = v(xrow.xtile0.xcellb.vg)-$v1
-set s1 = "$&shift1"
-let shift2 = v(xrow.xtile1.xcella.vg)-$v2
-set s2 = "$&shift2"
-let shift3 = v(xrow.xtile1.xcellb.vg)-$v3
-set s3 = "$&shift3"
-let shift4 = v(xrow.xtile2.xcella.vg)-$v4
-set s4 = "$&shift4"
-let shift5 = v(xrow.xtile2.xcellb.vg)-$v5
-set s5 = "$&shift5"
-let shift6 = v(xrow.xtile3.xcella.vg)-$v6
-set s6 = "$&shift6"
-let shift7 = v(xrow.xtile3.xcellb.vg)-$v7
-set s7 = "$&shift7"
-alter vcal1 = 0
-alter vcal2 = 0
-dc vsup $corner 0.5 -0.005
-let g0 = v(xrow.xtile0.xcella.vg)-$v0 + $s0
-meas dc fail0 when g0=0 cross=1
-let margin = $corner - fail0
+alterparam cal1=13.5
+alterparam cal2=0
+reset
+tran 10n 26u 0 20n
+meas tran base0 avg v(xrow.xtile0.xcella.vg) from=2.5u to=3u
+meas tran cal0 avg v(xrow.xtile0.xcella.vg) from=4.5u to=5u
+let g0 = v(xrow.xtile0.xcella.vg)-base0+(cal0-base0)
+meas tran fail0 when g0=0 cross=last
+let margin = 0.4*(fail0-6u)/20u
 set m8 = "$&margin"
-let g1 = v(xrow.xtile0.xcellb.vg)-$v1 + $s1
-meas dc fail1 when g1=0 cross=1
-let margin = $corner - fail1
+meas tran base1 avg v(xrow.xtile0.xcellb.vg) from=2.5u to=3u
+meas tran cal1 avg v(xrow.xtile0.xcellb.vg) from=4.5u to=5u
+let g1 = v(xrow.xtile0.xcellb.vg)-base1+(cal1-base1)
+meas tran fail1 when g1=0 cross=last
+let margin = 0.4*(fail1-6u)/20u
 set m9 = "$&margin"
-let g2 = v(xrow.xtile1.xcella.vg)-$v2 + $s2
-meas dc fail2 when g2=0 cross=1
-let margin = $corner - fail2
+meas tran base2 avg v(xrow.xtile1.xcella.vg) from=2.5u to=3u
+meas tran cal2 avg v(xrow.xtile1.xcella.vg) from=4.5u to=5u
+let g2 = v(xrow.xtile1.xcella.vg)-base2+(cal2-base2)
+meas tran fail2 when g2=0 cross=last
+let margin = 0.4*(fail2-6u)/20u
 set m10 = "$&margin"
-let g3 = v(xrow.xtile1.xcellb.vg)-$v3 + $s3
-meas dc fail3 when g3=0 cross=1
-let margin = $corner - fail3
+meas tran base3 avg v(xrow.xtile1.xcellb.vg) from=2.5u to=3u
+meas tran cal3 avg v(xrow.xtile1.xcellb.vg) from=4.5u to=5u
+let g3 = v(xrow.xtile1.xcellb.vg)-base3+(cal3-base3)
+meas tran fail3 when g3=0 cross=last
+let margin = 0.4*(fail3-6u)/20u
 set m11 = "$&margin"
-let g4 = v(xrow.xtile2.xcella.vg)-$v4 + $s4
-meas dc fail4 when g4=0 cross=1
-let margin = $corner - fail4
+meas tran base4 avg v(xrow.xtile2.xcella.vg) from=2.5u to=3u
+meas tran cal4 avg v(xrow.xtile2.xcella.vg) from=4.5u to=5u
+let g4 = v(xrow.xtile2.xcella.vg)-base4+(cal4-base4)
+meas tran fail4 when g4=0 cross=last
+let margin = 0.4*(fail4-6u)/20u
 set m12 = "$&margin"
-let g5 = v(xrow.xtile2.xcellb.vg)-$v5 + $s5
-meas dc fail5 when g5=0 cross=1
-let margin = $corner - fail5
+meas tran base5 avg v(xrow.xtile2.xcellb.vg) from=2.5u to=3u
+meas tran cal5 avg v(xrow.xtile2.xcellb.vg) from=4.5u to=5u
+let g5 = v(xrow.xtile2.xcellb.vg)-base5+(cal5-base5)
+meas tran fail5 when g5=0 cross=last
+let margin = 0.4*(fail5-6u)/20u
 set m13 = "$&margin"
-let g6 = v(xrow.xtile3.xcella.vg)-$v6 + $s6
-meas dc fail6 when g6=0 cross=1
-let margin = $corner - fail6
+meas tran base6 avg v(xrow.xtile3.xcella.vg) from=2.5u to=3u
+meas tran cal6 avg v(xrow.xtile3.xcella.vg) from=4.5u to=5u
+let g6 = v(xrow.xtile3.xcella.vg)-base6+(cal6-base6)
+meas tran fail6 when g6=0 cross=last
+let margin = 0.4*(fail6-6u)/20u
 set m14 = "$&margin"
-let g7 = v(xrow.xtile3.xcellb.vg)-$v7 + $s7
-meas dc fail7 when g7=0 cross=1
-let margin = $corner - fail7
+meas tran base7 avg v(xrow.xtile3.xcellb.vg) from=2.5u to=3u
+meas tran cal7 avg v(xrow.xtile3.xcellb.vg) from=4.5u to=5u
+let g7 = v(xrow.xtile3.xcellb.vg)-base7+(cal7-base7)
+meas tran fail7 when g7=0 cross=last
+let margin = 0.4*(fail7-6u)/20u
 set m15 = "$&margin"
 let part = vector(8)
 let part[0] = $m8

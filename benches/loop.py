@@ -21,7 +21,6 @@ WINNER_CURRENT = 300e-9
 SWEEP = "dec 40 1 1e12"
 MAX_PARALLEL_RUNS = 2
 RUN_MINUTES = 5
-
 INJECTED_CURRENT = 1.0
 
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|transient op|simulation\(s\) aborted|"

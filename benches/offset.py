@@ -23,7 +23,7 @@ ON_DELAY = 10e-9
 ON_EDGE = 1e-9
 SAMPLE_AFTER_ON = 45e-9
 TRAN_STEP = 0.01e-9
-TRAN_MAX_STEP = 0.1e-9
+TRAN_MAX_STEP = 0.2e-9
 
 TILT_RANGE = 400e-9
 TILT_RESOLUTION = 0.2e-9
@@ -147,18 +147,20 @@ rref iref 0 10meg
 cref iref 0 0.5p
 xbias vdda 0 iref vbp vbpc vbn vbnc vbst bias_ok desfuse_bias
 
-* tilt DAC at its least code, tilt switches off
-vtmag0 tmag0 0 {{vdd}}
-vtmag1 tmag1 0 0
-vtmag2 tmag2 0 0
-xtilt vdda 0 vbn tmag0 tmag1 tmag2 vtp vtn desfuse_tiltdac
-vtp tp 0 0
-vtn tn 0 0
+* tilt switches off
+vtpin tp 0 0
+vtnin tn 0 0
 """
 
 
 def tile_deck(header_file, netlist):
     return supply_lines(header_file, netlist) + f"""
+* tilt DAC at its least code
+vtmag0 tmag0 0 {{vdd}}
+vtmag1 tmag1 0 0
+vtmag2 tmag2 0 0
+xtilt vdda 0 vbn tmag0 tmag1 tmag2 vtp vtn desfuse_tiltdac
+
 * tile, columns pulled up to the supply
 .include {TILE}
 von onsource 0 pulse(0 {{vdd}} {ON_DELAY:g} {ON_EDGE:g} {ON_EDGE:g} 1 2)
@@ -175,6 +177,11 @@ itilt 0 {TILE_PROBES[0]} {{tilt}}
 
 def cell_deck(header_file, netlist):
     return supply_lines(header_file, netlist) + f"""
+* Hold the tilt gates at their off levels instead of on the DAC: the tilt switches are off,
+* so the DAC does not bear on the threshold, and it would cost a quarter of each run.
+vtpoff vtp vdda 0
+vtnoff vtn 0 0
+
 * cell, columns pulled up to the supply
 von on 0 {{vdd}}
 xcell vdda 0 vbp vbpc vbn vbnc vbst vtp vtn on tp tn o1 o2 desfuse_cell

@@ -385,116 +385,110 @@ let t = 1e6*(v(xcell48.in2)-v(xcell48.in1))
 echo "threshold 48 $&t"
 let t = 1e6*(v(xcell49.in2)-v(xcell49.in1))
 echo "threshold 49 $&t"
-alter vnull = 0
 
-* zero-tilt sign at three supplies and three temperatures
-foreach supply 1.08 1.2 1.32
-  alter vsup = $supply
-  foreach temperature -20 27 105
-    option temp=$temperature
-    op
-    let d = v(xcell0.in1)-v(xcell0.in2)
-    echo "sign $supply $temperature 0 $&d"
-    let d = v(xcell1.in1)-v(xcell1.in2)
-    echo "sign $supply $temperature 1 $&d"
-    let d = v(xcell2.in1)-v(xcell2.in2)
-    echo "sign $supply $temperature 2 $&d"
-    let d = v(xcell3.in1)-v(xcell3.in2)
-    echo "sign $supply $temperature 3 $&d"
-    let d = v(xcell4.in1)-v(xcell4.in2)
-    echo "sign $supply $temperature 4 $&d"
-    let d = v(xcell5.in1)-v(xcell5.in2)
-    echo "sign $supply $temperature 5 $&d"
-    let d = v(xcell6.in1)-v(xcell6.in2)
-    echo "sign $supply $temperature 6 $&d"
-    let d = v(xcell7.in1)-v(xcell7.in2)
-    echo "sign $supply $temperature 7 $&d"
-    let d = v(xcell8.in1)-v(xcell8.in2)
-    echo "sign $supply $temperature 8 $&d"
-    let d = v(xcell9.in1)-v(xcell9.in2)
-    echo "sign $supply $temperature 9 $&d"
-    let d = v(xcell10.in1)-v(xcell10.in2)
-    echo "sign $supply $temperature 10 $&d"
-    let d = v(xcell11.in1)-v(xcell11.in2)
-    echo "sign $supply $temperature 11 $&d"
-    let d = v(xcell12.in1)-v(xcell12.in2)
-    echo "sign $supply $temperature 12 $&d"
-    let d = v(xcell13.in1)-v(xcell13.in2)
-    echo "sign $supply $temperature 13 $&d"
-    let d = v(xcell14.in1)-v(xcell14.in2)
-    echo "sign $supply $temperature 14 $&d"
-    let d = v(xcell15.in1)-v(xcell15.in2)
-    echo "sign $supply $temperature 15 $&d"
-    let d = v(xcell16.in1)-v(xcell16.in2)
-    echo "sign $supply $temperature 16 $&d"
-    let d = v(xcell17.in1)-v(xcell17.in2)
-    echo "sign $supply $temperature 17 $&d"
-    let d = v(xcell18.in1)-v(xcell18.in2)
-    echo "sign $supply $temperature 18 $&d"
-    let d = v(xcell19.in1)-v(xcell19.in2)
-    echo "sign $supply $temperature 19 $&d"
-    let d = v(xcell20.in1)-v(xcell20.in2)
-    echo "sign $supply $temperature 20 $&d"
-    let d = v(xcell21.in1)-v(xcell21.in2)
-    echo "sign $supply $temperature 21 $&d"
-    let d = v(xcell22.in1)-v(xcell22.in2)
-    echo "sign $supply $temperature 22 $&d"
-    let d = v(xcell23.in1)-v(xcell23.in2)
-    echo "sign $supply $temperature 23 $&d"
-    let d = v(xcell24.in1)-v(xcell24.in2)
-    echo "sign $supply $temperature 24 $&d"
-    let d = v(xcell25.in1)-v(xcell25.in2)
-    echo "sign $supply $temperature 25 $&d"
-    let d = v(xcell26.in1)-v(xcell26.in2)
-    echo "sign $supply $temperature 26 $&d"
-    let d = v(xcell27.in1)-v(xcell27.in2)
-    echo "sign $supply $temperature 27 $&d"
-    let d = v(xcell28.in1)-v(xcell28.in2)
-    echo "sign $supply $temperature 28 $&d"
-    let d = v(xcell29.in1)-v(xcell29.in2)
-    echo "sign $supply $temperature 29 $&d"
-    let d = v(xcell30.in1)-v(xcell30.in2)
-    echo "sign $supply $temperature 30 $&d"
-    let d = v(xcell31.in1)-v(xcell31.in2)
-    echo "sign $supply $temperature 31 $&d"
-    let d = v(xcell32.in1)-v(xcell32.in2)
-    echo "sign $supply $temperature 32 $&d"
-    let d = v(xcell33.in1)-v(xcell33.in2)
-    echo "sign $supply $temperature 33 $&d"
-    let d = v(xcell34.in1)-v(xcell34.in2)
-    echo "sign $supply $temperature 34 $&d"
-    let d = v(xcell35.in1)-v(xcell35.in2)
-    echo "sign $supply $temperature 35 $&d"
-    let d = v(xcell36.in1)-v(xcell36.in2)
-    echo "sign $supply $temperature 36 $&d"
-    let d = v(xcell37.in1)-v(xcell37.in2)
-    echo "sign $supply $temperature 37 $&d"
-    let d = v(xcell38.in1)-v(xcell38.in2)
-    echo "sign $supply $temperature 38 $&d"
-    let d = v(xcell39.in1)-v(xcell39.in2)
-    echo "sign $supply $temperature 39 $&d"
-    let d = v(xcell40.in1)-v(xcell40.in2)
-    echo "sign $supply $temperature 40 $&d"
-    let d = v(xcell41.in1)-v(xcell41.in2)
-    echo "sign $supply $temperature 41 $&d"
-    let d = v(xcell42.in1)-v(xcell42.in2)
-    echo "sign $supply $temperature 42 $&d"
-    let d = v(xcell43.in1)-v(xcell43.in2)
-    echo "sign $supply $temperature 43 $&d"
-    let d = v(xcell44.in1)-v(xcell44.in2)
-    echo "sign $supply $temperature 44 $&d"
-    let d = v(xcell45.in1)-v(xcell45.in2)
-    echo "sign $supply $temperature 45 $&d"
-    let d = v(xcell46.in1)-v(xcell46.in2)
-    echo "sign $supply $temperature 46 $&d"
-    let d = v(xcell47.in1)-v(xcell47.in2)
-    echo "sign $supply $temperature 47 $&d"
-    let d = v(xcell48.in1)-v(xcell48.in2)
-    echo "sign $supply $temperature 48 $&d"
-    let d = v(xcell49.in1)-v(xcell49.in2)
-    echo "sign $supply $temperature 49 $&d"
-  end
-end
+* thresholds over -20, 42.5 and 105 C at 1.08, 1.2 and 1.32 V, continued from point to point;
+* the sign of a threshold is the opposite of the zero-tilt read
+dc temp -20 105 62.5 vsup 1.08 1.32 0.12
+let t = 1e6*(v(xcell0.in2)-v(xcell0.in1))
+echo "grid 0 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell1.in2)-v(xcell1.in1))
+echo "grid 1 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell2.in2)-v(xcell2.in1))
+echo "grid 2 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell3.in2)-v(xcell3.in1))
+echo "grid 3 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell4.in2)-v(xcell4.in1))
+echo "grid 4 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell5.in2)-v(xcell5.in1))
+echo "grid 5 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell6.in2)-v(xcell6.in1))
+echo "grid 6 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell7.in2)-v(xcell7.in1))
+echo "grid 7 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell8.in2)-v(xcell8.in1))
+echo "grid 8 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell9.in2)-v(xcell9.in1))
+echo "grid 9 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell10.in2)-v(xcell10.in1))
+echo "grid 10 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell11.in2)-v(xcell11.in1))
+echo "grid 11 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell12.in2)-v(xcell12.in1))
+echo "grid 12 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell13.in2)-v(xcell13.in1))
+echo "grid 13 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell14.in2)-v(xcell14.in1))
+echo "grid 14 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell15.in2)-v(xcell15.in1))
+echo "grid 15 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell16.in2)-v(xcell16.in1))
+echo "grid 16 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell17.in2)-v(xcell17.in1))
+echo "grid 17 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell18.in2)-v(xcell18.in1))
+echo "grid 18 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell19.in2)-v(xcell19.in1))
+echo "grid 19 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell20.in2)-v(xcell20.in1))
+echo "grid 20 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell21.in2)-v(xcell21.in1))
+echo "grid 21 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell22.in2)-v(xcell22.in1))
+echo "grid 22 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell23.in2)-v(xcell23.in1))
+echo "grid 23 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell24.in2)-v(xcell24.in1))
+echo "grid 24 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell25.in2)-v(xcell25.in1))
+echo "grid 25 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell26.in2)-v(xcell26.in1))
+echo "grid 26 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell27.in2)-v(xcell27.in1))
+echo "grid 27 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell28.in2)-v(xcell28.in1))
+echo "grid 28 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell29.in2)-v(xcell29.in1))
+echo "grid 29 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell30.in2)-v(xcell30.in1))
+echo "grid 30 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell31.in2)-v(xcell31.in1))
+echo "grid 31 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell32.in2)-v(xcell32.in1))
+echo "grid 32 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell33.in2)-v(xcell33.in1))
+echo "grid 33 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell34.in2)-v(xcell34.in1))
+echo "grid 34 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell35.in2)-v(xcell35.in1))
+echo "grid 35 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell36.in2)-v(xcell36.in1))
+echo "grid 36 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell37.in2)-v(xcell37.in1))
+echo "grid 37 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell38.in2)-v(xcell38.in1))
+echo "grid 38 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell39.in2)-v(xcell39.in1))
+echo "grid 39 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell40.in2)-v(xcell40.in1))
+echo "grid 40 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell41.in2)-v(xcell41.in1))
+echo "grid 41 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell42.in2)-v(xcell42.in1))
+echo "grid 42 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell43.in2)-v(xcell43.in1))
+echo "grid 43 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell44.in2)-v(xcell44.in1))
+echo "grid 44 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell45.in2)-v(xcell45.in1))
+echo "grid 45 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell46.in2)-v(xcell46.in1))
+echo "grid 46 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell47.in2)-v(xcell47.in1))
+echo "grid 47 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell48.in2)-v(xcell48.in1))
+echo "grid 48 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
+let t = 1e6*(v(xcell49.in2)-v(xcell49.in1))
+echo "grid 49 $&t[0] $&t[1] $&t[2] $&t[3] $&t[4] $&t[5] $&t[6] $&t[7] $&t[8]"
 .endc
 
 .end

@@ -8,10 +8,10 @@ from pathlib import Path
 
 CELLS = 50
 SUPPLIES = (1.08, 1.2, 1.32)
-TEMPERATURES = (-20.0, 27.0, 105.0)
+TEMPERATURES = (-20.0, 42.5, 105.0)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SIGN = re.compile(rf"^sign ({NUMBER}) ({NUMBER}) (\d+) ({NUMBER})\s*$")
+GRID = re.compile(rf"^grid (\d+)((?: {NUMBER}){{9}})\s*$")
 THRESHOLD = re.compile(rf"^threshold (\d+) ({NUMBER})\s*$")
 
 
@@ -20,17 +20,17 @@ class BenchError(Exception):
 
 
 def parse(text):
-    """Signs {cell: {(supply, temperature): volts}} and thresholds {cell: nA}."""
+    """Thresholds {cell: {(supply, temperature): nA}} over the grid, and at the corner {cell: nA}."""
     signs, thresholds = {}, {}
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith("sign"):
-            match = SIGN.match(line)
+        if line.startswith("grid"):
+            match = GRID.match(line)
             if not match:
-                raise BenchError(f"unreadable sign line: {line}")
-            supply, temperature, cell, volts = match.groups()
-            point = (round(float(supply), 3), round(float(temperature), 1))
-            signs.setdefault(int(cell), {})[point] = float(volts)
+                raise BenchError(f"unreadable grid line: {line}")
+            values = [float(v) for v in match.group(2).split()]
+            points = [(s, t) for s in SUPPLIES for t in TEMPERATURES]
+            signs[int(match.group(1))] = dict(zip(points, values))
         elif line.startswith("threshold"):
             match = THRESHOLD.match(line)
             if not match:
@@ -50,7 +50,7 @@ def figures(text):
     signs, thresholds = parse(text)
     unstable = 0
     for cell in range(CELLS):
-        kinds = {(volts > 0) - (volts < 0) for volts in signs[cell].values()}
+        kinds = {(value > 0) - (value < 0) for value in signs[cell].values()}
         if len(kinds) > 1 or kinds == {0}:
             unstable += 1
     mean_abs = sum(abs(thresholds[c]) for c in range(CELLS)) / CELLS

@@ -91,3 +91,53 @@ Fix
    The benches run with method = gear and the default reltol, and the row bench's transient
    has a 0.2 ns print step and a 1 ns step limit. 900 ns took 75 s against several minutes
    before, with the same t_valid to 0.1 ns.
+
+Header, bias and tilt converter
+-------------------------------
+
+These notes come from the block benches benches/blk_header.sp, blk_bias.sp and blk_tiltdac.sp,
+run at tt, slow and fast outside the sign-off run.
+
+Uncascoded copies of IREF were 20 to 70% off. The NMOS drain conductance in weak inversion raises
+the current that much between 0.2 and 0.7 V of drain voltage, at every length swept. Every precise
+copy is now cascoded, with its unit drain matched to the diode it copies.
+
+A plain diode at the pin with a separately generated cascode gate was 4 to 14% off. The replica
+that set the cascode gate took its current from an uncascoded copy, so the copies' drains sat 30
+to 90 mV away from the pin. The pin is now a composite diode under the same cascode gate as its
+copies, so that gate needs no accuracy.
+
+The first bias settled in 450 to 500 ns at slow. The array gates couple VBP and VBST up to VDDA,
+the host charges the pin at only 4 mV/ns, and 3 uA sinks needed more than 200 ns to pull the PMOS
+gates back. The start-up one-shot fixed most of it. settle_ns now depends on how early IREF
+arrives: at slow it is 206 ns when IREF starts 50 ns before VDDA, 279 ns at 100 ns and 300 ns
+when IREF has been on for 1 us, because the pin then starts from its clamped level above the final
+value. VBNC itself still needs 332 ns at slow to come within 0.5% in voltage, because its
+resistor gives it about 50 kohm of output resistance on 0.8 pF. The cell currents that depend on
+it settle sooner. At tt and fast the one-shot overshoots more and settle_ns is 339 and 403 ns.
+
+At fast, VBN is only 0.21 V while the cell unit drains must stay at 0.15 V or more, so the cascode
+of the VBN composite works in its linear region. The array copies are 5 to 10% high at fast for
+that reason (ibn_ua 0.550, ibp_ua 1.064). The cause is not fixed.
+
+The first BIAS_OK comparator used an uncascoded PMOS copy. Its drain-induced gain made it five
+times too strong at low current, and the threshold fell to 0.25 to 0.4 uA. A comparison against an
+NMOS with its gate at VDDA failed as well, because that device was in its linear region at the trip
+point. The copy is now cascoded like the cell mirror and compared with a mirrored current of its
+own.
+
+Between VDDA = 1.065 V and 0.944 V at slow, the cell mirror copy falls by 0.8%. About 0.5% comes
+from the 3 uA copy that feeds the VBP reference, whose cascode has only 0.11 V at 0.944 V. This
+takes most of the 1% that the headroom row allows, and the row has not been run with these
+blocks yet.
+
+The tilt converter does not meet 300 ns at slow. At code 1 the VTP diode carries 0.5 uA into
+2.5 pF, a time constant of C nUt / I of about 270 ns, so reaching 1% takes more than 1 us whatever
+the start-up does. Code 7 settles in 368 ns at slow, and at tt and fast it follows the overshoot of
+VBN from the bias one-shot (726 and 838 ns). Meeting 300 ns at code 1 needs about four times the
+diode current, or a converter that keeps its diode current constant and programs the number of
+diode devices instead. Neither has been tried.
+
+The VTN diode at first gave a code-dependent error of 12% at tt, because the cell tilt sinks sit at
+0.55 V of drain voltage and the diode at 0.2 to 0.3 V. An eleventh diode device centres the error,
+and the worst code is now 8.6% off at tt.

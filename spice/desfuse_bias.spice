@@ -20,7 +20,7 @@ xaxp1 AUX AUX VDDA VDDA sg13_lv_pmos w=1u l=1u
 * input cascode gate
 xicp VCI AUX VDDA VDDA sg13_lv_pmos w=1u l=1u
 xicd VCI VCI ICY VSS sg13_lv_nmos w=0.3u l=0.5u
-xicu ICY ICY VSS VSS sg13_lv_nmos w=4u l=1u         ; 1/20 of the unit density, drains sit 3 to 4 nUt below the pin
+xicu ICY ICY VSS VSS sg13_lv_nmos w=4u l=1u         ; 1/7 of the unit density, drains sit about 0.1 V below the pin
 
 * mirror cascode gate
 xpcn1 VBPC IREF VSS VSS sg13_lv_nmos w=0.5u l=1u

@@ -3,7 +3,7 @@
 + COLN0 COLN1 COLN2 COLN3 COLN4 COLN5 COLN6 COLN7 BIAS_OK VSS
 
 * gate drive
-xinv GATE PWR_ON VDD VSS sg13g2_inv_1                ; 0.6 pF of switch gate falls in about 3 ns
+xinv GATE PWR_ON VDD VSS sg13g2_inv_1                ; 0.6 pF of switch gate falls in 4 ns at ss
 
 * header switch, 120 um at L = 0.5 um
 * L = 0.5 um gives the best on-current at ss per off-current at ff among the swept lengths:

@@ -15,10 +15,9 @@ def log(sign_of, thresholds=None):
     for cell in range(unstable_post.CELLS):
         value = thresholds[cell] if thresholds else 100.0 * (1 if cell % 2 else -1)
         lines.append(f"threshold {cell} {value}")
-    for supply in unstable_post.SUPPLIES:
-        for temperature in unstable_post.TEMPERATURES:
-            for cell in range(unstable_post.CELLS):
-                lines.append(f"sign {supply} {int(temperature)} {cell} {sign_of(cell, supply, temperature)}")
+    for cell in range(unstable_post.CELLS):
+        values = [sign_of(cell, s, t) for s in unstable_post.SUPPLIES for t in unstable_post.TEMPERATURES]
+        lines.append(f"grid {cell} " + " ".join(str(v) for v in values))
     return "\n".join(lines) + "\n"
 
 
@@ -48,13 +47,13 @@ def test_mean_threshold_is_of_magnitudes():
 
 
 def test_missing_point_fails():
-    text = log(lambda c, s, t: 0.1).replace("sign 1.2 27 7 ", "sign 1.2 28 7 ")
+    text = log(lambda c, s, t: 0.1).replace("grid 7 0.1 0.1 ", "grid 7 0.1 ")
     with pytest.raises(unstable_post.BenchError):
         unstable_post.figures(text)
 
 
 def test_garbled_line_fails():
-    text = log(lambda c, s, t: 0.1).replace("sign 1.08 -20 0 0.1", "sign 1.08 -20 0 nan")
+    text = log(lambda c, s, t: 0.1).replace("grid 0 0.1", "grid 0 nan")
     with pytest.raises(unstable_post.BenchError):
         unstable_post.figures(text)
 
