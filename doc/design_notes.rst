@@ -92,6 +92,73 @@ Fix
    has a 0.2 ns print step and a 1 ns step limit. 900 ns took 75 s against several minutes
    before, with the same t_valid to 0.1 ns.
 
+Tilt switches kicked the input node
+-----------------------------------
+
+What failed
+   In the first row bench with mismatch (tt, seed 1), cell 2 had a DC threshold of 83.5 nA
+   towards neuron 2 and a DC tilt of 50 nA, yet its plus-tilt read went to neuron 1.
+
+Cause
+   The tilt switches sat between the tilt devices and the input node. While off, the node between
+   the PMOS tilt source and its switch charged to VDDA, and closing the switch dumped that charge
+   into neuron 1 at the start of every plus read, worth tens of nA over a read. The dummies on
+   neuron 2 were held off, so nothing balanced it.
+
+Fix
+   The switches moved to the tilt devices' sources, so their charge goes to the rails, and the
+   dummies on neuron 2 now carry the same devices, gates and off switches. The same read then
+   went to neuron 2 and the row read its eight bits as their DC thresholds predict.
+
+Threshold sweeps stalled at the crossing
+----------------------------------------
+
+What failed
+   A DC sweep of the injected current through the crossings of eight mismatched cells spent over
+   13 minutes in gmin stepping at a single point and did not finish.
+
+Cause
+   Near its threshold a cell's input nodes move by hundreds of mV for a few nA, so Newton's
+   method loses the solution at every crossing.
+
+Fix
+   The benches null each cell instead. A bench current source feeds neuron 1 with 1 uA for every
+   mV that its input node sits below neuron 2's, so the operating point holds the cell at balance
+   and the source's current is the threshold. One operating point gives every cell's threshold.
+   The population bench runs five decks of 10 cells, because one operating point of 50 cells took
+   over 6 minutes where 10 cells with the nine-point grid took about a minute.
+
+Headroom sweep lost the operating point
+---------------------------------------
+
+What failed
+   At slow, the DC sweep of VDD down from 1.08 V lost convergence in the first points, in both the
+   balance and the winner states.
+
+Cause
+   The balance state of a row with no mismatch is a knife edge, and the calibration step of 1% of
+   the input current moved it off that edge.
+
+Fix
+   The headroom bench holds the balance state with the nulling loop and runs as a transient: 6 us
+   at the corner's supply with the 1% calibration step in the middle, then a ramp down by 0.4 V
+   over 20 us, slow against the cells' settling.
+
+Common-node loop margin under its budget
+----------------------------------------
+
+What failed
+   The loop bench gives 47.5 degrees at tt, 47.6 at slow and 48.9 at fast for the common-node
+   loop, above the specification's 45 degrees but under the plan's 60.
+
+Cause
+   The crossover near 140 MHz sits close to the poles at the level-shift node, at D1 and D2 and at
+   the common node.
+
+Fix
+   None yet. A scratch copy with twice the input compensation reached 58.5 degrees at 100 MHz,
+   at the cost of a slower read and a wider dead zone. The trade is left for the corner work.
+
 Header, bias and tilt converter
 -------------------------------
 

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-import unstable_post  # noqa: E402
+import unstable as unstable_post  # noqa: E402
 
 
 def log(sign_of, thresholds=None):
@@ -62,3 +62,24 @@ def test_missing_threshold_fails():
     text = log(lambda c, s, t: 0.1).replace("threshold 12 ", "threshold x ")
     with pytest.raises(unstable_post.BenchError):
         unstable_post.figures(text)
+
+
+def test_group_decks_draw_their_own_seeds():
+    header = ".lib x mos_tt_mismatch\n.option seed=3 \n.temp 27\n"
+    decks = [unstable_post.group_deck(header, "* cells", g) for g in range(5)]
+    seeds = [d.split(".option seed=")[1].split()[0] for d in decks]
+    assert seeds == ["30", "31", "32", "33", "34"]
+
+
+def test_groups_join_into_one_population():
+    group = unstable_post.GROUP
+    texts = []
+    for g in range(unstable_post.CELLS // group):
+        lines = [f"threshold {c} {10.0 * g + c}" for c in range(group)]
+        flip = -1.0 if g == 2 else 1.0
+        lines += [f"grid {c} " + " ".join(str(flip if (c == 0 and k == 8) else 1.0) for k in range(9))
+                  for c in range(group)]
+        texts.append("\n".join(lines))
+    results = unstable_post.figures(unstable_post.population(texts))
+    assert results["unstable_pct"] == pytest.approx(2.0)
+    assert results["mean_abs_threshold_na"] == pytest.approx(24.5)
