@@ -10,7 +10,7 @@ SEQ_SRC := rtl/desfuse_seq_cosim.sv rtl/desfuse_seq.sv
 all: seq
 
 # co-simulated sequencer for the row bench, compiled by Verilator through ngspice's vlnggen
-seq: build/seq/desfuse_seq_cosim.so
+seq: build/seq/desfuse_seq_cosim.so build/benches/row_minus_first.sp
 
 build/seq/desfuse_seq_cosim.so: $(SEQ_SRC)
 	rm -rf build/seq/vl && mkdir -p build/seq/vl
@@ -19,6 +19,21 @@ build/seq/desfuse_seq_cosim.so: $(SEQ_SRC)
 	cd build/seq/vl && ngspice -- vlnggen -sv desfuse_seq_cosim.v desfuse_seq.v > ../vlnggen.log 2>&1
 	test -f build/seq/vl/desfuse_seq_cosim.so
 	cp build/seq/vl/desfuse_seq_cosim.so $@
+
+# the same sequencer reading minus before plus, and a copy of the row bench that loads it
+build/seq/desfuse_seq_cosim_mf.so: $(SEQ_SRC)
+	rm -rf build/seq/vlmf && mkdir -p build/seq/vlmf
+	cp rtl/desfuse_seq_cosim.sv build/seq/vlmf/desfuse_seq_cosim.v
+	cp rtl/desfuse_seq.sv build/seq/vlmf/desfuse_seq.v
+	cd build/seq/vlmf && ngspice -- vlnggen -sv -GMINUS_FIRST=1 desfuse_seq_cosim.v desfuse_seq.v > ../vlnggen_mf.log 2>&1
+	test -f build/seq/vlmf/desfuse_seq_cosim.so
+	cp build/seq/vlmf/desfuse_seq_cosim.so $@
+
+build/benches/row_minus_first.sp: benches/row.sp benches/seq_cosim.inc build/seq/desfuse_seq_cosim_mf.so
+	mkdir -p build/benches
+	sed 's|desfuse_seq_cosim.so|desfuse_seq_cosim_mf.so|' benches/seq_cosim.inc > build/benches/seq_cosim_mf.inc
+	sed -e '1s|.*|desfuse row 0 read path, sequencer reading minus before plus (generated from benches/row.sp)|' \
+	    -e 's|\$$ROOT/benches/seq_cosim.inc|$$ROOT/build/benches/seq_cosim_mf.inc|' benches/row.sp > $@
 
 tables:
 	$(PYTHON) tools/gmid_sweep.py

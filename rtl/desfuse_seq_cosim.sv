@@ -2,10 +2,12 @@
 
 `timescale 1ns / 1ps
 
-// Split the outputs in two vectors because the Icarus shim of d_cosim handles
-// at most 32 bits in one port. It joins the ports in declaration order, so the
+// Split the outputs in two vectors because the shims of d_cosim handle at most
+// 32 bits in one port. It joins the ports in declaration order, so the
 // instance sees one output list {drive_vec, result_vec}.
-module desfuse_seq_cosim (
+module desfuse_seq_cosim #(
+    parameter bit MINUS_FIRST = 0
+) (
     input  logic [22:0] in_vec,
     output logic [13:0] drive_vec,
     output logic [21:0] result_vec
@@ -22,7 +24,7 @@ module desfuse_seq_cosim (
     // Split the input vector in ngspice node order
     assign {clk, rst_n, en, tmag, bias_ok, colp, coln} = in_vec;
 
-    desfuse_seq seq (
+    desfuse_seq #(.MINUS_FIRST(MINUS_FIRST)) seq (
         .CLK(clk), .RST_N(rst_n), .EN(en), .TMAG(tmag), .BIAS_OK(bias_ok),
         .COLP(colp), .COLN(coln),
         .PWR_ON(pwr_on), .ROW_ON(row_on), .TP(tp), .TN(tn), .TMAG_A(tmag_a),

@@ -10,7 +10,8 @@ xpcgn PC ON VBPC VSS sg13_lv_nmos w=0.3u l=0.13u
 xpcgp PC ONB VBPC VDDA sg13_lv_pmos w=0.3u l=0.13u
 xpcup PC ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-* entropy mirror pair, 1 uA each; 1 um2 sets sigma(Vt) to 2.2 mV a device
+* entropy mirror pair, 1 uA each: W/L 1 needs Vsg 0.551 V at ss, -20 C, and its 1 um2 sets
+* sigma(Vt) to 2.2 mV a device
 xmp1 S1 VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 xmp2 S2 VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 xmc1 IN1 PC S1 VDDA sg13_lv_pmos w=1u l=0.3u
@@ -21,30 +22,31 @@ xcc1 VSS IN1 VSS VSS sg13_lv_nmos w=1u l=0.5u
 xcc2 VSS IN2 VSS VSS sg13_lv_nmos w=1u l=0.5u
 
 * regulated cascodes
-xm41 IN1 G1 D1 VSS sg13_lv_nmos w=1u l=0.3u
+xm41 IN1 G1 D1 VSS sg13_lv_nmos w=1u l=0.3u         ; W/L 3.3 at 1 uA, 0.33 V Vgs at ss
 xm42 IN2 G2 D2 VSS sg13_lv_nmos w=1u l=0.3u
-xm31 G1 D1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xm31 G1 D1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u       ; W/L 1 at 0.5 uA holds D1 near 0.36 V at ss
 xm32 G2 D2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xmb1 B1 VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u
 xmb2 B2 VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u
 xsb1 G1 ONB B1 VDDA sg13_lv_pmos w=0.3u l=0.13u
 xsb2 G2 ONB B2 VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-* neuron input devices in strong inversion, so the common node sits low
+* neuron input devices in strong inversion (W/L 0.3 at 1 uA, gm/ID near 8), so gm1 and the
+* common node's capacitance stay small and the common node sits low
 xm11 D1 VG VSS VSS sg13_lv_nmos w=0.3u l=1u
 xm12 D2 VG VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * common-node level shift, 1 uA diode
-xmls VG VG VC VSS sg13_lv_nmos w=4u l=0.5u
+xmls VG VG VC VSS sg13_lv_nmos w=4u l=0.5u          ; W/L 8 at 1 uA, 0.30 V at ss, -20 C
 xmlb1 L1 VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u
 xmlb2 L1 VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u
 xslb VG ONB L1 VDDA sg13_lv_pmos w=0.3u l=0.13u
 
 * competing followers
-xm21 X1 IN1 VC VSS sg13_lv_nmos w=2u l=0.3u
+xm21 X1 IN1 VC VSS sg13_lv_nmos w=2u l=0.3u         ; W/L 6.7 at 2 uA, 0.33 V at ss before body effect
 xm22 X2 IN2 VC VSS sg13_lv_nmos w=2u l=0.3u
 
-* tail, 8 units of 0.5 uA, switched at its drain
+* tail, 8 units of 0.5 uA (gm/ID 20 at ss, L = 1 um), switched at its drain
 xst VC ON T VSS sg13_lv_nmos w=2u l=0.13u
 xmt1 T VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 xmt2 T VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
