@@ -50,8 +50,10 @@ class Device:
 
 
 def join_continuations(text):
+    """Netlist lines with continuations joined and inline comments (after ';' or '$ ') dropped."""
     lines = []
     for raw in text.splitlines():
+        raw = raw.split(";")[0].split("$ ")[0]
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
         else:
