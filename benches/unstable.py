@@ -74,13 +74,14 @@ def group_deck(header, netlist, group):
 def run_group(folder, header, netlist, group):
     deck = folder / f"unstable_group{group}.sp"
     deck.write_text(group_deck(header, netlist, group))
+    # Keep ngspice's notes apart, because they can land inside an echoed line on a shared stream
     log = folder / f"unstable_group{group}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+    notes = folder / f"unstable_group{group}.err"
+    with open(log, "w") as out, open(notes, "w") as err:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err).returncode
     text = log.read_text(errors="replace")
-    if status != 0 or re.search(r"^Error", text, re.M):
-        raise BenchError(f"ngspice failed on group {group}, see {log}")
+    if status != 0 or re.search(r"^Error", text + notes.read_text(errors="replace"), re.M):
+        raise BenchError(f"ngspice failed on group {group}, see {log} and {notes}")
     print(f"unstable: group {group} done", file=sys.stderr)
     return text
 

@@ -159,6 +159,29 @@ Fix
    None yet. A scratch copy with twice the input compensation reached 58.5 degrees at 100 MHz,
    at the cost of a slower read and a wider dead zone. The trade is left for the corner work.
 
+Reads that miss their DC prediction by a dead zone
+--------------------------------------------------
+
+What failed
+   In the sign-off run of the whole read path, row 0 kept 3 bits against its DC prediction at tt
+   (sample 1), 4 at slow (sample 1), 1 at slow (sample 2) and 1 at fast (sample 2). In every miss
+   one of the three reads had a net imbalance, the DC threshold plus the DC tilt, between 26 and
+   62 nA. Most were cells that should have been kept and came out masked; two were kept with the
+   opposite of a read's predicted sign.
+
+Cause
+   The prediction treats a read as certain once its net imbalance exceeds 0.5 I_lsb (25 nA), the
+   plan's dead-zone budget. In the row a cell needs about 30 to 35 nA at tt, and up to 60 nA at
+   slow, to decide before the end of the 50 ns cycle, so the dead zone is larger than the budget. A tilted read also leaves the floating source
+   node of its tilt device charged, which moves the next read of the same row by an amount of the
+   same order, and the dummies on neuron 2 do not see it.
+
+Fix
+   Not done yet. The tilt LSB must be at least twice the dead zone measured in the row (about
+   120 nA at slow, or a faster cell), and the tilt devices' source nodes must be reset with the cell so that
+   no read inherits charge from the one before. The function rows stay in signoff/pending until
+   then.
+
 Header, bias and tilt converter
 -------------------------------
 

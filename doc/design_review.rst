@@ -31,15 +31,17 @@ reading of the plan and the specification.
      - While ON is low, matched devices pull both input nodes, the common node, the level-shift
        node and O1/O2 to VSS and both booster outputs to VDDA; tilt acts only with ON; rows are
        read in interleaved pairs.
-     - row bench, mismatch-off run at every corner (every cell must come out masked, as the
-       prediction from its DC threshold says); the minus-first order is listed as open
+     - rows balanced_masked and balanced_masked_minus_first (and their TMAG = 7 rows): the
+       mismatch-off runs of the row bench and of its minus-first copy at every corner, where every
+       row 0 cell must come out masked
    * - R3
      - A read below the dead zone looks decided through the restore stage's trip points.
      - major
      - Dual-rail restore stage: a column pair reads (1,0) or (0,1) only when one comparator has
        switched; the sequencer keeps a bit only when all three reads are decided and agree.
      - row bench: each read is predicted 0, 1 or undecided from the DC thresholds with a
-       band of 0.5 I_lsb, and every differing outcome counts in kept_wrong; offset bench
+       band of 0.5 I_lsb, and every differing outcome counts in kept_wrong (the function rows are
+       missed and listed, see the design notes); offset bench
    * - R4
      - A dead reference gives a valid key shared by every die, and TMAG = 0 keeps the natively
        unstable bits.

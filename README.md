@@ -32,7 +32,39 @@ Every figure below is from the schematic with the kit's models (no layout is dra
 names the run that made it. Only `SIGNOFF PASS` is signed off; the rows that are not met yet, and
 the parts not built yet, are listed in `signoff/pending`.
 
-RESULTS_TABLE
+Run: `signoff run signoff/desfuse.toml`, started by `bash .ci/run` in a fresh clone of commit
+dad626d on 2026-12-23, on the schematic netlists with the kit's models (its spec/table.md). Worst
+is the worst value over the corners and mismatch samples that the row names. In that run one
+unstable run (tt, sample 3) stopped on an echoed line that an ngspice note had split; the bench now
+keeps ngspice's notes apart, and a later `signoff sim signoff/desfuse.toml unstable --corner tt
+--samples 4` gave 4% for that sample (tt mean 3.0%).
+
+| Row | Limit | Worst | Unit | Corner | Status |
+|---|---|---|---|---|---|
+| Masked row 0: kept bits that differ from the DC prediction of their cells, typical (transistors) | at most 0 | 3 |  | tt sample 1 | missed on the schematic |
+| Masked row 0: kept bits that differ from the DC prediction of their cells (transistors) | at most 0 | 4 |  | slow sample 1 | missed on the schematic |
+| Enable to masked row valid (transistors) | at most 1000 | 765.47 | ns | tt sample 2 | met on the schematic |
+| Start-up energy per key bit: VDD energy from enable to masked row 0 valid, over its 8 bits (transistors) | at most 25 | 11.807 | pJ | tt sample 2 | met on the schematic |
+| Standby current of the whole analog macro with enable low and IREF left on (transistors) | at most 500 | 42.572 | nA | fast | met on the schematic |
+| Systematic offset: absolute tilt that balances the tile in transient with mismatch off, over the mismatch sigma of the winner threshold | at most 0.1 | 0.001 |  | fast | met on the schematic |
+| Native unstable bits: zero-tilt sign changes across 1.08-1.32 V and -20-105 C at a fixed process corner; 4 samples of 50 cells = 200 instances (transistors) | at most 5 | 5.5 (mean at fast) | % | fast | missed on the schematic (means of four samples: tt 3.0, slow 1.0, fast 5.5; see the note above) |
+| Kept bits that differ from their typical value at any supply and temperature after masking, 2,000 instances of the 64-bit macro (model) | at most 1 |  | % |  | not measured |
+| Model agreement: the model's three-read outcome (0, 1 or masked) equals the transistor reads', from each cell's thresholds at 1.2 V, -20 C and 105 C; 4 samples of 50 cells = 200 instances per corner | at least 95 |  | % |  | not measured |
+| Enable to full 64-bit masked key valid (model and sequencer) | at most 3000 |  | ns |  | not measured |
+| Headroom of the header, mirror and neuron stack: how far VDD falls below the corner's before a neuron input current moves 1% (transistors) | at least 100 | 195.93 | mV | slow | met on the schematic |
+| Header drop, VDD to VDDA, DC plus dynamic, in the decision window of each read, worst (transistors) | at most 30 | 21.251 | mV | fast sample 2 | met on the schematic |
+| Phase margin of every feedback loop (the cell's common-node loop in balance and winner states, each regulated-cascode booster, any bias loop), worst (transistors) | at least 45 | 47.47 | deg | tt | met on the schematic |
+| Self-checking bench of the sequencer around the model: failed checks (Icarus) | at most 0 |  |  |  | not measured |
+| Reset test: outputs unknown or floating after reset (Icarus) | at most 0 |  |  |  | not measured |
+| Sequencer through the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  | not measured |
+| Worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Mean inter-instance Hamming distance of the 64-bit key, 2,000 instances (model) | at least 45, at most 55 |  | % |  | not measured (stretch) |
+| Masked fraction of the 64-bit key, 2,000 instances (model) | at most 10 |  | % |  | not measured (stretch) |
+| Mismatch off, every row 0 cell at balance: bits kept at TMAG = 1, plus-first order (transistors) | at most 0 | 0 |  | tt | met on the schematic |
+| Mismatch off, every row 0 cell at balance: bits kept at TMAG = 7, plus-first order (transistors) | at most 0 | 0 |  | tt | met on the schematic |
+| Mismatch off, every row 0 cell at balance: bits kept at TMAG = 1, minus-first order (transistors) | at most 0 | 0 |  | tt | met on the schematic |
+| Mismatch off, every row 0 cell at balance: bits kept at TMAG = 7, minus-first order (transistors) | at most 0 | 0 |  | tt | met on the schematic |
 
 ## Quick start
 
