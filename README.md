@@ -33,11 +33,10 @@ names the run that made it. Only `SIGNOFF PASS` is signed off; the rows that are
 the parts not built yet, are listed in `signoff/pending`.
 
 Run: `signoff run signoff/desfuse.toml`, started by `bash .ci/run` in a fresh clone of commit
-dad626d on 2026-12-23, on the schematic netlists with the kit's models (its spec/table.md). Worst
-is the worst value over the corners and mismatch samples that the row names. In that run one
-unstable run (tt, sample 3) stopped on an echoed line that an ngspice note had split; the bench now
-keeps ngspice's notes apart, and a later `signoff sim signoff/desfuse.toml unstable --corner tt
---samples 4` gave 4% for that sample (tt mean 3.0%).
+ca8d65c on 2026-12-23 (1761 s on 8 cores), on the schematic netlists with the kit's models (its
+spec/table.md). Worst is the worst value over the corners and mismatch samples that the row names.
+The unstable row is judged on the mean of its four samples: 3.0% at tt, 1.0% at slow and 5.5% at
+fast.
 
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
@@ -47,7 +46,7 @@ keeps ngspice's notes apart, and a later `signoff sim signoff/desfuse.toml unsta
 | Start-up energy per key bit: VDD energy from enable to masked row 0 valid, over its 8 bits (transistors) | at most 25 | 11.807 | pJ | tt sample 2 | met on the schematic |
 | Standby current of the whole analog macro with enable low and IREF left on (transistors) | at most 500 | 42.572 | nA | fast | met on the schematic |
 | Systematic offset: absolute tilt that balances the tile in transient with mismatch off, over the mismatch sigma of the winner threshold | at most 0.1 | 0.001 |  | fast | met on the schematic |
-| Native unstable bits: zero-tilt sign changes across 1.08-1.32 V and -20-105 C at a fixed process corner; 4 samples of 50 cells = 200 instances (transistors) | at most 5 | 5.5 (mean at fast) | % | fast | missed on the schematic (means of four samples: tt 3.0, slow 1.0, fast 5.5; see the note above) |
+| Native unstable bits: zero-tilt sign changes across 1.08-1.32 V and -20-105 C at a fixed process corner; 4 samples of 50 cells = 200 instances (transistors) | at most 5 | 5.5 | % | fast, mean of 4 samples | missed on the schematic |
 | Kept bits that differ from their typical value at any supply and temperature after masking, 2,000 instances of the 64-bit macro (model) | at most 1 |  | % |  | not measured |
 | Model agreement: the model's three-read outcome (0, 1 or masked) equals the transistor reads', from each cell's thresholds at 1.2 V, -20 C and 105 C; 4 samples of 50 cells = 200 instances per corner | at least 95 |  | % |  | not measured |
 | Enable to full 64-bit masked key valid (model and sequencer) | at most 3000 |  | ns |  | not measured |
