@@ -5,7 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/desfuse.toml
 SEQ_SRC := rtl/desfuse_seq_cosim.sv rtl/desfuse_seq.sv
 
-.PHONY: all seq tables read test unit logic cosim signoff clean
+.PHONY: all seq tables read deadzone test unit logic cosim signoff clean
+
+CORNER ?= tt
 
 all: seq
 
@@ -41,8 +43,12 @@ tables:
 	$(PYTHON) tools/sizing_summary.py
 
 read: seq
-	$(SIGNOFF) sim $(CONFIG) row --corner tt --samples 2
-	$(PYTHON) tools/show_row.py build/signoff/desfuse.sim.row/spec/row
+	$(SIGNOFF) sim $(CONFIG) row --corner tt --samples 1
+	$(PYTHON) benches/row_post.py --show build/signoff/desfuse.sim.row/spec/row
+
+# read dead zone of one isolated cell at one corner
+deadzone:
+	$(SIGNOFF) sim $(CONFIG) deadzone --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -204,7 +204,7 @@ end
 print pullup_ua_min pullup_ua_max
 
 * Measure standby, wake-up, read drop and column recovery
-tran 0.1n 1.5u
+tran 0.1n 1.7u
 meas tran i_leak avg i(vam) from=0.3u to=0.6u
 let leak_na = i_leak*1e9
 meas tran i_vdd avg i(vsup) from=0.3u to=0.6u

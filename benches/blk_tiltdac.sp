@@ -62,159 +62,190 @@ xls6 vdda vbst vdda vdda sg13_lv_pmos w=16u l=1u
 xls7 vdda vbst vdda vdda sg13_lv_pmos w=16u l=1u
 cpc vbpc 0 34f
 
-* converter at code 1
-va0_c1 a0_c1s 0 pwl(0 0 100n 0 100.1n {1*vdd})
-ra0_c1 a0_c1s a0_c1 500
-va1_c1 a1_c1s 0 pwl(0 0 100n 0 100.1n {0*vdd})
-ra1_c1 a1_c1s a1_c1 500
-va2_c1 a2_c1s 0 pwl(0 0 100n 0 100.1n {0*vdd})
-ra2_c1 a2_c1s a2_c1 500
-xdac_c1 vdda 0 vbn a0_c1 a1_c1 a2_c1 vtp_c1 vtn_c1 desfuse_tiltdac
-* gate load of 128 tilt sources and 128 tilt sinks
-xlt0_c1 vdda vtp_c1 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt1_c1 vdda vtp_c1 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt2_c1 vdda vtp_c1 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt3_c1 vdda vtp_c1 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt4_c1 vdda vtp_c1 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt5_c1 vdda vtp_c1 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt6_c1 vdda vtp_c1 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt7_c1 vdda vtp_c1 vdda vdda sg13_lv_pmos w=8u l=4u
-xlk0_c1 0 vtn_c1 0 0 sg13_lv_nmos w=8u l=4u
-xlk1_c1 0 vtn_c1 0 0 sg13_lv_nmos w=8u l=4u
-xlk2_c1 0 vtn_c1 0 0 sg13_lv_nmos w=8u l=4u
-xlk3_c1 0 vtn_c1 0 0 sg13_lv_nmos w=8u l=4u
-xlk4_c1 0 vtn_c1 0 0 sg13_lv_nmos w=8u l=4u
-xlk5_c1 0 vtn_c1 0 0 sg13_lv_nmos w=8u l=4u
-xlk6_c1 0 vtn_c1 0 0 sg13_lv_nmos w=8u l=4u
-xlk7_c1 0 vtn_c1 0 0 sg13_lv_nmos w=8u l=4u
-* cell tilt devices, drains at the neuron input level
-vps_c1 ps_c1 0 0.55
-xps_c1 ps_c1 vtp_c1 vdda vdda sg13_lv_pmos w=0.5u l=4u
-vns_c1 ns_c1 0 0.55
-xns_c1 ns_c1 vtn_c1 0 0 sg13_lv_nmos w=0.5u l=4u
+* converter, code set by b0 to b2 when VDDA rises
+.param b0=1 b1=0 b2=0
+va0 a0s 0 pwl(0 0 100n 0 100.1n {b0*vdd})
+ra0 a0s a0 500
+va1 a1s 0 pwl(0 0 100n 0 100.1n {b1*vdd})
+ra1 a1s a1 500
+va2 a2s 0 pwl(0 0 100n 0 100.1n {b2*vdd})
+ra2 a2s a2 500
+vidac vdda vddac 0
+xdac vddac 0 vbn a0 a1 a2 vtp vtn desfuse_tiltdac
 
-* converter at code 7
-va0_c7 a0_c7s 0 pwl(0 0 100n 0 100.1n {1*vdd})
-ra0_c7 a0_c7s a0_c7 500
-va1_c7 a1_c7s 0 pwl(0 0 100n 0 100.1n {1*vdd})
-ra1_c7 a1_c7s a1_c7 500
-va2_c7 a2_c7s 0 pwl(0 0 100n 0 100.1n {1*vdd})
-ra2_c7 a2_c7s a2_c7 500
-xdac_c7 vdda 0 vbn a0_c7 a1_c7 a2_c7 vtp_c7 vtn_c7 desfuse_tiltdac
-* gate load of 128 tilt sources and 128 tilt sinks
-xlt0_c7 vdda vtp_c7 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt1_c7 vdda vtp_c7 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt2_c7 vdda vtp_c7 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt3_c7 vdda vtp_c7 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt4_c7 vdda vtp_c7 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt5_c7 vdda vtp_c7 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt6_c7 vdda vtp_c7 vdda vdda sg13_lv_pmos w=8u l=4u
-xlt7_c7 vdda vtp_c7 vdda vdda sg13_lv_pmos w=8u l=4u
-xlk0_c7 0 vtn_c7 0 0 sg13_lv_nmos w=8u l=4u
-xlk1_c7 0 vtn_c7 0 0 sg13_lv_nmos w=8u l=4u
-xlk2_c7 0 vtn_c7 0 0 sg13_lv_nmos w=8u l=4u
-xlk3_c7 0 vtn_c7 0 0 sg13_lv_nmos w=8u l=4u
-xlk4_c7 0 vtn_c7 0 0 sg13_lv_nmos w=8u l=4u
-xlk5_c7 0 vtn_c7 0 0 sg13_lv_nmos w=8u l=4u
-xlk6_c7 0 vtn_c7 0 0 sg13_lv_nmos w=8u l=4u
-xlk7_c7 0 vtn_c7 0 0 sg13_lv_nmos w=8u l=4u
-* cell tilt devices, drains at the neuron input level
-vps_c7 ps_c7 0 0.55
-xps_c7 ps_c7 vtp_c7 vdda vdda sg13_lv_pmos w=0.5u l=4u
-vns_c7 ns_c7 0 0.55
-xns_c7 ns_c7 vtn_c7 0 0 sg13_lv_nmos w=0.5u l=4u
+* gates of 128 tilt sources and 128 tilt sinks, lumped, with the wiring
+xtp0 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
+xtp1 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
+xtp2 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
+xtp3 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
+xtp4 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
+xtp5 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
+xtp6 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
+xtp7 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
+cwp vtp 0 150f
+xtn0 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
+xtn1 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
+xtn2 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
+xtn3 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
+xtn4 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
+xtn5 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
+xtn6 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
+xtn7 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
+cwn vtn 0 150f
 
-* converter stepped through the codes at DC, on its own supply and bias
-vsup_s vdda_s 0 {vdd-0.015}
-iref_s 0 iref_s 2u
-rhost_s iref_s 0 10meg
-xbias_s vdda_s 0 iref_s vbp_s vbpc_s vbn_s vbnc_s vbst_s ok_s desfuse_bias
-va0_s a0_ss 0 0
-ra0_s a0_ss a0_s 500
-va1_s a1_ss 0 0
-ra1_s a1_ss a1_s 500
-va2_s a2_ss 0 0
-ra2_s a2_ss a2_s 500
-xdac_s vdda_s 0 vbn_s a0_s a1_s a2_s vtp_s vtn_s desfuse_tiltdac
-* cell tilt devices, drains at the neuron input level
-vps_s ps_s 0 0.55
-xps_s ps_s vtp_s vdda_s vdda_s sg13_lv_pmos w=0.5u l=4u
-vns_s ns_s 0 0.55
-xns_s ns_s vtn_s 0 0 sg13_lv_nmos w=0.5u l=4u
+* one cell tilt source and sink with their switches, drains at the neuron input level
+xpsw psw 0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xps ps vtp psw vdda sg13_lv_pmos w=0.3u l=2u
+vps ps 0 0.55
+xnsw nsw vdda 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xns ns vtn nsw 0 sg13_lv_nmos w=0.3u l=2u
+vns ns 0 0.55
+
+* cell sink unit under the cell cascode, the current the converter copies
+vun un 0 0.6
+xunc un vbnc unx 0 sg13_lv_nmos w=0.25u l=0.5u
+xunu unx vbn 0 0 sg13_lv_nmos w=0.5u l=1u
 
 .options method=gear reltol=1e-4
-.save v(vdda) v(vdda_s) i(vps_c1) i(vns_c1) i(vps_c7) i(vns_c7) i(vps_s) i(vns_s)
+.save v(vdda) v(vbn) v(vtp) v(vtn) i(vps) i(vns) i(vidac) i(vun)
 .control
 set num_threads=1
-* step the DC converter through the codes
 let lin_err_pct = 0
+let dac_err_pct = 0
+let i_unit_na = 0
+let match_err_pct = 0
+let settle_max_ns = 0
 let monotonic = 1
 let ps_last = 0
 let ns_last = 0
-op
-let vtmp = v(vdda_s)
-set vhs = "$&vtmp"
+* results live in the constants plot, because every run opens a new plot
+let src_1 = 0
+let snk_1 = 0
+let stl_1 = 0
+let ivd_1 = 0
+let src_2 = 0
+let snk_2 = 0
+let stl_2 = 0
+let ivd_2 = 0
+let src_3 = 0
+let snk_3 = 0
+let stl_3 = 0
+let ivd_3 = 0
+let src_4 = 0
+let snk_4 = 0
+let stl_4 = 0
+let ivd_4 = 0
+let src_5 = 0
+let snk_5 = 0
+let stl_5 = 0
+let ivd_5 = 0
+let src_6 = 0
+let snk_6 = 0
+let stl_6 = 0
+let ivd_6 = 0
+let src_7 = 0
+let snk_7 = 0
+let stl_7 = 0
+let ivd_7 = 0
 foreach k 1 2 3 4 5 6 7
+ echo wake-up at code $k
  let b0 = $k % 2
  let b1 = floor($k/2) % 2
  let b2 = floor($k/4) % 2
- alter va0_s dc = 0
- alter va1_s dc = 0
- alter va2_s dc = 0
- if b0 > 0
-  alter va0_s dc = $vhs
+ alterparam b0 = $&b0
+ alterparam b1 = $&b1
+ alterparam b2 = $&b2
+ reset
+ tran 0.5n 1.6u
+ meas tran t_up when v(vdda)=0.5 rise=1
+ let ip = i(vps)
+ let in = -i(vns)
+ let iv = i(vidac)
+ meas tran fp find ip at=1.6u
+ meas tran fn find in at=1.6u
+ meas tran fv avg iv from=1.4u to=1.6u
+ meas tran fu find i(vun) at=1.6u
+ let step = -fu*40e-9/0.5e-6
+ let late = time gt t_up
+ let outside = (abs(ip/fp-1) gt 0.02) + (abs(in/fn-1) gt 0.02) gt 0
+ let settle = (vecmax(time*outside*late)-t_up)*1e9
+ let src_$k = fp*1e9
+ let snk_$k = fn*1e9
+ let stl_$k = settle
+ let ivd_$k = fv*1e6
+ echo code $k done
+ let e = 100*abs(fp/(40e-9*$k)-1)
+ if e > lin_err_pct
+  let lin_err_pct = e
  end
- if b1 > 0
-  alter va1_s dc = $vhs
+ let e = 100*abs(fn/(40e-9*$k)-1)
+ if e > lin_err_pct
+  let lin_err_pct = e
  end
- if b2 > 0
-  alter va2_s dc = $vhs
+ let e = 100*abs(fp/(step*$k)-1)
+ if e > dac_err_pct
+  let dac_err_pct = e
  end
- op
- let ips = i(vps_s)
- let ins = -i(vns_s)
- let eps = 100*abs(ips/(50e-9*$k)-1)
- let ens = 100*abs(ins/(50e-9*$k)-1)
- if eps > lin_err_pct
- let lin_err_pct = eps
+ let e = 100*abs(fn/(step*$k)-1)
+ if e > dac_err_pct
+  let dac_err_pct = e
  end
- if ens > lin_err_pct
- let lin_err_pct = ens
+ let i_unit_na = -fu*1e9
+ let e = 100*abs(fn/fp-1)
+ if e > match_err_pct
+  let match_err_pct = e
  end
- if ips <= ps_last
- let monotonic = 0
+ if settle > settle_max_ns
+  let settle_max_ns = settle
  end
- if ins <= ns_last
- let monotonic = 0
+ if fp <= ps_last
+  let monotonic = 0
  end
- let ps_last = ips
- let ns_last = ins
+ if fn <= ns_last
+  let monotonic = 0
+ end
+ let ps_last = fp
+ let ns_last = fn
 end
-print lin_err_pct
-print monotonic
-tran 0.5n 2.5u
-let ip1 = i(vps_c1)
-let in1 = -i(vns_c1)
-let ip7 = i(vps_c7)
-let in7 = -i(vns_c7)
-meas tran fp1 find ip1 at=2.45u
-meas tran fn1 find in1 at=2.45u
-meas tran fp7 find ip7 at=2.45u
-meas tran fn7 find in7 at=2.45u
-meas tran t_up when v(vdda)=0.5 rise=1
-let t1 = time*((abs(ip1/fp1-1) gt 0.01) + (abs(in1/fn1-1) gt 0.01) gt 0)
-let t7 = time*((abs(ip7/fp7-1) gt 0.01) + (abs(in7/fn7-1) gt 0.01) gt 0)
-let settle_code1_ns = (vecmax(t1)-t_up)*1e9
-let settle_code7_ns = (vecmax(t7)-t_up)*1e9
-let i_tilt_src_1_na = fp1*1e9
-let i_tilt_snk_1_na = fn1*1e9
-let i_tilt_src_7_na = fp7*1e9
-let i_tilt_snk_7_na = fn7*1e9
-print i_tilt_src_1_na
-print i_tilt_snk_1_na
-print i_tilt_src_7_na
-print i_tilt_snk_7_na
+let i_tilt_src_1_na = src_1
+let i_tilt_snk_1_na = snk_1
+print i_tilt_src_1_na i_tilt_snk_1_na
+let i_tilt_src_2_na = src_2
+let i_tilt_snk_2_na = snk_2
+print i_tilt_src_2_na i_tilt_snk_2_na
+let i_tilt_src_3_na = src_3
+let i_tilt_snk_3_na = snk_3
+print i_tilt_src_3_na i_tilt_snk_3_na
+let i_tilt_src_4_na = src_4
+let i_tilt_snk_4_na = snk_4
+print i_tilt_src_4_na i_tilt_snk_4_na
+let i_tilt_src_5_na = src_5
+let i_tilt_snk_5_na = snk_5
+print i_tilt_src_5_na i_tilt_snk_5_na
+let i_tilt_src_6_na = src_6
+let i_tilt_snk_6_na = snk_6
+print i_tilt_src_6_na i_tilt_snk_6_na
+let i_tilt_src_7_na = src_7
+let i_tilt_snk_7_na = snk_7
+print i_tilt_src_7_na i_tilt_snk_7_na
+let settle_code1_ns = stl_1
 print settle_code1_ns
+let settle_code2_ns = stl_2
+print settle_code2_ns
+let settle_code3_ns = stl_3
+print settle_code3_ns
+let settle_code4_ns = stl_4
+print settle_code4_ns
+let settle_code5_ns = stl_5
+print settle_code5_ns
+let settle_code6_ns = stl_6
+print settle_code6_ns
+let settle_code7_ns = stl_7
 print settle_code7_ns
+let i_vdda_1_ua = ivd_1
+print i_vdda_1_ua
+let i_vdda_7_ua = ivd_7
+print i_vdda_7_ua
+print i_unit_na lin_err_pct dac_err_pct match_err_pct settle_max_ns monotonic
 .endc
 .end

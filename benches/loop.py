@@ -19,7 +19,7 @@ KIT_DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 KIT_PINS = ("d", "g", "s", "b")
 WINNER_CURRENT = 300e-9
 SWEEP = "dec 40 1 1e12"
-MAX_PARALLEL_RUNS = 2
+MAX_PARALLEL_RUNS = 1
 RUN_MINUTES = 5
 INJECTED_CURRENT = 1.0
 
@@ -384,7 +384,7 @@ def main():
         broken_file.write_text(broken_subckt(ports, body, devices, cut, probe))
         decks[name] = (loop_deck(header, netlist, broken_file.name, winner, name), required)
 
-    # Run two at a time
+    # Run one at a time
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL_RUNS) as pool:
         futures = {name: pool.submit(measure, run_dir, name, deck) for name, (deck, _) in decks.items()}
         margins = {name: future.result() for name, future in futures.items()}

@@ -21,6 +21,7 @@ CELL_PROBES = ("xcell.in1", "xcell.in2")
 
 ON_DELAY = 10e-9
 ON_EDGE = 1e-9
+READ_TIME = 50e-9
 SAMPLE_AFTER_ON = 45e-9
 TRAN_STEP = 0.01e-9
 TRAN_MAX_STEP = 0.2e-9
@@ -34,7 +35,7 @@ THRESHOLD_RANGE = 600e-9
 COARSE_STEP = 20e-9
 FINE_STEP = 0.5e-9
 
-MAX_PARALLEL_RUNS = 2
+MAX_PARALLEL_RUNS = 1
 COMMAND_SECONDS = 300
 DONE_MARKER = "offset-bench-command-done"
 
@@ -146,14 +147,12 @@ iref 0 iref 2u
 rref iref 0 10meg
 cref iref 0 0.5p
 xbias vdda 0 iref vbp vbpc vbn vbnc vbst bias_ok desfuse_bias
-
-* tilt switches off
-vtpin tp 0 0
-vtnin tn 0 0
 """
 
 
 def tile_deck(header_file, netlist):
+    first = ON_DELAY
+    second = ON_DELAY + 2 * READ_TIME
     return supply_lines(header_file, netlist) + f"""
 * tilt DAC at its least code
 vtmag0 tmag0 0 {{vdd}}
@@ -161,22 +160,33 @@ vtmag1 tmag1 0 0
 vtmag2 tmag2 0 0
 xtilt vdda 0 vbn tmag0 tmag1 tmag2 vtp vtn desfuse_tiltdac
 
+* Read once with the prior tilt, rest a cycle, then read at zero tilt. The prior read is
+* plus when prior is 1 and minus when it is -1, so the search sees the history of either.
+.param prior=1
+vtpin tpsource 0 pulse(0 {{vdd*(1+prior)/2}} {first - ON_EDGE:g} {ON_EDGE:g} {ON_EDGE:g} {READ_TIME:g} 1)
+vtnin tnsource 0 pulse(0 {{vdd*(1-prior)/2}} {first - ON_EDGE:g} {ON_EDGE:g} {ON_EDGE:g} {READ_TIME:g} 1)
+rtp tpsource tp 1k
+rtn tnsource tn 1k
+
 * tile, columns pulled up to the supply
 .include {TILE}
-von onsource 0 pulse(0 {{vdd}} {ON_DELAY:g} {ON_EDGE:g} {ON_EDGE:g} 1 2)
+von onsource 0 pulse(0 {{vdd}} {first:g} {ON_EDGE:g} {ON_EDGE:g} {READ_TIME - ON_EDGE:g} {2 * READ_TIME:g})
 ron onsource on 1k
 x1 vdda 0 vbp vbpc vbn vbnc vbst vtp vtn on tp tn colpa colna colpb colnb desfuse_tile
 rcolpa colpa vdda 100k
 rcolna colna vdda 100k
 rcolpb colpb vdda 100k
 rcolnb colnb vdda 100k
-itilt 0 {TILE_PROBES[0]} {{tilt}}
+itilt 0 {TILE_PROBES[0]} pwl(0 0 {second - ON_EDGE:g} 0 {second:g} {{tilt}})
 .end
 """
 
 
 def cell_deck(header_file, netlist):
     return supply_lines(header_file, netlist) + f"""
+* tilt switches off
+vtpin tp 0 0
+vtnin tn 0 0
 * Hold the tilt gates at their off levels instead of on the DAC: the tilt switches are off,
 * so the DAC does not bear on the threshold, and it would cost a quarter of each run.
 vtpoff vtp vdda 0
@@ -280,12 +290,15 @@ def read_sweep(path):
 
 # Balancing tilt in transient
 
-def balancing_tilt(run_dir, header, netlist):
+def balancing_tilt(run_dir, header, netlist, prior):
+    name = "plus" if prior > 0 else "minus"
     header_file = run_dir / "header_nominal.spice"
     header_file.write_text(nominal_header(Path(header).read_text()))
-    (run_dir / "offset_tran.sp").write_text(tile_deck(header_file.name, netlist))
-    session = Session(run_dir, "offset_tran.sp")
-    stop = ON_DELAY + SAMPLE_AFTER_ON
+    deck_name = f"offset_tran_{name}.sp"
+    (run_dir / deck_name).write_text(tile_deck(header_file.name, netlist))
+    session = Session(run_dir, deck_name)
+    session.command(f"alterparam prior={prior}")
+    stop = ON_DELAY + 2 * READ_TIME + SAMPLE_AFTER_ON
 
     def sampled_difference(tilt):
         session.command(f"alterparam tilt={tilt:.6e}")
@@ -293,17 +306,17 @@ def balancing_tilt(run_dir, header, netlist):
         session.command(f"tran {TRAN_STEP:g} {stop:g} 0 {TRAN_MAX_STEP:g}")
         session.command(f"let difference = v({TILE_PROBES[0]}) - v({TILE_PROBES[1]})")
         difference = session.value("difference[length(difference) - 1]")
-        progress(f"tilt {tilt * 1e9:+.3f} nA, difference {difference * 1e3:+.3f} mV at the sample")
+        progress(f"after {name}: tilt {tilt * 1e9:+.3f} nA, difference {difference * 1e3:+.3f} mV at the sample")
         return difference
 
     try:
         tilt, evaluations = bisect_sign_change(sampled_difference, -TILT_RANGE, TILT_RANGE, TILT_RESOLUTION,
                                                BISECTION_LIMIT)
     except ValueError as error:
-        raise SimulationError(f"balancing tilt: {error}") from None
+        raise SimulationError(f"balancing tilt after {name}: {error}") from None
     finally:
         session.close()
-    progress(f"balancing tilt {tilt * 1e9:+.2f} nA after {evaluations} transients")
+    progress(f"balancing tilt after {name} {tilt * 1e9:+.2f} nA after {evaluations} transients")
     return tilt
 
 
@@ -347,21 +360,24 @@ def main():
     run_dir.mkdir(parents=True, exist_ok=True)
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}")
 
-    # Run search and draws two at a time, dropping queued runs after a failure
+    # Run the search and the draws one at a time, dropping queued runs after a failure
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL_RUNS) as pool:
-        tilt = pool.submit(balancing_tilt, run_dir, header, netlist)
+        tilts = [pool.submit(balancing_tilt, run_dir, header, netlist, prior) for prior in (1, -1)]
         draws = [pool.submit(dc_threshold, run_dir, header, netlist, seed) for seed in SEEDS]
         try:
             thresholds = np.array([draw.result() for draw in draws])
-            balance = tilt.result()
+            after_plus, after_minus = (tilt.result() for tilt in tilts)
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
 
-    # Report the offset over sigma
+    # Report the larger offset of the two histories over sigma
     sigma = float(np.std(thresholds, ddof=1))
-    offset = -balance
+    offset = -max(after_plus, after_minus, key=abs)
     progress(f"mean DC threshold {np.mean(thresholds) * 1e9:+.2f} nA over {len(thresholds)} draws")
+    print(f"offset_after_plus_na = {-after_plus * 1e9:.3f}")
+    print(f"offset_after_minus_na = {-after_minus * 1e9:.3f}")
+    print(f"offset_resolution_na = {TILT_RESOLUTION * 1e9:.3f}")
     print(f"offset_na = {offset * 1e9:.3f}")
     print(f"sigma_na = {sigma * 1e9:.3f}")
     print(f"offset_over_sigma = {abs(offset) / sigma:.4f}")

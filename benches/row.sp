@@ -25,9 +25,10 @@ rtm2 tm2_src TMAG2 1k
 rtm1 tm1_src TMAG1 1k
 rtm0 tm0_src TMAG0 1k
 
-* host reference, 2 uA with 10 Mohm and 0.5 pF, present while EN is high
-iref_host 0 IREF pwl(0 0 60n 0 70n 2u 1000n 2u 1010n 0 1200n 0 1210n 2u)
-iref_dc 0 IREF dc 0
+* host reference, 2 uA with 10 Mohm and 0.5 pF, present while EN is high; the threshold run
+* sources it as soon as the forced controls ramp up instead
+vhost_reference host_reference 0 pwl(0 0 60n 0 70n 1 1000n 1 1010n 0 1200n 0 1210n 1)
+biref_host 0 IREF i=2u*(v(host_reference)*(1-v(reference_on)) + v(power_ramp)*v(reference_on))
 rref IREF 0 10meg
 cref IREF 0 0.5p
 
@@ -41,31 +42,38 @@ xseq VDD 0 CLK RST_N EN TMAG2 TMAG1 TMAG0 BIAS_OK
 + ROW_MASK7 ROW_MASK6 ROW_MASK5 ROW_MASK4 ROW_MASK3 ROW_MASK2 ROW_MASK1 ROW_MASK0
 + KEY_VALID KEY_ERR desfuse_seq_drv vdd={vdd}
 
-* operating-point forcing for the threshold sweeps; links are 1 mohm and forces open in the transient
+* forcing for the threshold run; the links are 1 mohm and the forces open in the read
+* The forced-high controls ramp up over 100 ns with power_ramp, so that the run starts from a
+* macro that is off, whose operating point converges, and powers up in the transient. Row 0
+* turns on later with a 1 ns edge, as in a read. Faster power ramps, and a row that ramped on
+* with them, stopped at slow with a time step too small.
+vpower_ramp power_ramp 0 pwl(0 0 20n 0 120n 1)
+vrow_ramp row_ramp 0 pwl(0 0 400n 0 401n 1)
+vreference_on reference_on 0 dc 0
+bhigh_force HIGH_F 0 v=v(power_ramp)*v(vdd_pkg)
+brow_force ROW_F 0 v=v(row_ramp)*v(vdd_pkg)
 rlink_pwr_on PWR_ON_Q PWR_ON 1m
-rhigh_pwr_on VDD PWR_ON 1e12
-rlow_pwr_on PWR_ON 0 1e12
+rforce_pwr_on HIGH_F PWR_ON 1e12
 rlink_row_on0 ROW_ON0_Q ROW_ON0 1m
-rhigh_row_on0 VDD ROW_ON0 1e12
-rlow_row_on0 ROW_ON0 0 1e12
+rforce_row_on0 ROW_F ROW_ON0 1e12
 rlink_row_on1 ROW_ON1_Q ROW_ON1 1m
-rhigh_row_on1 VDD ROW_ON1 1e12
 rlow_row_on1 ROW_ON1 0 1e12
-rlink_tp TP_Q TP 1m
-rhigh_tp VDD TP 1e12
-rlow_tp TP 0 1e12
-rlink_tn TN_Q TN 1m
-rhigh_tn VDD TN 1e12
-rlow_tn TN 0 1e12
 rlink_tmag_a2 TMAG_A2_Q TMAG_A2 1m
-rhigh_tmag_a2 VDD TMAG_A2 1e12
 rlow_tmag_a2 TMAG_A2 0 1e12
 rlink_tmag_a1 TMAG_A1_Q TMAG_A1 1m
-rhigh_tmag_a1 VDD TMAG_A1 1e12
 rlow_tmag_a1 TMAG_A1 0 1e12
 rlink_tmag_a0 TMAG_A0_Q TMAG_A0 1m
-rhigh_tmag_a0 VDD TMAG_A0 1e12
-rlow_tmag_a0 TMAG_A0 0 1e12
+rforce_tmag_a0 HIGH_F TMAG_A0 1e12
+
+* tilt of the threshold run: minus, then zero, then plus; TP follows the control above zero and
+* TN below it
+vtilt_control tilt_control 0 pwl(0 -1 1200n -1 1201n 0 1800n 0 1801n 1)
+rlink_tp TP_Q TP 1m
+rforce_tp TP_F TP 1e12
+rlink_tn TN_Q TN 1m
+rforce_tn TN_F TN 1e12
+btp_force TP_F 0 v=max(v(tilt_control), 0)*v(vdd_pkg)
+btn_force TN_F 0 v=max(-v(tilt_control), 0)*v(vdd_pkg)
 
 * analog macro, rows 0 and 1 and column 0 in transistors
 xheader VDD VDDA PWR_ON COLP0 COLP1 COLP2 COLP3 COLP4 COLP5 COLP6 COLP7 COLN0 COLN1 COLN2 COLN3 COLN4 COLN5 COLN6 COLN7 BIAS_OK 0 desfuse_header
@@ -87,22 +95,22 @@ xcol7 VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ROW_ON7 TP TN O7P O7N desfuse_cell
 xrst7 VDDA 0 O7P O7N ROW_ON7 COLP0 COLN0 desfuse_restore
 
 * off cells of rows 2 to 7, columns 1 to 7, as their measured off-state load plus 20%
-* (per cell at tt: VBP 21 fF, VBN 67 fF, VBNC 12 fF, VBST 21 fF, VTP 38 fF, VTN 40 fF, ON 8 fF,
+* (per cell at tt: VBP 0.9 fF, VBN 53 fF, VBNC 12 fF, VBST 20 fF, VTP 2.5 fF, VTN 2.2 fF, ON 9.2 fF,
 * TP and TN 0.8 fF, column 0.8 fF a restore stage; 42 cells)
-cload_vbp VBP 0 1.06p
-cload_vbn VBN 0 3.38p
-cload_vbnc VBNC 0 0.6p
-cload_vbst VBST 0 1.06p
-cload_vtp VTP 0 1.92p
-cload_vtn VTN 0 2.02p
+cload_vbp VBP 0 45f
+cload_vbn VBN 0 2.67p
+cload_vbnc VBNC 0 0.59p
+cload_vbst VBST 0 1.01p
+cload_vtp VTP 0 0.13p
+cload_vtn VTN 0 0.11p
 cload_tp TP 0 40f
 cload_tn TN 0 40f
-cload_on2 ROW_ON2 0 67f
-cload_on3 ROW_ON3 0 67f
-cload_on4 ROW_ON4 0 67f
-cload_on5 ROW_ON5 0 67f
-cload_on6 ROW_ON6 0 67f
-cload_on7 ROW_ON7 0 67f
+cload_on2 ROW_ON2 0 88f
+cload_on3 ROW_ON3 0 88f
+cload_on4 ROW_ON4 0 88f
+cload_on5 ROW_ON5 0 88f
+cload_on6 ROW_ON6 0 88f
+cload_on7 ROW_ON7 0 88f
 cload_colp1 COLP1 0 6f
 cload_coln1 COLN1 0 6f
 cload_colp2 COLP2 0 6f
@@ -163,97 +171,102 @@ bnull5 0 xrow0.xtile2.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile2.xcellb.in2)-v(xr
 bnull6 0 xrow0.xtile3.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcella.in2)-v(xrow0.xtile3.xcella.in1))
 bnull7 0 xrow0.xtile3.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcellb.in2)-v(xrow0.xtile3.xcellb.in1))
 
-.save v(vdd_pkg) v(HALF) v(VDD) v(VDDA) v(EN) v(ROW_VALID) v(ROW_ON0) v(ROW_ON1) v(PWR_ON) v(BIAS_OK) i(vsup)
+* Bleed VDDA by 1 Gohm, at most 1.3 nA. With the header off nothing else defines VDDA, and the
+* operating point of the read transient failed at slow without it.
+rbleed VDDA 0 1g
+
+.save v(vdd_pkg) v(HALF) v(VDD) v(VDDA) v(VBP) v(VBPC) v(EN) v(ROW_VALID) v(ROW_ON0) v(ROW_ON1) v(PWR_ON) v(BIAS_OK) i(vsup)
 + v(xrow0.xtile0.xcella.in1) v(xrow0.xtile0.xcella.in2) v(xrow0.xtile0.xcellb.in1) v(xrow0.xtile0.xcellb.in2) v(xrow0.xtile1.xcella.in1) v(xrow0.xtile1.xcella.in2) v(xrow0.xtile1.xcellb.in1) v(xrow0.xtile1.xcellb.in2) v(xrow0.xtile2.xcella.in1) v(xrow0.xtile2.xcella.in2) v(xrow0.xtile2.xcellb.in1) v(xrow0.xtile2.xcellb.in2) v(xrow0.xtile3.xcella.in1) v(xrow0.xtile3.xcella.in2) v(xrow0.xtile3.xcellb.in1) v(xrow0.xtile3.xcellb.in2)
 + v(ROW_DATA0) v(ROW_MASK0) v(ROW_DATA1) v(ROW_MASK1) v(ROW_DATA2) v(ROW_MASK2) v(ROW_DATA3) v(ROW_MASK3) v(ROW_DATA4) v(ROW_MASK4) v(ROW_DATA5) v(ROW_MASK5) v(ROW_DATA6) v(ROW_MASK6) v(ROW_DATA7) v(ROW_MASK7)
 
 .control
 set num_threads=1
 
-* force row 0 on, row 1 off, no tilt, TMAG_A = 1, reference on
-alter iref_dc = 2u
+* force row 0 on, row 1 off, TMAG_A = 1, reference on
+alter vreference_on dc = 1
 alter rlink_pwr_on 1e12
-alter rhigh_pwr_on 1m
+alter rforce_pwr_on 1m
 alter rlink_row_on0 1e12
-alter rhigh_row_on0 1m
+alter rforce_row_on0 1m
 alter rlink_row_on1 1e12
 alter rlow_row_on1 1m
 alter rlink_tp 1e12
-alter rlow_tp 1m
+alter rforce_tp 1m
 alter rlink_tn 1e12
-alter rlow_tn 1m
+alter rforce_tn 1m
 alter rlink_tmag_a2 1e12
 alter rlow_tmag_a2 1m
 alter rlink_tmag_a1 1e12
 alter rlow_tmag_a1 1m
 alter rlink_tmag_a0 1e12
-alter rhigh_tmag_a0 1m
+alter rforce_tmag_a0 1m
 
-* null every row 0 cell at zero, plus and minus tilt; the loop current is the threshold
-alter vnull = 1
-op
+* null every row 0 cell at minus, zero and plus tilt; the loop current is the threshold
+* Operating points of the nulled row failed in gmin and source stepping at slow and fell back to
+* transient ones of tens of minutes, so the row powers up and is nulled in a transient instead,
+* with 1.2 us for the bias and the converter to settle and 0.6 us at each further tilt.
+alter vnull dc = 1
+tran 0.5n 2400n 0 2n
 let b = 1e6*(v(xrow0.xtile0.xcella.in2)-v(xrow0.xtile0.xcella.in1))
-set z0 = "$&b"
+meas tran m0 find b at=1195n
+meas tran z0 find b at=1795n
+meas tran p0 find b at=2395n
+set z0 = "$&z0"
+set p0 = "$&p0"
+set m0 = "$&m0"
 let b = 1e6*(v(xrow0.xtile0.xcellb.in2)-v(xrow0.xtile0.xcellb.in1))
-set z1 = "$&b"
+meas tran m1 find b at=1195n
+meas tran z1 find b at=1795n
+meas tran p1 find b at=2395n
+set z1 = "$&z1"
+set p1 = "$&p1"
+set m1 = "$&m1"
 let b = 1e6*(v(xrow0.xtile1.xcella.in2)-v(xrow0.xtile1.xcella.in1))
-set z2 = "$&b"
+meas tran m2 find b at=1195n
+meas tran z2 find b at=1795n
+meas tran p2 find b at=2395n
+set z2 = "$&z2"
+set p2 = "$&p2"
+set m2 = "$&m2"
 let b = 1e6*(v(xrow0.xtile1.xcellb.in2)-v(xrow0.xtile1.xcellb.in1))
-set z3 = "$&b"
+meas tran m3 find b at=1195n
+meas tran z3 find b at=1795n
+meas tran p3 find b at=2395n
+set z3 = "$&z3"
+set p3 = "$&p3"
+set m3 = "$&m3"
 let b = 1e6*(v(xrow0.xtile2.xcella.in2)-v(xrow0.xtile2.xcella.in1))
-set z4 = "$&b"
+meas tran m4 find b at=1195n
+meas tran z4 find b at=1795n
+meas tran p4 find b at=2395n
+set z4 = "$&z4"
+set p4 = "$&p4"
+set m4 = "$&m4"
 let b = 1e6*(v(xrow0.xtile2.xcellb.in2)-v(xrow0.xtile2.xcellb.in1))
-set z5 = "$&b"
+meas tran m5 find b at=1195n
+meas tran z5 find b at=1795n
+meas tran p5 find b at=2395n
+set z5 = "$&z5"
+set p5 = "$&p5"
+set m5 = "$&m5"
 let b = 1e6*(v(xrow0.xtile3.xcella.in2)-v(xrow0.xtile3.xcella.in1))
-set z6 = "$&b"
+meas tran m6 find b at=1195n
+meas tran z6 find b at=1795n
+meas tran p6 find b at=2395n
+set z6 = "$&z6"
+set p6 = "$&p6"
+set m6 = "$&m6"
 let b = 1e6*(v(xrow0.xtile3.xcellb.in2)-v(xrow0.xtile3.xcellb.in1))
-set z7 = "$&b"
-
-alter rlow_tp 1e12
-alter rhigh_tp 1m
-op
-let b = 1e6*(v(xrow0.xtile0.xcella.in2)-v(xrow0.xtile0.xcella.in1))
-set p0 = "$&b"
-let b = 1e6*(v(xrow0.xtile0.xcellb.in2)-v(xrow0.xtile0.xcellb.in1))
-set p1 = "$&b"
-let b = 1e6*(v(xrow0.xtile1.xcella.in2)-v(xrow0.xtile1.xcella.in1))
-set p2 = "$&b"
-let b = 1e6*(v(xrow0.xtile1.xcellb.in2)-v(xrow0.xtile1.xcellb.in1))
-set p3 = "$&b"
-let b = 1e6*(v(xrow0.xtile2.xcella.in2)-v(xrow0.xtile2.xcella.in1))
-set p4 = "$&b"
-let b = 1e6*(v(xrow0.xtile2.xcellb.in2)-v(xrow0.xtile2.xcellb.in1))
-set p5 = "$&b"
-let b = 1e6*(v(xrow0.xtile3.xcella.in2)-v(xrow0.xtile3.xcella.in1))
-set p6 = "$&b"
-let b = 1e6*(v(xrow0.xtile3.xcellb.in2)-v(xrow0.xtile3.xcellb.in1))
-set p7 = "$&b"
-
-alter rhigh_tp 1e12
-alter rlow_tp 1m
-alter rlow_tn 1e12
-alter rhigh_tn 1m
-op
-let b = 1e6*(v(xrow0.xtile0.xcella.in2)-v(xrow0.xtile0.xcella.in1))
-set m0 = "$&b"
-let b = 1e6*(v(xrow0.xtile0.xcellb.in2)-v(xrow0.xtile0.xcellb.in1))
-set m1 = "$&b"
-let b = 1e6*(v(xrow0.xtile1.xcella.in2)-v(xrow0.xtile1.xcella.in1))
-set m2 = "$&b"
-let b = 1e6*(v(xrow0.xtile1.xcellb.in2)-v(xrow0.xtile1.xcellb.in1))
-set m3 = "$&b"
-let b = 1e6*(v(xrow0.xtile2.xcella.in2)-v(xrow0.xtile2.xcella.in1))
-set m4 = "$&b"
-let b = 1e6*(v(xrow0.xtile2.xcellb.in2)-v(xrow0.xtile2.xcellb.in1))
-set m5 = "$&b"
-let b = 1e6*(v(xrow0.xtile3.xcella.in2)-v(xrow0.xtile3.xcella.in1))
-set m6 = "$&b"
-let b = 1e6*(v(xrow0.xtile3.xcellb.in2)-v(xrow0.xtile3.xcellb.in1))
-set m7 = "$&b"
-alter vnull = 0
+meas tran m7 find b at=1195n
+meas tran z7 find b at=1795n
+meas tran p7 find b at=2395n
+set z7 = "$&z7"
+set p7 = "$&p7"
+set m7 = "$&m7"
+alter vnull dc = 0
 
 * report the balancing injections in nA, zero, plus and minus tilt
-let supply = v(vdd_pkg)
+let supply = v(vdd_pkg)[0]
 echo "supply $&supply"
 echo "threshold 0 $z0 $p0 $m0"
 echo "threshold 1 $z1 $p1 $m1"
@@ -265,22 +278,22 @@ echo "threshold 6 $z6 $p6 $m6"
 echo "threshold 7 $z7 $p7 $m7"
 
 * release the forcing and read twice, at TMAG = 1 and TMAG = 7
-alter iref_dc = 0
-alter rhigh_pwr_on 1e12
+alter vreference_on dc = 0
+alter rforce_pwr_on 1e12
 alter rlink_pwr_on 1m
-alter rhigh_row_on0 1e12
+alter rforce_row_on0 1e12
 alter rlink_row_on0 1m
 alter rlow_row_on1 1e12
 alter rlink_row_on1 1m
-alter rlow_tp 1e12
+alter rforce_tp 1e12
 alter rlink_tp 1m
-alter rhigh_tn 1e12
+alter rforce_tn 1e12
 alter rlink_tn 1m
 alter rlow_tmag_a2 1e12
 alter rlink_tmag_a2 1m
 alter rlow_tmag_a1 1e12
 alter rlink_tmag_a1 1m
-alter rhigh_tmag_a0 1e12
+alter rforce_tmag_a0 1e12
 alter rlink_tmag_a0 1m
 tran 0.2n 2150n 0 1n
 
@@ -304,6 +317,20 @@ meas tran drop1 max drop from=t_row to=t_valid
 meas tran drop7 max drop from=t_row7 to=t_valid7
 let header_drop_mv = max(drop1,drop7)*1e3
 echo "header_drop_mv = $&header_drop_mv"
+
+* bias excursion over the first read, against the level just before it
+let t_pre = t_row-1n
+let t_end = t_row+50n
+meas tran vbpc_pre find v(VBPC) at=$&t_pre
+meas tran vbpc_hi max v(VBPC) from=t_row to=$&t_end
+meas tran vbpc_lo min v(VBPC) from=t_row to=$&t_end
+meas tran vbp_pre find v(VBP) at=$&t_pre
+meas tran vbp_hi max v(VBP) from=t_row to=$&t_end
+meas tran vbp_lo min v(VBP) from=t_row to=$&t_end
+let vbpc_kick_mv = max(vbpc_hi-vbpc_pre, vbpc_pre-vbpc_lo)*1e3
+let vbp_kick_mv = max(vbp_hi-vbp_pre, vbp_pre-vbp_lo)*1e3
+echo "vbpc_kick_mv = $&vbpc_kick_mv"
+echo "vbp_kick_mv = $&vbp_kick_mv"
 
 * sample the masked rows half a cycle after each valid strobe
 let t1 = t_valid+25n

@@ -10,7 +10,7 @@ from pathlib import Path
 
 CELLS = 50
 GROUP = 10
-PARALLEL = 2
+PARALLEL = 1
 DECK = Path(__file__).resolve().parent / "unstable_group.sp"
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-20.0, 42.5, 105.0)

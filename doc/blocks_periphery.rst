@@ -24,8 +24,11 @@ a copy of the deck, together with an ``.include`` of each block file that the de
 ``blk_header.sp`` also needs the kit's standard-cell netlist
 (``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``) for the gate driver.
 Copy the kit's ``.spiceinit`` next to the deck and set ``PDK=ihp-sg13g2`` before you call
-``ngspice -b``. One run on one thread takes about 35 s for ``blk_header.sp``, 15 s for
-``blk_bias.sp`` and 25 to 90 s for ``blk_tiltdac.sp``.
+``ngspice -b``. ``blk_bias.sp`` also needs ``spice/desfuse_cell.spice`` for its kick case. One
+run on one thread takes about 35 s for ``blk_header.sp``, 105 to 120 s for ``blk_bias.sp`` and
+47 to 63 s for ``blk_tiltdac.sp``. The tables of the bias generator and the converter come from one
+such run of each bench at each corner with the blocks as they are now committed; the header's
+table comes from the first cut's runs, and the header has not changed since.
 
 The corners are tt (27 C, 1.2 V), slow (ss, wcs resistors, -20 C, 1.08 V) and fast (ff, bcs
 resistors, 105 C, 1.32 V).
@@ -109,40 +112,42 @@ desfuse_bias
 ------------
 
 The host sources 2 uA into IREF, which is a composite NMOS diode: four cell sink units (0.5 um by
-1 um) under a cascode whose gate is VCI. VCI comes from a small replica stack fed through an
-auxiliary PMOS mirror, and it only needs to keep the cascodes saturated. All precise copies of IREF
-use the same units and cascode density under the same VCI, so their unit drains follow the drain
-of the input diode at every corner. While VDDA is off, a 0.15 um by 4 um device clamps the pin to
+1 um) under a cascode whose gate is VCI. VCI is 0.5 uA through 260 kohm of rppd plus a device at
+the cascode density, so the unit drains sit at 0.15 to 0.19 V at every corner. The input cascode
+runs at 1.3 uA/um against 2 uA/um for the copies, which keeps the input and copy drains together at
+fast, where the pin is only 0.21 V. While VDDA is off, a 0.15 um by 4 um device clamps the pin to
 VCI, so the pin never rises to the host's compliance.
 
-Two cascoded copies feed the references. A 3 uA copy sinks from the wide-swing PMOS reference,
-three cell mirror units (1 um by 1 um) under three cell cascodes (1 um by 0.3 um) on VBPC, with
-the diode connection at the cascode drain. The cell copies 1 uA with its own mirror at the same
-source-drain voltage. A 3 uA copy feeds six cell booster units as the VBST diode. VBN is made by a
-second composite of ten cell sink units under a cascode on VBNC, fed with 5 uA from VBP copies.
-It drives the 3.8 pF of 64 cells at a gm of about 100 uS.
+The VBP reference is three cell mirror units (0.2 um by 0.2 um) under three cell cascodes (0.5 um
+by 0.15 um) on VBPC, fed with 3 uA. The diode connection passes a 0.5 um by 0.13 um PMOS with its
+gate at VSS. At slow it drops about 0.23 V, and more as VDDA falls, so the reference cascode sees
+about the same voltage as a cell cascode whose neuron input is at 0.575 V. The cell copy then moves
+only 0.2% when VDDA falls from 1.065 V to 0.90 V. VBPC is VDDA minus the source-gate voltage of a
+0.2 um by 1.3 um PMOS diode at 1.5 uA. That voltage follows the PMOS threshold, so the cell mirror
+unit keeps 59 to 148 mV above its saturation voltage at every corner. A 3 uA copy feeds six cell
+booster units as the VBST diode. VBN is made by a second composite of ten cell sink units under a
+cascode on VBNC, fed with 5 uA from VBP copies. VBNC is a replica of the cell cascode on 26 kohm of
+rppd and 14 kohm of rhigh, whose falling resistance puts the cell unit drains at 0.15 V when hot.
 
-VBPC is set by a replica cascode in series with a 164 kohm rppd resistor from VDDA, so the cell
-mirror unit sees 0.16 to 0.20 V of source-drain voltage. VBNC is a replica of the cell cascode on
-26 kohm of rppd and 14 kohm of rhigh. The rhigh part falls with temperature, and it puts the cell
-unit drains at 0.15 V when hot, where VBN itself is only about 0.21 V.
+VBPC has 1.2 pF and VBP 0.3 pF of PMOS capacitance to VDDA, so both lines follow VDDA. When a row of
+8 cells turns on, its 16 cascode gates put 13.5 fC into VBPC. The line then rises by at most 13 mV
+and returns within 2 mV in 230 to 460 ns. If you change the cell's cascode or its gate switches,
+rerun the kick case of the bench.
 
 The array gates couple VBP and VBST up to VDDA when the header turns on, and the host needs about
 100 ns to charge its own 0.5 pF. A one-shot of about 25 ns after VDDA rises therefore pushes the
-pin, VBN and VBNC up. It is timed by a long PMOS charging a MOS capacitor and is switched off by an
-inverter pair. It sets no operating point of its own.
+pin, VBN and VBNC up and pulls VBPC down. It is timed by a long PMOS charging a MOS capacitor and is
+switched off by an inverter pair. It sets no operating point of its own.
 
 BIAS_OK compares half of IREF, a cascoded copy of the cell mirror, with the current of a PMOS of
-its own (0.15 um by 16 um with its gate at VSS), mirrored through an NMOS diode. That current
-varies with VDDA, process and temperature by a factor of 1.6, which fits inside the required window
-of 0.5 to 1 uA. Two inverters on VDDA restore the level. With IREF open every copy is off and
-BIAS_OK stays low.
+its own (0.15 um by 16 um with its gate at VSS), mirrored through an NMOS diode. Two inverters on
+VDDA restore the level. With IREF open every copy is off and BIAS_OK stays low.
 
 The bench loads the bias nets with the gate capacitance of 64 cells with ON low, lumped into wide
-devices of the same gate length. The lumping was checked against 64 instances of
-``desfuse_cell`` in an AC run at slow (VBN 3.76 pF, VBNC 0.76 pF, VBP 1.41 pF, VBST 1.33 pF and
-VBPC 34 fF for the cells, against 3.77, 0.77, 1.43, 1.37 pF and 34 fF in the bench). The host
-reference starts 100 ns before VDDA rises, the longest synchroniser delay between EN and PWR_ON.
+devices of the same gate length. Its kick case runs 8 instances of ``desfuse_cell`` with ON driven
+through 1 kohm with 1 ns edges, 50 ns on and 50 ns off, so the deck needs ``desfuse_cell.spice`` as
+well, and one run takes about 2 minutes. The host reference starts 100 ns before VDDA rises, the
+longest synchroniser delay between EN and PWR_ON.
 
 .. list-table:: desfuse_bias, ``benches/blk_bias.sp``
    :header-rows: 1
@@ -154,54 +159,64 @@ reference starts 100 ns before VDDA rises, the longest synchroniser delay betwee
      - fast
    * - settle_ns
      - VDDA at 0.5 V to cell unit, mirror and booster currents within 0.5%
-     - 339
-     - 279
-     - 403
+     - 255
+     - 230
+     - 343
    * - vbias_settle_ns
      - same for the VBNC and VBPC voltages within 0.5%
-     - 359
-     - 332
-     - 383
+     - 601
+     - 307
+     - 758
    * - i_bias_ua
      - VDDA current, settled
-     - 18.4
-     - 17.6
-     - 20.0
+     - 18.6
+     - 17.9
+     - 19.7
    * - vbp
      - VBP (V)
-     - 0.694
-     - 0.512
-     - 0.898
+     - 0.632
+     - 0.427
+     - 0.874
    * - ibn_ua
      - cell sink unit under the cell cascode, drain at 0.6 V
-     - 0.502
-     - 0.493
-     - 0.550
-   * - ibp_ua
-     - cell mirror and cascode, output at 0.6 V
-     - 1.000
-     - 0.987
-     - 1.064
-   * - ibst_ua
-     - cell booster unit, drain 0.4 V below VDDA
      - 0.496
      - 0.487
-     - 0.531
+     - 0.533
+   * - ibp_ua
+     - cell mirror and cascode, output at 0.6 V
+     - 0.983
+     - 0.971
+     - 1.024
+   * - ibst_ua
+     - cell booster unit, drain 0.4 V below VDDA
+     - 0.488
+     - 0.479
+     - 0.509
    * - vx_mv
      - cell sink unit drain
-     - 170
-     - 196
-     - 152
+     - 168
+     - 192
+     - 147
    * - vsd_mv
      - cell mirror unit source-drain voltage
-     - 173
-     - 156
-     - 199
+     - 282
+     - 220
+     - 362
+   * - vsd_margin_mv
+     - the same above the unit's saturation voltage
+     - 99
+     - 59
+     - 148
+   * - hr_dev_pct
+     - change of the mirror copy at 0.575 V as VDDA falls by 165 mV
+     - 0.76
+     - 0.22
+     - 0.92
    * - iref_threshold_ua
      - IREF at which BIAS_OK rises
-     - 0.80
-     - 0.56
-     - 0.90
+     - 0.81
+     - 0.58
+     - 0.95
    * - bias_ok_on
      - BIAS_OK at IREF = 2 uA
      - 1
@@ -212,23 +227,53 @@ reference starts 100 ns before VDDA rises, the longest synchroniser delay betwee
      - 0
      - 0
      - 0
+   * - kick_vbpc_mv
+     - largest VBPC excursion in the first 40 ns after 8 cells switch on
+     - 10.2
+     - 11.0
+     - 12.9
+   * - kick_vbp_mv
+     - same for VBP
+     - 2.6
+     - 2.6
+     - 2.8
+   * - kick_margin_mv
+     - cell mirror above its saturation voltage, 10 to 50 ns into the read
+     - 86
+     - 43
+     - 112
+   * - kick_end_mv
+     - VBPC left at the end of the 50 ns read
+     - 6.9
+     - 7.4
+     - 8.9
+
+The 300 ns settling limit applies at slow. At fast a cell sink unit is still 6.6% high because the
+cascode of the VBN composite works in its linear region (VBN is 0.21 V there). The BIAS_OK
+threshold at fast, 0.95 uA, is close to the 1 uA limit.
 
 desfuse_tiltdac
 ---------------
 
-The converter switches one, two and four cell sink units on VBN with TMAG_A0, TMAG_A1 and
-TMAG_A2, so code k draws k x 0.5 uA. Each bit has its own cascode at the cell cascode density, and
-their common gate VCD comes from a strong-inversion diode (0.15 um by 4 um), which puts the unit
-drains near those of the cell's own VBN units at tt. The current flows into a diode of ten cell
-tilt sources (0.5 um by 4 um) on VTP, so each cell's tilt source carries k x 50 nA. Ten copies of
-that diode feed eleven cell tilt sinks on VTN. The eleventh device offsets the drain-induced gain of
-the cell sinks, whose drains sit at the neuron input (about 0.55 V, the level used in the bench)
-while the diode sits at its own Vgs. A one-shot like the bias generator's pulls VTP down and VTN up
-for about 25 ns after VDDA rises.
+The converter copies whole cell sink units on VBN. TMAG_A0, TMAG_A1 and TMAG_A2 switch one, two and
+four units, so code k draws k units. Each bit has its own self-cascode on VBN with W/L 8 per unit,
+which puts the unit drains near 0.1 V and gives 0.93 of a cell unit at every corner. The current
+flows into a diode of eight cell tilt-source legs on VTP, each leg a PMOS switch and a 0.3 um by
+2 um device like the cell's, so each cell tilt source carries k x 60 nA at tt.
 
-The bench runs the converter with the real bias generator. It steps a converter through codes 1
-to 7 at DC, and it runs codes 1 and 7 from wake-up with the gates of 128 tilt sources and 128 tilt
-sinks on VTP and VTN.
+The sink side does not use a plain diode, because an NMOS diode sits at 0.12 to 0.43 V while the
+cell sinks sit near 0.55 V. Five copies of the source leg feed a node D. Four cell sink replicas
+take their drain from D, and a common-gate PMOS with its gate at VSS holds D one Vsg above VSS. The
+error current flows through it into VTN, so VTN is the only high-impedance node and settles like a
+diode. One diode-connected sink leg takes the fifth copy. While TMAG_A2 is low, every branch and
+diode is doubled, so codes 1 to 3 settle about as fast as code 4. A one-shot of about 25 ns after
+VDDA rises pulls VTP down and VTN up. An NMOS from VTN to D, off in balance, brings VTN back down.
+
+The bench runs one converter with the real bias generator. It loads VTP and VTN with the gates of
+128 tilt sources and 128 tilt sinks plus 150 fF of wiring, and it measures one cell tilt source and
+one sink with their switches at 0.55 V. It wakes the converter once at each code from 1 to 7. You
+can compare the currents with i_unit_na, the current of a cell sink unit in the same run, because
+the converter follows VBN's absolute error.
 
 .. list-table:: desfuse_tiltdac, ``benches/blk_tiltdac.sp``
    :header-rows: 1
@@ -238,55 +283,78 @@ sinks on VTP and VTN.
      - tt
      - slow
      - fast
-   * - i_tilt_src_1_na
-     - cell tilt source at code 1
-     - 50.8
-     - 47.0
-     - 61.0
-   * - i_tilt_snk_1_na
-     - cell tilt sink at code 1
-     - 54.3
-     - 48.7
-     - 68.0
-   * - i_tilt_src_7_na
-     - cell tilt source at code 7
-     - 351
-     - 328
-     - 410
-   * - i_tilt_snk_7_na
-     - cell tilt sink at code 7
-     - 341
-     - 314
-     - 401
+   * - i_tilt_src_1_na, i_tilt_snk_1_na
+     - cell tilt source and sink at code 1
+     - 59.0, 60.9
+     - 56.3, 56.6
+     - 67.7, 72.2
+   * - i_tilt_src_2_na, i_tilt_snk_2_na
+     - same at code 2
+     - 120.2, 121.1
+     - 114.6, 113.0
+     - 136.6, 140.9
+   * - i_tilt_src_4_na, i_tilt_snk_4_na
+     - same at code 4
+     - 244.5, 244.8
+     - 233.0, 228.8
+     - 276.8, 282.8
+   * - i_tilt_src_7_na, i_tilt_snk_7_na
+     - same at code 7
+     - 422.2, 415.9
+     - 403.0, 390.3
+     - 476.2, 477.0
+   * - settle_code1_ns, settle_code7_ns
+     - VDDA at 0.5 V to both currents within 2%, code 1 and 7
+     - 488, 401
+     - 436, 337
+     - 552, 472
+   * - settle_max_ns
+     - worst of codes 1 to 7
+     - 488
+     - 436
+     - 552
+   * - i_vdda_1_ua, i_vdda_7_ua
+     - converter VDDA current, settled, code 1 and 7
+     - 1.53, 5.46
+     - 1.46, 5.22
+     - 1.78, 6.20
+   * - i_unit_na
+     - cell sink unit under the cell cascode
+     - 504
+     - 488
+     - 562
    * - lin_err_pct
-     - worst deviation from k x 50 nA over codes 1 to 7
-     - 8.6
-     - 10.2
-     - 35.8
+     - worst deviation from k x 60 nA
+     - 2.0
+     - 7.6
+     - 20.3
+   * - dac_err_pct
+     - worst deviation from k x 60 nA x i_unit_na / 500 nA
+     - 2.5
+     - 5.4
+     - 7.1
+   * - match_err_pct
+     - worst sink against source
+     - 3.2
+     - 3.2
+     - 6.7
    * - monotonic
      - 1 when both currents rise with every code
      - 1
      - 1
      - 1
-   * - settle_code7_ns
-     - VDDA at 0.5 V to both currents within 1%, code 7
-     - 726
-     - 368
-     - 838
-   * - settle_code1_ns
-     - same at code 1
-     - 1704
-     - 1121
-     - 1830
 
-The linearity limit applies at tt only. At the other corners the converter stays monotonic, and
-the absolute tilt follows VBN and the drain-induced gain of the tilt devices.
+The 450 ns settling limit applies at slow, where the first tilted read comes about 450 ns after
+VDDA rises. At tt and fast the bias one-shot overshoots VBN more and the converter follows it. At
+fast the absolute tilt is high because a cell unit carries 562 nA there, and the sink is 6.7% above
+the source at code 1 because D sits lower at fast. At fast the converter draws 6.2 uA at code 7.
 
 Corner crossings
 ----------------
 
 Each bench was also run once at ff, 105 C and 1.08 V, at ss with bcs resistors, and at ff with wcs
-resistors. The header meets every limit at all three (drop_peak_mv 14.2 at ff and 1.08 V,
+resistors, with the first-cut bias generator and converter; the present ones have not been run at
+these crossings yet. The header meets every limit at all three (drop_peak_mv 14.2 at ff and 1.08 V,
 col_rise_ns 13.0). The BIAS_OK threshold is 0.55 uA at ff and 1.08 V, close to its lower limit.
 The resistor-set voltages move with the resistor corner: at ss with bcs resistors vsd_mv is 127 and
 vx_mv is 141, and at ff with wcs resistors vsd_mv is 240 and vx_mv is 201.

@@ -5,7 +5,12 @@ Each bit of desfuse is one desfuse_cell with its desfuse_restore stage. The cell
 regulated-cascode two-neuron winner-take-all (A Low Bit Instability CMOS PUF Based on Current
 Mirrors and WTA Cells, Section 2) fed by a pair of wide-swing cascode PMOS mirrors of 1 uA each
 (Section 3). Mismatch between the two mirror outputs, and between the two input devices M1, decides
-which neuron wins.
+which neuron wins. The mirror devices are 0.2 um by 0.2 um, so that the pair carries most of the
+threshold's variance. In a scratch population of 32 cells at tt (not one of the benches) the
+threshold sigma was 169 nA with mismatch on the pair alone and 125 nA with mismatch on M1 alone,
+and the offset bench gives 195 nA with every device (64 draws at tt). The pair's share, about two
+thirds of the variance, is not yet enough to keep signs from turning over with temperature at
+fast (see the design notes).
 
 Read
 ----
@@ -16,9 +21,13 @@ from the same state. When ON rises, the mirror cascode gates are switched from V
 tail, booster loads and level-shift source are switched on at their drains. The two input nodes
 charge together, the common-node loop settles in a few nanoseconds, and the difference of the two
 input currents is integrated on the input nodes until the two followers M2 steer the tail towards
-the winner. The winner's follower current, mirrored, beats a sink of 4 units (2 uA) and its
-comparator output O rises; the loser's stays low. A cell that is not decided leaves both outputs
-low.
+the winner. The tail has 9 units (4.5 uA), 1 uA of which feeds the level shift, so each follower
+carries 1.75 uA at balance. The winner's follower current, mirrored, beats a sink of 4 units
+(2 uA) and its comparator output O rises; the loser's stays low. A cell that is not decided leaves
+both outputs low. Because the sink sits only 0.25 uA above the balance share, a read decides at a
+small input difference. The deadzone bench reads an isolated cell with mismatch off every 100 ns
+and samples it 46 ns after ON; it decides beyond 8 nA at tt, 9 nA at slow and 6 nA at fast
+(``signoff sim signoff/desfuse.toml deadzone --corner CORNER``, or ``make deadzone CORNER=...``).
 
 The restore stage buffers O1 and O2 separately and, while ON is high, pulls COLN low when neuron 1
 wins and COLP low when neuron 2 wins. The columns are pulled up on VDD in the header, so a column
@@ -27,9 +36,14 @@ pair reads (1,0) for a 1, (0,1) for a 0 and (1,1) when the cell is undecided.
 Tilt
 ----
 
-With ON and TP high, a PMOS from VTP sources TMAG x 50 nA into neuron 1; with ON and TN high, an
-NMOS from VTN sinks the same. The switches sit at the tilt devices' sources, so that their charge
-goes to the rails. Neuron 2 carries the same devices with their switches held off.
+The tilt source (PMOS on VTP, 0.3 um by 2 um) and the tilt sink (NMOS on VTN) of neuron 1 are
+switched on at their sources with the row, so their currents flow through every read. A pair of
+small switches at each drain steers the current into neuron 1 when TP (or TN) is high and into a
+dump node otherwise. The PMOS dump holds the idle source drain near |Vtp| and the NMOS dump holds
+the idle sink drain near VDDA - Vtn, both close to the input node. No node of the tilt path floats
+between reads, so a read does not inherit charge from the read before it. Neuron 2 carries the
+same devices and source switches, with its steering switches held off and its dumps on. Each tilt
+device carries TMAG x 40 nA.
 
 Supply stack
 ------------
@@ -43,6 +57,6 @@ measures the result.
 Current
 -------
 
-An enabled cell draws about 8 uA at tt: 2 uA in the mirrors, 4 uA in the tail (3 uA through the
-followers and 1 uA through the level-shift diode), 1 uA in the two boosters and up to 2 uA in the
-winning comparator. Only the row being read is on.
+An enabled cell draws about 9 uA at tt: 2 uA in the mirrors, 4.5 uA in the tail (3.5 uA through
+the followers and 1 uA through the level-shift diode), 1 uA in the two boosters, up to 2 uA in the
+winning comparator and TMAG x 80 nA in the tilt source and sink. Only the row being read is on.

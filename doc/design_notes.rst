@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry records a design failure met while the first cut was built: what failed, its cause
+Each entry records a design failure met while the design was built: what failed, its cause
 and its fix. Figures come from the scratch runs named in each entry, at the typical corner
 unless stated.
 
@@ -177,16 +177,219 @@ Cause
    same order, and the dummies on neuron 2 do not see it.
 
 Fix
-   Not done yet. The tilt LSB must be at least twice the dead zone measured in the row (about
-   120 nA at slow, or a faster cell), and the tilt devices' source nodes must be reset with the cell so that
-   no read inherits charge from the one before. The function rows stay in signoff/pending until
-   then.
+   Three changes, each in an entry below: the cell decides at a smaller input difference (tail of
+   9 units), the tilt path no longer floats between reads (steered tilt currents), and VBPC is
+   decoupled so that a row switch no longer pushes the mirror out of saturation. The tilt step
+   became 60 nA, so the band of the prediction is 30 nA. The row bench then kept no bit against
+   its prediction at tt, slow and fast (runs named in the README).
+
+Mirror pair too large for the tilt step
+---------------------------------------
+
+What failed
+   The first cut's threshold sigma was 122 nA at tt, so a tilt step of 50 nA plus the read's
+   dead zone came to about 0.75 sigma and half of every row was masked.
+
+Cause
+   The 1 um by 1 um mirror pair gave only about 40 nA of the sigma. The neuron input devices M1
+   gave most of it, and two mismatch sources of different temperature slope are what makes a bit
+   natively unstable.
+
+Fix
+   The mirror devices shrank to 0.2 um by 0.2 um at the same W/L, which raises sigma(Vt) to 11 mV
+   a device with the same saturation voltage. In a scratch population of 32 cells at tt (not a
+   bench of the project) the threshold sigma was 169 nA with mismatch on the pair alone and
+   125 nA with mismatch on M1 alone. The offset bench gives 195 nA with every device at tt. The
+   cascodes shrank to 0.5 um by 0.15 um so that their gates put less charge into VBPC.
+
+Read decided late at the comparator
+-----------------------------------
+
+What failed
+   An isolated cell, read for 45 ns with mismatch off, stayed undecided up to 10 to 15 nA of
+   injected imbalance at tt and fast and up to 18 nA at slow (scratch staircase run, the same
+   method as benches/deadzone.sp).
+
+Cause
+   With 8 tail units each follower carried 1.5 uA at balance against a comparator sink of 2 uA,
+   so the input nodes had to move about 0.7 nUt apart before a comparator output even began to
+   rise. The input difference grows by only about 1 mV/ns at 15 nA.
+
+Fix
+   A ninth tail unit raises the balance share to 1.75 uA, so the comparator trips at about
+   0.3 nUt. The dead zone fell to 7 to 10 nA at every corner and the common-node loop gained
+   2 to 4 degrees of margin from the larger follower current. A comparator offset can now make a
+   read decide near balance, which is harmless: such a read sits inside the prediction band and
+   the opposite tilted read masks the bit.
+
+Tilt path carried charge between reads
+--------------------------------------
+
+What failed
+   In the first cut the tilt devices' source nodes floated between reads, so a plus or minus read
+   left charge that moved the next read of the same row, and the neuron 2 dummies never switched.
+
+Cause
+   The switches sat at the tilt devices' sources and opened with TP or TN. The node between switch
+   and device then decayed slowly through the device, at a rate that depended on the read before.
+
+Fix
+   The tilt source and sink are switched on at their sources with the row, so their currents
+   flow through every read. Small switches at their drains steer the current into neuron 1 when
+   TP or TN is high and into a dump otherwise. The dumps hold the idle drains near the input
+   node's level. Neuron 2 carries the same devices with steering switches held off, so both
+   input nodes see the same row switching.
+
+VBPC kicked by the row's cascode gates
+--------------------------------------
+
+What failed
+   In the row bench at tt with the first bias, VBPC rose by 125 mV at every ON edge (vbpc_kick_mv),
+   and stayed tens of mV high through the read, while the cell mirror had only about 40 mV of
+   drain voltage above saturation.
+
+Cause
+   When a row switches on, 16 cascode gates move from VDDA to VBPC and dump their charge into a
+   line of under 0.2 pF, which a diode of a few uS pulls back in hundreds of nanoseconds.
+
+Fix
+   VBPC has 1.2 pF and VBP 0.3 pF of PMOS capacitance to VDDA in the bias block, and the smaller
+   cascodes dump 13.5 fC. The row bench now prints 9 to 11 mV for vbpc_kick_mv and 6 to 8 mV for
+   vbp_kick_mv at tt, slow and fast. The line still needs 230 to 460 ns to come back within 2 mV,
+   so about 7 to 9 mV stays on it at the end of each read. The start-up one-shot pulls VBPC down,
+   because the decoupling holds it at VDDA when the header turns on.
+
+Cascode gate set by a resistor from VDDA
+----------------------------------------
+
+What failed
+   With the new mirror units, a VBPC set by a current into a resistor from VDDA could not keep the
+   mirror unit 40 mV above its saturation voltage at fast without squeezing the cascode at slow.
+
+Cause
+   The voltage that VBPC needs below VDDA follows the PMOS threshold (0.82 V at slow, 0.64 V at
+   fast). The rppd resistor is 10% high at slow and 10% low at fast, the opposite way.
+
+Fix
+   VBPC comes from a narrow PMOS diode in strong inversion (0.2 um by 1.3 um at 1.5 uA), which
+   gives 0.84, 0.80 and 0.77 V below VDDA at slow, tt and fast.
+
+Mirror copy moved 1.45% as VDDA fell
+------------------------------------
+
+What failed
+   At slow, the cell mirror copy with its output at 0.575 V fell 1.45% between VDDA = 1.065 V and
+   0.90 V.
+
+Cause
+   The copy's cascode was squeezed to 0.125 V while the reference cascode kept 0.42 V, and the
+   reference's NMOS feed ran linear at low VDDA.
+
+Fix
+   The reference diode connection passes a PMOS with its gate at VSS, which drops about 0.23 V at
+   slow and more as VDDA falls, so the reference cascode tracks the copy's. VCI now comes from
+   0.5 uA into 260 kohm of rppd. The change fell to 0.22% (blk_bias.sp), and the headroom bench
+   gives 329 mV at slow.
+
+Bias copies 6% high at fast
+---------------------------
+
+What failed
+   At fast every IREF copy was 6% high.
+
+Cause
+   The pin is only 0.21 V at fast, so the input cascode worked below its saturation voltage and
+   its unit drains sat 30 mV below the copies'.
+
+Fix
+   The input cascode widened to 1.5 um, so both sets of drains agree. The cell mirror copy at fast
+   went from 1.064 to 1.024 uA. The VBN diode's own cascode still runs linear at fast (finding
+   F7), and a cell sink unit carries 0.533 uA there.
+
+Tilt converter too slow at code 1
+---------------------------------
+
+What failed
+   At slow the converter took over 1 us to settle at code 1, against a first tilted read about
+   450 ns after VDDA rises.
+
+Cause
+   The diode current scaled with the code, so code 1 had the least transconductance on the line.
+
+Fix
+   Codes 1 to 3 run every branch at twice the current into twice the diode width, so the cell
+   current is unchanged and the low codes settle about as fast as code 4. With the lighter load of
+   the new tilt devices, every code settles within 2% in 436 ns at slow (blk_tiltdac.sp).
+
+Converter copies missed the cell tilt devices
+---------------------------------------------
+
+What failed
+   A tilt diode drawn as one 1.8 um wide device left the 0.3 um cell devices 20 to 90% off, and a
+   plain NMOS diode for VTN left the cell sinks 11 to 24% strong at code 1.
+
+Cause
+   The narrow-width effect of the kit's devices, and the drain-induced gain of the long NMOS in
+   weak inversion: the diode's drain sits at its own gate voltage (0.12 to 0.43 V) while the cell
+   sinks sit near 0.55 V.
+
+Fix
+   Every diode and copy leg is a separate 0.3 um by 2 um device with a switch like the cell's. The
+   sink replicas take their drain from a node that a common-gate PMOS holds near 0.55 V, and pass
+   their error current into VTN. An NMOS from VTN to that node, off in balance, drains VTN after
+   the start-up kick; without it the stage took 520 to 780 ns to settle.
+
+Threshold operating points fell back to a transient one
+-------------------------------------------------------
+
+What failed
+   With the new cell and bias, the row bench's three operating points at zero, plus and minus
+   tilt failed in gmin and source stepping at slow and at one fast sample and fell back to a
+   transient operating point, which ran for over 20 minutes. The operating point of the read
+   transient, with the header off, failed outright at slow with mismatch off.
+
+Cause
+   The nulling loop holds every cell on the knife edge of its threshold, which Newton's method
+   reaches only from a close start. With the header off, nothing but leakage defines VDDA.
+
+Fix
+   A DC sweep from minus through zero to plus tilt with a node set at the balanced input level
+   converged at slow with mismatch off (78 s) but not with mismatch on. The row now powers up and
+   is nulled in a transient instead: the forced controls ramp up over 100 ns from a macro that is
+   off, row 0 turns on with a 1 ns edge at 400 ns, and the thresholds are sampled at the end of
+   1.2 us at minus tilt and of 0.6 us each at zero and plus tilt. A 10 ns power ramp, and a row
+   that ramped on with it, stopped with a time step too small at slow. The bench bleeds VDDA with
+   1 Gohm (at most 1.3 nA), so that the operating point of each transient, with the header off,
+   converges.
+
+Unstable bits at fast, second attempt
+-------------------------------------
+
+What failed
+   With the 0.2 um mirror pair the unstable bench gave 7% at fast (10, 4, 4 and 10% over four
+   samples of 50 cells, sign-off simulation of the unstable bench at fast) against 5.5% with the
+   first cut's 1 um pair. The limit is 5%.
+
+Cause
+   Every sign change in those runs follows temperature. Against the thresholds at 1.2 V and
+   42.5 C, the thresholds at -20 C and 105 C scale by 1.10 and 0.91 and leave a residual of 10 to
+   13 nA sigma, while supply leaves under 1 nA. The mirror pair now carries about two thirds of
+   the variance and M1 about one third, which is close to the worst mix: a cell whose two terms
+   oppose changes its sign as their weights move with temperature.
+
+Fix
+   Not done yet. M1 must carry well under a tenth of the variance. Quadrupling M1's area at the
+   same W/L (0.6 um by 2 um) halves its share, but the larger gate on the level-shift node cut the
+   common-node loop's margin to 25 to 27 degrees, and a capacitor from that node to the common node
+   brought it back only to 39 degrees at fast. The next attempt is a longer M1 with its own loop
+   compensation.
 
 Header, bias and tilt converter
 -------------------------------
 
 These notes come from the block benches benches/blk_header.sp, blk_bias.sp and blk_tiltdac.sp,
-run at tt, slow and fast outside the sign-off run.
+run at tt, slow and fast on the first cut's blocks. The bias generator and the converter have
+since been redesigned. Their present state is in the entries above and in the block notes.
 
 Uncascoded copies of IREF were 20 to 70% off. The NMOS drain conductance in weak inversion raises
 the current that much between 0.2 and 0.7 V of drain voltage, at every length swept. Every precise
@@ -208,7 +411,7 @@ it settle sooner. At tt and fast the one-shot overshoots more and settle_ns is 3
 
 At fast, VBN is only 0.21 V while the cell unit drains must stay at 0.15 V or more, so the cascode
 of the VBN composite works in its linear region. The array copies are 5 to 10% high at fast for
-that reason (ibn_ua 0.550, ibp_ua 1.064). The cause is not fixed.
+that reason (ibn_ua 0.550, ibp_ua 1.064). The redesigned bias brings the sink unit to 6.6% high.
 
 The first BIAS_OK comparator used an uncascoded PMOS copy. Its drain-induced gain made it five
 times too strong at low current, and the threshold fell to 0.25 to 0.4 uA. A comparison against an
@@ -218,15 +421,14 @@ own.
 
 Between VDDA = 1.065 V and 0.944 V at slow, the cell mirror copy falls by 0.8%. About 0.5% comes
 from the 3 uA copy that feeds the VBP reference, whose cascode has only 0.11 V at 0.944 V. This
-takes most of the 1% that the headroom row allows, and the row has not been run with these
-blocks yet.
+takes most of the 1% that the headroom row allows. The redesigned reference moves by 0.22%.
 
 The tilt converter does not meet 300 ns at slow. At code 1 the VTP diode carries 0.5 uA into
 2.5 pF, a time constant of C nUt / I of about 270 ns, so reaching 1% takes more than 1 us whatever
 the start-up does. Code 7 settles in 368 ns at slow, and at tt and fast it follows the overshoot of
 VBN from the bias one-shot (726 and 838 ns). Meeting 300 ns at code 1 needs about four times the
 diode current, or a converter that keeps its diode current constant and programs the number of
-diode devices instead. Neither has been tried.
+diode devices instead. The redesigned converter doubles its diode current below code 4.
 
 The VTN diode at first gave a code-dependent error of 12% at tt, because the cell tilt sinks sit at
 0.55 V of drain voltage and the diode at 0.2 to 0.3 V. An eleventh diode device centres the error,

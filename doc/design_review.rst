@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had only the requirements and the
 plan. The table keeps each finding that held, what was done about it, and the test or run that
 covers it. The findings R1 to R10 come from the first review; S1 to S3 come from a second
-reading of the plan and the specification.
+reading of the plan and the specification. F1 to F9 come from a reading of the first cut's
+netlists, benches and sign-off logs, and A1 to A4 from a review of the amended read resolution.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +41,8 @@ reading of the plan and the specification.
      - Dual-rail restore stage: a column pair reads (1,0) or (0,1) only when one comparator has
        switched; the sequencer keeps a bit only when all three reads are decided and agree.
      - row bench: each read is predicted 0, 1 or undecided from the DC thresholds with a
-       band of 0.5 I_lsb, and every differing outcome counts in kept_wrong (the function rows are
-       missed and listed, see the design notes); offset bench
+       band of 0.5 I_lsb, and every differing outcome counts in kept_wrong; offset bench; deadzone
+       bench
    * - R4
      - A dead reference gives a valid key shared by every die, and TMAG = 0 keeps the natively
        unstable bits.
@@ -106,3 +107,68 @@ reading of the plan and the specification.
      - major
      - Not done yet: the unstable bench takes the zero-tilt sign in DC.
      - listed as open in signoff/pending
+   * - F1
+     - When a row switches on, its cascode gates dump about 25 fC into VBPC (0.15 V on about 170 fF); the mirror leaves saturation and the cascodes' own mismatch decides a read against its DC threshold.
+     - blocker
+     - VBPC has 1.2 pF and VBP 0.3 pF of PMOS decoupling to VDDA in the bias block, and the smaller cascodes dump 13.5 fC.
+     - row bench prints vbpc_kick_mv and vbp_kick_mv of the first read; kick case of blk_bias.sp; function rows
+   * - F2
+     - The tilt devices' source nodes float between reads and carry charge into the next read, and the neuron 2 dummies never switch.
+     - blocker
+     - The tilt source and sink switch on at their sources with the row and are steered at their drains into neuron 1 or a dump; the dummies switch with the row.
+     - function rows; the threshold run of each read position is not built yet (listed in signoff/pending)
+   * - F3
+     - Reads stay undecided up to 30 to 60 nA while the tilt step is 40 to 58 nA and sigma 122 nA, so half of every row is masked.
+     - blocker
+     - Mirror pair of 0.2 um by 0.2 um (sigma 195 nA at tt), a ninth tail unit (isolated dead zone 6 to 9 nA), tilt step 40 nA. I_lsb + I_dz is about 0.25 sigma, above the 0.2 sigma aim.
+     - deadzone bench at every corner; offset bench prints sigma_na; function rows; masked fraction waits for the model
+   * - F4
+     - The mismatch-off rows cannot fail, because with mismatch off the zero read never decides.
+     - major
+     - Not done yet: the runs with +J into cells 0 to 3 and -J into cells 4 to 7 need the threshold run's I_dz.
+     - listed in signoff/pending; the four balanced rows stay as they are meanwhile
+   * - F5
+     - The offset figure is the last bisection bracket on a symmetric schematic tile started from an operating point.
+     - major
+     - The trim search reads the tile once with plus and once with minus tilt before the searched read, with the bias block and the converter in circuit, and prints both offsets and its resolution.
+     - offset row; offset_after_plus_na, offset_after_minus_na and offset_resolution_na; the extracted tile is not drawn yet
+   * - F6
+     - The converter at code 1 settled in over 1 us at slow, after the first tilted read.
+     - major
+     - Codes 1 to 3 run every branch at twice the current into twice the diode width, and the tilt devices are smaller.
+     - blk_tiltdac.sp: settle_max_ns 436 ns at slow with a 60 nA step; with the 40 nA step code 1 settles in 490 ns, against about 500 ns from VDDA to the first tilted read
+   * - F7
+     - At fast VBN is 0.21 V, so the sink cascodes run linear and the array copies are 5 to 10% high.
+     - minor
+     - Partly fixed: the input cascode was widened, and a cell sink unit is 6.6% high at fast. The VBN composite's own cascode still runs linear.
+     - blk_bias.sp ibn_ua and ibp_ua at fast
+   * - F8
+     - offset.py and unstable.py each started two ngspice runs inside signoff's own parallel runs.
+     - minor
+     - Every command bench runs one ngspice at a time.
+     - CI wall time printed by .ci/run
+   * - F9
+     - make read called a script that did not exist.
+     - major
+     - make read runs the row bench at tt with one sample and prints the masked rows with benches/row_post.py --show.
+     - make read on a fresh clone
+   * - A1
+     - The screen compared the tilt window with the whole V/T drift of a threshold instead of the residual after its common scale.
+     - blocker
+     - Taken over: the window is compared with the residual. The unstable runs at fast show a residual sigma of 10 to 13 nA at -20 C and 105 C against 42.5 C, with no supply dependence.
+     - model kept_error row, pending with the model
+   * - A2
+     - A read decides when the input difference reaches the follower offset, about 2.3 nA sigma, which DC never shows.
+     - major
+     - The band of the prediction (0.5 I_lsb = 20 nA) holds the isolated dead zone (at most 9 nA) and the follower offset at 3 sigma.
+     - function rows; the threshold run is not built yet
+   * - A3
+     - An injection of 0.75 I_lsb in the mismatch-off runs passed a screen with history and failed a compliant design.
+     - major
+     - Not done yet, with F4.
+     - listed in signoff/pending
+   * - A4
+     - New mismatch-off decks would add 6 to 10 minutes to CI.
+     - minor
+     - Not done yet, with F4.
+     - CI wall time

@@ -10,12 +10,14 @@ xpcgn PC ON VBPC VSS sg13_lv_nmos w=0.3u l=0.13u
 xpcgp PC ONB VBPC VDDA sg13_lv_pmos w=0.3u l=0.13u
 xpcup PC ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-* entropy mirror pair, 1 uA each: W/L 1 needs Vsg 0.551 V at ss, -20 C, and its 1 um2 sets
-* sigma(Vt) to 2.2 mV a device
-xmp1 S1 VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
-xmp2 S2 VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
-xmc1 IN1 PC S1 VDDA sg13_lv_pmos w=1u l=0.3u
-xmc2 IN2 PC S2 VDDA sg13_lv_pmos w=1u l=0.3u
+* entropy mirror pair, 1 uA each
+* W and L shrink together so that sigma(Vt) reaches 11 mV a device while W/L stays 1 and the
+* saturation voltage stays near 0.17 V at ss. The pair then carries most of the threshold's
+* variance (169 nA of about 195 nA at tt).
+xmp1 S1 VBP VDDA VDDA sg13_lv_pmos w=0.2u l=0.2u     ; gm/ID 12 at ss, 0.04 um2
+xmp2 S2 VBP VDDA VDDA sg13_lv_pmos w=0.2u l=0.2u
+xmc1 IN1 PC S1 VDDA sg13_lv_pmos w=0.5u l=0.15u     ; 2 uA/um, small gate so a row switch puts 13.5 fC into VBPC
+xmc2 IN2 PC S2 VDDA sg13_lv_pmos w=0.5u l=0.15u
 
 * input compensation, sets the common-node loop's crossover near 150 MHz
 xcc1 VSS IN1 VSS VSS sg13_lv_nmos w=1u l=0.5u
@@ -46,7 +48,9 @@ xslb VG ONB L1 VDDA sg13_lv_pmos w=0.3u l=0.13u
 xm21 X1 IN1 VC VSS sg13_lv_nmos w=2u l=0.3u         ; W/L 6.7 at 2 uA, 0.33 V at ss before body effect
 xm22 X2 IN2 VC VSS sg13_lv_nmos w=2u l=0.3u
 
-* tail, 8 units of 0.5 uA (gm/ID 20 at ss, L = 1 um), switched at its drain
+* tail, 9 units of 0.5 uA (gm/ID 20 at ss, L = 1 um), switched at its drain
+* With 1 uA in the level shift, each follower carries 1.75 uA at balance against the 2 uA
+* comparator sink, so a read decides at about a third of the input swing that 8 units needed.
 xst VC ON T VSS sg13_lv_nmos w=2u l=0.13u
 xmt1 T VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 xmt2 T VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
@@ -56,8 +60,9 @@ xmt5 T VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 xmt6 T VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 xmt7 T VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 xmt8 T VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xmt9 T VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 
-* winner comparators, high above 2 uA of the 3 uA follower share
+* winner comparators, high above 2 uA of the 3.5 uA follower share
 xmd1 X1 X1 VDDA VDDA sg13_lv_pmos w=1u l=0.5u
 xmd2 X2 X2 VDDA VDDA sg13_lv_pmos w=1u l=0.5u
 xmo1 O1 X1 VDDA VDDA sg13_lv_pmos w=1u l=0.5u
@@ -73,25 +78,43 @@ xms2b K2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 xms2c2 K2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 xms2d K2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 
-* tilt into neuron 1, source gated by TP and ON, sink by TN and ON
-* The switches sit at the tilt devices' sources, so their charge goes to the rails and not
-* into the input node.
+* tilt gating, ON and TP or ON and TN
 xtpnand1 TPB TP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 xtpnand2 TPB ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 xtpnand3 TPB TP TPM VSS sg13_lv_nmos w=0.3u l=0.13u
 xtpnand4 TPM ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtpsw1 ST1 TPB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-xtps1 IN1 VTP ST1 VDDA sg13_lv_pmos w=0.5u l=4u
-xtnk1 IN1 VTN SK1 VSS sg13_lv_nmos w=0.5u l=4u
-xtnsw1 SK1 TN SN1 VSS sg13_lv_nmos w=0.3u l=0.13u
-xtnon1 SN1 ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xtpinvp TPA TPB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xtpinvn TPA TPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xtnnand1 TNB TN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xtnnand2 TNB ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xtnnand3 TNB TN TNM VSS sg13_lv_nmos w=0.3u l=0.13u
+xtnnand4 TNM ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xtninvp TNA TNB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xtninvn TNA TNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* tilt dummies on neuron 2, switches held off
-xtpsw2 ST2 VDDA VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-xtps2 IN2 VTP ST2 VDDA sg13_lv_pmos w=0.5u l=4u
-xtnk2 IN2 VTN SK2 VSS sg13_lv_nmos w=0.5u l=4u
-xtnsw2 SK2 VSS SN2 VSS sg13_lv_nmos w=0.3u l=0.13u
-xtnon2 SN2 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* tilt source of neuron 1, on with the row and steered into IN1 by TP
+* The current flows through the whole read whatever TP is, so no node of the path floats
+* between reads; the PMOS dump holds the idle drain near |Vtp|, close to the input node.
+xtpon1 TS1 ONB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xtps1 TD1 VTP TS1 VDDA sg13_lv_pmos w=0.3u l=2u       ; 60 nA a code step, gm/ID near 24 at code 1
+xtpst1 IN1 TPB TD1 VDDA sg13_lv_pmos w=0.15u l=0.13u
+xtpdp1 VSS TPA TD1 VDDA sg13_lv_pmos w=0.15u l=0.13u
+
+* tilt sink of neuron 1, on with the row and steered from IN1 by TN
+xtnon1 NS1 ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xtnk1 ND1 VTN NS1 VSS sg13_lv_nmos w=0.3u l=2u
+xtnst1 IN1 TNA ND1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xtndp1 VDDA TNB ND1 VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* matched tilt dummies of neuron 2, switched with the row and always dumped
+xtpon2 TS2 ONB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xtps2 TD2 VTP TS2 VDDA sg13_lv_pmos w=0.3u l=2u
+xtpst2 IN2 VDDA TD2 VDDA sg13_lv_pmos w=0.15u l=0.13u
+xtpdp2 VSS VSS TD2 VDDA sg13_lv_pmos w=0.15u l=0.13u
+xtnon2 NS2 ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xtnk2 ND2 VTN NS2 VSS sg13_lv_nmos w=0.3u l=2u
+xtnst2 IN2 VSS ND2 VSS sg13_lv_nmos w=0.15u l=0.13u
+xtndp2 VDDA VDDA ND2 VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * reset while off, matched on both sides
 xrin1 IN1 ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u

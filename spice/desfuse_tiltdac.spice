@@ -1,81 +1,116 @@
 * desfuse_tiltdac
 .subckt desfuse_tiltdac VDDA VSS VBN TMAG_A0 TMAG_A1 TMAG_A2 VTP VTN
 
-* local cascode gate
-* A strong-inversion diode puts the unit drains near 0.17 V at tt, close to the cell's own VBN
-* units, so the unit current needs no VBNC here.
-xlcn LCP VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-xlcp LCP LCP VDDA VDDA sg13_lv_pmos w=1u l=1u
-xlcc VCD LCP VDDA VDDA sg13_lv_pmos w=1u l=1u
-xlcd VCD VCD VSS VSS sg13_lv_nmos w=0.15u l=4u       ; sized at tt for 0.5 uA a unit into VTP
+* range select
+* Codes 1 to 3 run every branch at twice the current into twice the diode width. The cell
+* current is the same, and the low codes settle about as fast as code 4.
+xrgp A2B TMAG_A2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u     ; static logic, minimum size
+xrgn A2B TMAG_A2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u      ; static logic, minimum size
 
-* bit 0, one unit
-xb0u X0 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u         ; cell sink unit, 0.5 uA
-xb0s Y0 TMAG_A0 X0 VSS sg13_lv_nmos w=0.3u l=0.13u
-xb0c VTP VCD Y0 VSS sg13_lv_nmos w=0.25u l=0.5u      ; 2 uA/um like the cell cascode
+* bit 0, one unit, and one more below code 4
+xb0u0 Xb0 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb0c Yb0 VBN Xb0 VSS sg13_lv_nmos w=4u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
+xb0s0 VTP TMAG_A0 Yb0 VSS sg13_lv_nmos w=0.3u l=0.13u     ; switch above the cascode, 0.3 um a unit
+xb0ru0 Xb0r VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb0rc Yb0r VBN Xb0r VSS sg13_lv_nmos w=4u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
+xb0rs0 Zb0r TMAG_A0 Yb0r VSS sg13_lv_nmos w=0.3u l=0.13u     ; switch above the cascode, 0.3 um a unit
+xb0rs1 VTP A2B Zb0r VSS sg13_lv_nmos w=0.3u l=0.13u     ; switch above the cascode, 0.3 um a unit
 
-* bit 1, two units
-xb1u1 X1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-xb1u2 X1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-xb1s Y1 TMAG_A1 X1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xb1c VTP VCD Y1 VSS sg13_lv_nmos w=0.5u l=0.5u
+* bit 1, two units, and two more below code 4
+xb1u0 Xb1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb1u1 Xb1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb1c Yb1 VBN Xb1 VSS sg13_lv_nmos w=8u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
+xb1s0 VTP TMAG_A1 Yb1 VSS sg13_lv_nmos w=0.6u l=0.13u     ; switch above the cascode, 0.3 um a unit
+xb1ru0 Xb1r VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb1ru1 Xb1r VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb1rc Yb1r VBN Xb1r VSS sg13_lv_nmos w=8u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
+xb1rs0 Zb1r TMAG_A1 Yb1r VSS sg13_lv_nmos w=0.6u l=0.13u     ; switch above the cascode, 0.3 um a unit
+xb1rs1 VTP A2B Zb1r VSS sg13_lv_nmos w=0.6u l=0.13u     ; switch above the cascode, 0.3 um a unit
 
 * bit 2, four units
-xb2u1 X2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-xb2u2 X2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-xb2u3 X2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-xb2u4 X2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-xb2s Y2 TMAG_A2 X2 VSS sg13_lv_nmos w=1.2u l=0.13u
-xb2c VTP VCD Y2 VSS sg13_lv_nmos w=1u l=0.5u
+xb2u0 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb2u1 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb2u2 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb2u3 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
+xb2c Yb2 VBN Xb2 VSS sg13_lv_nmos w=16u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
+xb2s0 VTP TMAG_A2 Yb2 VSS sg13_lv_nmos w=1.2u l=0.13u     ; switch above the cascode, 0.3 um a unit
 
-* source gate diode, ten cell tilt sources
-xpd0 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u         ; 50 nA each at code 1, gm/ID 19 at ss
-xpd1 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpd2 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpd3 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpd4 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpd5 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpd6 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpd7 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpd8 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpd9 VTP VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
+* source gate diode, eight cell tilt sources
+* One leg carries the cell current, k x 40 nA. A unit copy of 0.93 x 0.5 uA into twelve legs
+* gives 39 nA, and the cell's higher drain voltage adds about 2%.
+xpds PDS VSS VDDA VDDA sg13_lv_pmos w=3.6u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xpd0 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
+xpd1 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
+xpd2 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
+xpd3 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
+xpd4 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
+xpd5 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
+xpd6 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
+xpd7 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
+xpd8 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpd9 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpd10 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpd11 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdrs PDRS TMAG_A2 VDDA VDDA sg13_lv_pmos w=3.6u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xpdr0 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpdr1 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpdr2 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpdr3 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpdr4 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpdr5 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpdr6 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpdr7 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpdr8 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr9 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr10 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr11 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
 
-* sink current, a copy of the source diode
-xpc0 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpc1 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpc2 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpc3 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpc4 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpc5 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpc6 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpc7 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpc8 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
-xpc9 VTN VTP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
+* sink reference, five copies of the cell tilt source into D
+xpcs PCS VSS VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xpc0 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
+xpc1 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
+xpc2 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
+xpc3 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
+xpc4 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
+xpcrs PCRS TMAG_A2 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xpcr0 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpcr1 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpcr2 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpcr3 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpcr4 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
 
-* sink gate diode, eleven cell tilt sinks
-* The eleventh device offsets the drain-induced gain of the cell sinks, whose drains sit at the
-* neuron input (about 0.55 V) while these sit at Vgs (0.2 to 0.3 V).
-xnd0 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd1 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd2 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd3 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd4 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd5 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd6 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd7 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd8 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd9 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
-xnd10 VTN VTN VSS VSS sg13_lv_nmos w=0.5u l=4u
+* sink replicas at the cell's drain level
+* A plain diode would sit at 0.12 to 0.43 V, where the drain-induced gain of the long NMOS
+* left the cell sinks 11 to 24% strong at code 1. These four replicas take their drain from D
+* instead, which the common-gate device holds one Vsg above VSS, near the 0.55 V of a read.
+* Their error current flows through it into VTN, so VTN is the only high-impedance node.
+xnds NDS VDDA VSS VSS sg13_lv_nmos w=1.2u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xnd0 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink
+xnd1 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink
+xnd2 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink
+xnd3 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink
+xndrs NDRS A2B VSS VSS sg13_lv_nmos w=1.2u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xndr0 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
+xndr1 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
+xndr2 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
+xndr3 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
+xng VTN VSS D VDDA sg13_lv_pmos w=0.3u l=2u         ; D at 0.55 to 0.66 V at tt over the codes
+xnh D VTN VTN VSS sg13_lv_nmos w=1.2u l=2u          ; off in balance; while D is low it drains VTN like four legs
+xnbs NBS VDDA VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xnb0 VTN VTN NBS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, takes the fifth copy
+xnbrs NBRS A2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xnbr0 VTN VTN NBRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
 
 * start-up kick, about 25 ns after VDDA rises
-* The 128 tilt-source gates couple VTP up to VDDA and the code current alone would take
-* microseconds to pull it back, so VTP gets a short pull down and VTN a short pull up.
-xkpu KRC VSS VDDA VDDA sg13_lv_pmos w=0.15u l=4u
-xkcap VSS KRC VSS VSS sg13_lv_nmos w=4u l=2u
-xki1p KON KRC VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
-xki1n KON KRC VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-xki2p KICKB KON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-xki2n KICKB KON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xkp VTP KON VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-xkn VTN KICKB VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+* The tilt-source gates couple VTP up to VDDA, where the diode is off and only the code current
+* pulls it back. VTP gets a short pull down and VTN a short pull up, and both lines then return
+* through their diode sides, whose current grows exponentially with the error.
+xkpu KRC VSS VDDA VDDA sg13_lv_pmos w=0.15u l=4u     ; weak charger, sets the 25 ns
+xkcap VSS KRC VSS VSS sg13_lv_nmos w=4u l=2u        ; about 0.1 pF of timing capacitance
+xki1p KON KRC VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u   ; slow-edge inverter, long to limit crowbar current
+xki1n KON KRC VSS VSS sg13_lv_nmos w=0.15u l=0.5u    ; slow-edge inverter
+xki2p KICKB KON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ; restoring inverter, minimum size
+xki2n KICKB KON VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; restoring inverter, minimum size
+xkp VTP KON VSS VSS sg13_lv_nmos w=0.15u l=0.5u      ; narrow, so the kick ends below the final VTP
+xkn VTN KICKB VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u   ; pulls VTN up in 25 ns
 .ends desfuse_tiltdac

@@ -74,8 +74,10 @@ make read     # simulates the typical read of row 0 and prints the masked row
 make test     # the checks that CI runs, ending with the sign-off run
 ```
 
-`make read` runs the row bench at the typical corner with two fixed-seed mismatch samples and
-prints, for each cell of row 0, its DC threshold and the masked outcome at TMAG = 1 and TMAG = 7.
+`make read` runs the row bench at the typical corner, with mismatch off and with one fixed-seed
+mismatch sample, and prints, for each cell of row 0, its DC threshold and the masked outcome at
+TMAG = 1 and TMAG = 7. It takes about 10 minutes on two cores. `make deadzone CORNER=slow` reads one
+isolated cell through a staircase of injected imbalance and prints its dead zone.
 
 ## Tools
 
