@@ -165,7 +165,7 @@ foreach k 1 2 3 4 5 6 7
  meas tran fn find in at=1.6u
  meas tran fv avg iv from=1.4u to=1.6u
  meas tran fu find i(vun) at=1.6u
- let step = -fu*40e-9/0.5e-6
+ let step = -fu*60e-9/0.5e-6
  let late = time gt t_up
  let outside = (abs(ip/fp-1) gt 0.02) + (abs(in/fn-1) gt 0.02) gt 0
  let settle = (vecmax(time*outside*late)-t_up)*1e9
@@ -174,11 +174,11 @@ foreach k 1 2 3 4 5 6 7
  let stl_$k = settle
  let ivd_$k = fv*1e6
  echo code $k done
- let e = 100*abs(fp/(40e-9*$k)-1)
+ let e = 100*abs(fp/(60e-9*$k)-1)
  if e > lin_err_pct
   let lin_err_pct = e
  end
- let e = 100*abs(fn/(40e-9*$k)-1)
+ let e = 100*abs(fn/(60e-9*$k)-1)
  if e > lin_err_pct
   let lin_err_pct = e
  end

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-LSB_NA = 40.0
+LSB_NA = 60.0
 DEAD_ZONE_NA = 0.5 * LSB_NA
 DAC_TOLERANCE = 0.10
 BITS = 8

@@ -43,7 +43,7 @@ dump node otherwise. The PMOS dump holds the idle source drain near |Vtp| and th
 the idle sink drain near VDDA - Vtn, both close to the input node. No node of the tilt path floats
 between reads, so a read does not inherit charge from the read before it. Neuron 2 carries the
 same devices and source switches, with its steering switches held off and its dumps on. Each tilt
-device carries TMAG x 40 nA.
+device carries TMAG x 60 nA.
 
 Supply stack
 ------------
@@ -59,4 +59,4 @@ Current
 
 An enabled cell draws about 9 uA at tt: 2 uA in the mirrors, 4.5 uA in the tail (3.5 uA through
 the followers and 1 uA through the level-shift diode), 1 uA in the two boosters, up to 2 uA in the
-winning comparator and TMAG x 80 nA in the tilt source and sink. Only the row being read is on.
+winning comparator and TMAG x 120 nA in the tilt source and sink. Only the row being read is on.

@@ -384,6 +384,24 @@ Fix
    brought it back only to 39 degrees at fast. The next attempt is a longer M1 with its own loop
    compensation.
 
+Tilt step of 40 nA broke the headroom bench
+-------------------------------------------
+
+What failed
+   With twelve diode legs in the converter (a 40 nA step, I_lsb + I_dz near 0.25 sigma), the
+   sign-off run of commit 915c806 met the function rows at every corner, but the headroom bench
+   at slow gave no value: the operating point of the row held on at balance failed in gmin and
+   source stepping. Powering the row up in the transient instead stopped with a time step too
+   small about 8 ns after the row turned on, with a 1 ns, 30 ns and 100 ns power ramp alike.
+
+Cause
+   Not found. The same bench converges with the eight-leg converter and only the number of
+   diode legs differs.
+
+Fix
+   The converter keeps eight legs and the 60 nA step, so the prediction band is 30 nA. A finer
+   step waits for a headroom bench that converges with it.
+
 Header, bias and tilt converter
 -------------------------------
 

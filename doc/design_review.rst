@@ -120,7 +120,7 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - F3
      - Reads stay undecided up to 30 to 60 nA while the tilt step is 40 to 58 nA and sigma 122 nA, so half of every row is masked.
      - blocker
-     - Mirror pair of 0.2 um by 0.2 um (sigma 195 nA at tt), a ninth tail unit (isolated dead zone 6 to 9 nA), tilt step 40 nA. I_lsb + I_dz is about 0.25 sigma, above the 0.2 sigma aim.
+     - Mirror pair of 0.2 um by 0.2 um (sigma 195 nA at tt), a ninth tail unit (isolated dead zone 6 to 9 nA), tilt step 60 nA. I_lsb + I_dz is about 0.35 sigma, above the 0.2 sigma aim; a 40 nA step met the function rows in a full sign-off run but broke the headroom bench's operating point at slow, so it was set back (design notes).
      - deadzone bench at every corner; offset bench prints sigma_na; function rows; masked fraction waits for the model
    * - F4
      - The mismatch-off rows cannot fail, because with mismatch off the zero read never decides.
@@ -136,7 +136,7 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
      - The converter at code 1 settled in over 1 us at slow, after the first tilted read.
      - major
      - Codes 1 to 3 run every branch at twice the current into twice the diode width, and the tilt devices are smaller.
-     - blk_tiltdac.sp: settle_max_ns 436 ns at slow with a 60 nA step; with the 40 nA step code 1 settles in 490 ns, against about 500 ns from VDDA to the first tilted read
+     - blk_tiltdac.sp: settle_max_ns 436 ns at slow, against about 500 ns from VDDA at 0.5 V to the first tilted read
    * - F7
      - At fast VBN is 0.21 V, so the sink cascodes run linear and the array copies are 5 to 10% high.
      - minor
@@ -160,7 +160,7 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - A2
      - A read decides when the input difference reaches the follower offset, about 2.3 nA sigma, which DC never shows.
      - major
-     - The band of the prediction (0.5 I_lsb = 20 nA) holds the isolated dead zone (at most 9 nA) and the follower offset at 3 sigma.
+     - The band of the prediction (0.5 I_lsb = 30 nA) holds the isolated dead zone (at most 9 nA) and the follower offset at 3 sigma.
      - function rows; the threshold run is not built yet
    * - A3
      - An injection of 0.75 I_lsb in the mismatch-off runs passed a screen with history and failed a compliant design.

@@ -96,13 +96,13 @@ xtninvn TNA TNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * The current flows through the whole read whatever TP is, so no node of the path floats
 * between reads; the PMOS dump holds the idle drain near |Vtp|, close to the input node.
 xtpon1 TS1 ONB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-xtps1 TD1 VTP TS1 VDDA sg13_lv_pmos w=0.3u l=2u       ; 60 nA a code step, gm/ID near 24 at code 1
-xtpst1 IN1 TPB TD1 VDDA sg13_lv_pmos w=0.15u l=0.13u
+xtps1 TD1 VTP TS1 VDDA sg13_lv_pmos w=0.3u l=2u       ; 60 nA a code step, weak inversion at code 1
+xtpst1 IN1 TPB TD1 VDDA sg13_lv_pmos w=0.15u l=0.13u    ; least width, least charge into IN1
 xtpdp1 VSS TPA TD1 VDDA sg13_lv_pmos w=0.15u l=0.13u
 
 * tilt sink of neuron 1, on with the row and steered from IN1 by TN
 xtnon1 NS1 ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtnk1 ND1 VTN NS1 VSS sg13_lv_nmos w=0.3u l=2u
+xtnk1 ND1 VTN NS1 VSS sg13_lv_nmos w=0.3u l=2u         ; geometry of the converter's sink replicas
 xtnst1 IN1 TNA ND1 VSS sg13_lv_nmos w=0.15u l=0.13u
 xtndp1 VDDA TNB ND1 VSS sg13_lv_nmos w=0.15u l=0.13u
 

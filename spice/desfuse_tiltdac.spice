@@ -5,101 +5,93 @@
 * Codes 1 to 3 run every branch at twice the current into twice the diode width. The cell
 * current is the same, and the low codes settle about as fast as code 4.
 xrgp A2B TMAG_A2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u     ; static logic, minimum size
-xrgn A2B TMAG_A2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u      ; static logic, minimum size
+xrgn A2B TMAG_A2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * bit 0, one unit, and one more below code 4
 xb0u0 Xb0 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
 xb0c Yb0 VBN Xb0 VSS sg13_lv_nmos w=4u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
 xb0s0 VTP TMAG_A0 Yb0 VSS sg13_lv_nmos w=0.3u l=0.13u     ; switch above the cascode, 0.3 um a unit
-xb0ru0 Xb0r VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
-xb0rc Yb0r VBN Xb0r VSS sg13_lv_nmos w=4u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
-xb0rs0 Zb0r TMAG_A0 Yb0r VSS sg13_lv_nmos w=0.3u l=0.13u     ; switch above the cascode, 0.3 um a unit
-xb0rs1 VTP A2B Zb0r VSS sg13_lv_nmos w=0.3u l=0.13u     ; switch above the cascode, 0.3 um a unit
+xb0ru0 Xb0r VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xb0rc Yb0r VBN Xb0r VSS sg13_lv_nmos w=4u l=1u
+xb0rs0 Zb0r TMAG_A0 Yb0r VSS sg13_lv_nmos w=0.3u l=0.13u
+xb0rs1 VTP A2B Zb0r VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 1, two units, and two more below code 4
-xb1u0 Xb1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
-xb1u1 Xb1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
-xb1c Yb1 VBN Xb1 VSS sg13_lv_nmos w=8u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
-xb1s0 VTP TMAG_A1 Yb1 VSS sg13_lv_nmos w=0.6u l=0.13u     ; switch above the cascode, 0.3 um a unit
-xb1ru0 Xb1r VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
-xb1ru1 Xb1r VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
-xb1rc Yb1r VBN Xb1r VSS sg13_lv_nmos w=8u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
-xb1rs0 Zb1r TMAG_A1 Yb1r VSS sg13_lv_nmos w=0.6u l=0.13u     ; switch above the cascode, 0.3 um a unit
-xb1rs1 VTP A2B Zb1r VSS sg13_lv_nmos w=0.6u l=0.13u     ; switch above the cascode, 0.3 um a unit
+xb1u0 Xb1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xb1u1 Xb1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xb1c Yb1 VBN Xb1 VSS sg13_lv_nmos w=8u l=1u
+xb1s0 VTP TMAG_A1 Yb1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xb1ru0 Xb1r VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xb1ru1 Xb1r VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xb1rc Yb1r VBN Xb1r VSS sg13_lv_nmos w=8u l=1u
+xb1rs0 Zb1r TMAG_A1 Yb1r VSS sg13_lv_nmos w=0.6u l=0.13u
+xb1rs1 VTP A2B Zb1r VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * bit 2, four units
-xb2u0 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
-xb2u1 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
-xb2u2 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
-xb2u3 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; cell sink unit, copies 0.5 uA
-xb2c Yb2 VBN Xb2 VSS sg13_lv_nmos w=16u l=1u        ; self-cascode on VBN, W/L 8 a unit, 0.93 of a unit at every corner
-xb2s0 VTP TMAG_A2 Yb2 VSS sg13_lv_nmos w=1.2u l=0.13u     ; switch above the cascode, 0.3 um a unit
+xb2u0 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xb2u1 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xb2u2 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xb2u3 Xb2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+xb2c Yb2 VBN Xb2 VSS sg13_lv_nmos w=16u l=1u
+xb2s0 VTP TMAG_A2 Yb2 VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * source gate diode, eight cell tilt sources
-* One leg carries the cell current, k x 40 nA. A unit copy of 0.93 x 0.5 uA into twelve legs
-* gives 39 nA, and the cell's higher drain voltage adds about 2%.
-xpds PDS VSS VDDA VDDA sg13_lv_pmos w=3.6u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+* One leg carries the cell current, k x 60 nA. A unit copy of 0.93 x 0.5 uA into eight legs
+* gives 58 nA, and the cell's higher drain voltage adds about 2%.
+xpds PDS VSS VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u     ; cell tilt switch density, 0.3 um a leg
 xpd0 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
-xpd1 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
-xpd2 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
-xpd3 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
-xpd4 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
-xpd5 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
-xpd6 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
-xpd7 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, gm/ID 19 at ss and code 1
-xpd8 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
-xpd9 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
-xpd10 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
-xpd11 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
-xpdrs PDRS TMAG_A2 VDDA VDDA sg13_lv_pmos w=3.6u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xpd1 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpd2 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpd3 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpd4 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpd5 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpd6 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpd7 VTP VTP PDS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdrs PDRS TMAG_A2 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
 xpdr0 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpdr1 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpdr2 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpdr3 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpdr4 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpdr5 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpdr6 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpdr7 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpdr8 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
-xpdr9 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
-xpdr10 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
-xpdr11 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr1 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr2 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr3 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr4 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr5 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr6 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpdr7 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
 
 * sink reference, five copies of the cell tilt source into D
-xpcs PCS VSS VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xpcs PCS VSS VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 xpc0 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
-xpc1 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
-xpc2 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
-xpc3 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
-xpc4 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
-xpcrs PCRS TMAG_A2 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u     ; cell tilt switch density, 0.3 um a leg
-xpcr0 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpcr1 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpcr2 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpcr3 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
-xpcr4 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, range half
+xpc1 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u
+xpc2 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u
+xpc3 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u
+xpc4 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u
+xpcrs PCRS TMAG_A2 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
+xpcr0 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpcr1 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpcr2 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpcr3 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
+xpcr4 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
 
 * sink replicas at the cell's drain level
 * A plain diode would sit at 0.12 to 0.43 V, where the drain-induced gain of the long NMOS
 * left the cell sinks 11 to 24% strong at code 1. These four replicas take their drain from D
 * instead, which the common-gate device holds one Vsg above VSS, near the 0.55 V of a read.
 * Their error current flows through it into VTN, so VTN is the only high-impedance node.
-xnds NDS VDDA VSS VSS sg13_lv_nmos w=1.2u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xnds NDS VDDA VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 xnd0 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink
-xnd1 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink
-xnd2 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink
-xnd3 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink
-xndrs NDRS A2B VSS VSS sg13_lv_nmos w=1.2u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xnd1 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u
+xnd2 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u
+xnd3 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u
+xndrs NDRS A2B VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 xndr0 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
-xndr1 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
-xndr2 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
-xndr3 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
+xndr1 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u
+xndr2 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u
+xndr3 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u
 xng VTN VSS D VDDA sg13_lv_pmos w=0.3u l=2u         ; D at 0.55 to 0.66 V at tt over the codes
 xnh D VTN VTN VSS sg13_lv_nmos w=1.2u l=2u          ; off in balance; while D is low it drains VTN like four legs
-xnbs NBS VDDA VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; cell tilt switch density, 0.3 um a leg
+xnbs NBS VDDA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xnb0 VTN VTN NBS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, takes the fifth copy
-xnbrs NBRS A2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; cell tilt switch density, 0.3 um a leg
-xnbr0 VTN VTN NBRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
+xnbrs NBRS A2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xnbr0 VTN VTN NBRS VSS sg13_lv_nmos w=0.3u l=2u
 
 * start-up kick, about 25 ns after VDDA rises
 * The tilt-source gates couple VTP up to VDDA, where the diode is off and only the code current
@@ -110,7 +102,7 @@ xkcap VSS KRC VSS VSS sg13_lv_nmos w=4u l=2u        ; about 0.1 pF of timing cap
 xki1p KON KRC VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u   ; slow-edge inverter, long to limit crowbar current
 xki1n KON KRC VSS VSS sg13_lv_nmos w=0.15u l=0.5u    ; slow-edge inverter
 xki2p KICKB KON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ; restoring inverter, minimum size
-xki2n KICKB KON VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; restoring inverter, minimum size
+xki2n KICKB KON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xkp VTP KON VSS VSS sg13_lv_nmos w=0.15u l=0.5u      ; narrow, so the kick ends below the final VTP
 xkn VTN KICKB VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u   ; pulls VTN up in 25 ns
 .ends desfuse_tiltdac
