@@ -367,8 +367,9 @@ Unstable bits at fast, second attempt
 
 What failed
    With the 0.2 um mirror pair the unstable bench gave 7% at fast (10, 4, 4 and 10% over four
-   samples of 50 cells, sign-off simulation of the unstable bench at fast) against 5.5% with the
-   first cut's 1 um pair. The limit is 5%.
+   samples of 50 cells, sign-off simulation of the unstable bench at fast) and 6.5% (10, 4, 10 and
+   2%) in the sign-off run of commit 915c806, against 5.5% with the first cut's 1 um pair. The
+   limit is 5%.
 
 Cause
    Every sign change in those runs follows temperature. Against the thresholds at 1.2 V and

@@ -28,42 +28,38 @@ host sources while EN is high.
 
 ## Results
 
-Every figure below is from the schematic with the kit's models (no layout is drawn yet). Each
-names the run that made it. Only `SIGNOFF PASS` is signed off; the rows that are not met yet, and
-the parts not built yet, are listed in `signoff/pending`.
+Every figure below is from the schematic with the kit's models (no layout is drawn yet). Only
+`SIGNOFF PASS` is signed off; the rows that are not met yet, and the parts not built yet, are listed
+in `signoff/pending`. Worst is the worst value over the corners and mismatch samples that the row
+names, and margin is its distance from the limit.
 
-Run: `signoff run signoff/desfuse.toml`, started by `bash .ci/run` in a fresh clone of commit
-ca8d65c on 2026-12-23 (1761 s on 8 cores), on the schematic netlists with the kit's models (its
-spec/table.md). Worst is the worst value over the corners and mismatch samples that the row names.
-The unstable row is judged on the mean of its four samples: 3.0% at tt, 1.0% at slow and 5.5% at
-fast.
+The runs behind the figures:
 
-| Row | Limit | Worst | Unit | Corner | Status |
-|---|---|---|---|---|---|
-| Masked row 0: kept bits that differ from the DC prediction of their cells, typical (transistors) | at most 0 | 3 |  | tt sample 1 | missed on the schematic |
-| Masked row 0: kept bits that differ from the DC prediction of their cells (transistors) | at most 0 | 4 |  | slow sample 1 | missed on the schematic |
-| Enable to masked row valid (transistors) | at most 1000 | 765.47 | ns | tt sample 2 | met on the schematic |
-| Start-up energy per key bit: VDD energy from enable to masked row 0 valid, over its 8 bits (transistors) | at most 25 | 11.807 | pJ | tt sample 2 | met on the schematic |
-| Standby current of the whole analog macro with enable low and IREF left on (transistors) | at most 500 | 42.572 | nA | fast | met on the schematic |
-| Systematic offset: absolute tilt that balances the tile in transient with mismatch off, over the mismatch sigma of the winner threshold | at most 0.1 | 0.001 |  | fast | met on the schematic |
-| Native unstable bits: zero-tilt sign changes across 1.08-1.32 V and -20-105 C at a fixed process corner; 4 samples of 50 cells = 200 instances (transistors) | at most 5 | 5.5 | % | fast, mean of 4 samples | missed on the schematic |
-| Kept bits that differ from their typical value at any supply and temperature after masking, 2,000 instances of the 64-bit macro (model) | at most 1 |  | % |  | not measured |
-| Model agreement: the model's three-read outcome (0, 1 or masked) equals the transistor reads', from each cell's thresholds at 1.2 V, -20 C and 105 C; 4 samples of 50 cells = 200 instances per corner | at least 95 |  | % |  | not measured |
-| Enable to full 64-bit masked key valid (model and sequencer) | at most 3000 |  | ns |  | not measured |
-| Headroom of the header, mirror and neuron stack: how far VDD falls below the corner's before a neuron input current moves 1% (transistors) | at least 100 | 195.93 | mV | slow | met on the schematic |
-| Header drop, VDD to VDDA, DC plus dynamic, in the decision window of each read, worst (transistors) | at most 30 | 21.251 | mV | fast sample 2 | met on the schematic |
-| Phase margin of every feedback loop (the cell's common-node loop in balance and winner states, each regulated-cascode booster, any bias loop), worst (transistors) | at least 45 | 47.47 | deg | tt | met on the schematic |
-| Self-checking bench of the sequencer around the model: failed checks (Icarus) | at most 0 |  |  |  | not measured |
-| Reset test: outputs unknown or floating after reset (Icarus) | at most 0 |  |  |  | not measured |
-| Sequencer through the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  | not measured |
-| Worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  | not measured |
-| Worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  | not measured |
-| Mean inter-instance Hamming distance of the 64-bit key, 2,000 instances (model) | at least 45, at most 55 |  | % |  | not measured (stretch) |
-| Masked fraction of the 64-bit key, 2,000 instances (model) | at most 10 |  | % |  | not measured (stretch) |
-| Mismatch off, every row 0 cell at balance: bits kept at TMAG = 1, plus-first order (transistors) | at most 0 | 0 |  | tt | met on the schematic |
-| Mismatch off, every row 0 cell at balance: bits kept at TMAG = 7, plus-first order (transistors) | at most 0 | 0 |  | tt | met on the schematic |
-| Mismatch off, every row 0 cell at balance: bits kept at TMAG = 1, minus-first order (transistors) | at most 0 | 0 |  | tt | met on the schematic |
-| Mismatch off, every row 0 cell at balance: bits kept at TMAG = 7, minus-first order (transistors) | at most 0 | 0 |  | tt | met on the schematic |
+- A: `signoff run signoff/desfuse.toml` by `bash .ci/run` in a fresh clone of commit 7e2d45f
+  (tilt step 60 nA), read from its run folders while the run was still going. Rows marked A are
+  complete in those folders.
+- B: the same in a fresh clone of commit 915c806 (2837 s on 8 cores), whose converter had a 40 nA
+  tilt step. The rows marked B do not depend on the tilt step (zero-tilt thresholds, loops, mismatch
+  off). Its headroom run gave no value (design notes).
+- C: `signoff sim signoff/desfuse.toml headroom --corner slow` on the blocks of commit 7e2d45f.
+
+| Row | Limit | Worst | Margin | Corner | Run | Status |
+|---|---|---|---|---|---|---|
+| Masked row 0: kept bits that differ from the DC prediction of their cells, typical | at most 0 | 0 | 0 | tt, both samples | A | met on the schematic |
+| Masked row 0: kept bits that differ from the DC prediction of their cells | at most 0 | 0 | 0 | tt, slow, fast, both samples | A | met on the schematic |
+| Enable to masked row valid | at most 1000 ns | 765.6 ns | 234 ns | every sample | A | met on the schematic |
+| Start-up energy per key bit, enable to row 0 valid | at most 25 pJ | 11.46 pJ | 13.5 pJ | tt sample 2 | A | met on the schematic |
+| Standby current, enable low, IREF on | at most 500 nA | 42.7 nA | 457 nA | fast | A | met on the schematic |
+| Systematic offset over the threshold sigma | at most 0.1 | 0.0006 | 0.099 | fast | A | met on the schematic (bisection resolution 0.2 nA; sigma 195, 211 and 171 nA at tt, slow and fast) |
+| Header drop in the decision window of each read | at most 30 mV | 24.1 mV | 5.9 mV | fast sample 2 | A | met on the schematic |
+| Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 6.5% | -1.5% | fast | B | missed on the schematic (tt 3.5%, slow 3.0%) |
+| Phase margin of every feedback loop | at least 45 deg | 45.52 deg | 0.52 deg | slow | B | met on the schematic |
+| Headroom of the header, mirror and neuron stack | at least 100 mV | 329.1 mV | 229 mV | slow | C | met on the schematic |
+| Mismatch off: bits kept at TMAG 1 and 7, both tilt orders | at most 0 | 0 | 0 | tt, slow, fast | B | met on the schematic, but these rows cannot fail yet (signoff/pending) |
+| Model, sequencer-around-model and OpenROAD rows, stretch rows | | | | | | not measured: not built yet |
+
+The row bench also prints the largest VBPC and VBP excursion of the first read: 9.3 to 12.0 mV
+and 5.6 to 9.1 mV over the samples of run A.
 
 ## Quick start
 
