@@ -72,7 +72,7 @@ make test     # the checks that CI runs, ending with the sign-off run
 
 `make read` runs the row bench at the typical corner, with mismatch off and with one fixed-seed
 mismatch sample, and prints, for each cell of row 0, its DC threshold and the masked outcome at
-TMAG = 1 and TMAG = 7. It takes about 10 minutes on two cores. `make deadzone CORNER=slow` reads one
+TMAG = 1 and TMAG = 7; one row run took about 12 minutes on one core here. `make deadzone CORNER=slow` reads one
 isolated cell through a staircase of injected imbalance and prints its dead zone.
 
 ## Tools
