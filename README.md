@@ -41,7 +41,6 @@ The runs behind the figures:
 - B: the same in a fresh clone of commit 915c806 (2837 s on 8 cores), whose converter had a 40 nA
   tilt step. The rows marked B do not depend on the tilt step (zero-tilt thresholds, loops, mismatch
   off). Its headroom run gave no value (design notes).
-- C: `signoff sim signoff/desfuse.toml headroom --corner slow` on the blocks of commit 7e2d45f.
 
 | Row | Limit | Worst | Margin | Corner | Run | Status |
 |---|---|---|---|---|---|---|
@@ -54,7 +53,7 @@ The runs behind the figures:
 | Header drop in the decision window of each read | at most 30 mV | 24.1 mV | 5.9 mV | fast sample 2 | A | met on the schematic |
 | Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 6.5% | -1.5% | fast | B | missed on the schematic (tt 3.5%, slow 3.0%) |
 | Phase margin of every feedback loop | at least 45 deg | 45.52 deg | 0.52 deg | slow | B | met on the schematic |
-| Headroom of the header, mirror and neuron stack | at least 100 mV | 329.1 mV | 229 mV | slow | C | met on the schematic |
+| Headroom of the header, mirror and neuron stack | at least 100 mV | 329.1 mV | 229 mV | slow | A | met on the schematic |
 | Mismatch off: bits kept at TMAG 1 and 7, both tilt orders | at most 0 | 0 | 0 | tt, slow, fast | B | met on the schematic, but these rows cannot fail yet (signoff/pending) |
 | Model, sequencer-around-model and OpenROAD rows, stretch rows | | | | | | not measured: not built yet |
 
