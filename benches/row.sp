@@ -160,22 +160,38 @@ cwire_vtp VTP 0 40f
 cwire_vtn VTN 0 40f
 
 * nulling loop for the DC thresholds: while vnull is 1, each row 0 cell gets the current into
-* neuron 1 that balances its input nodes, 1 uA per mV of imbalance; it is 0 in the transient
+* neuron 1 that balances its input nodes, 1 uA per mV of imbalance; it is 0 in the transient.
+* vinject adds a fixed current in nA into neuron 1 during the reads.
 vnull null 0 dc 0
-bnull0 0 xrow0.xtile0.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile0.xcella.in2)-v(xrow0.xtile0.xcella.in1))
-bnull1 0 xrow0.xtile0.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile0.xcellb.in2)-v(xrow0.xtile0.xcellb.in1))
-bnull2 0 xrow0.xtile1.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile1.xcella.in2)-v(xrow0.xtile1.xcella.in1))
-bnull3 0 xrow0.xtile1.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile1.xcellb.in2)-v(xrow0.xtile1.xcellb.in1))
-bnull4 0 xrow0.xtile2.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile2.xcella.in2)-v(xrow0.xtile2.xcella.in1))
-bnull5 0 xrow0.xtile2.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile2.xcellb.in2)-v(xrow0.xtile2.xcellb.in1))
-bnull6 0 xrow0.xtile3.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcella.in2)-v(xrow0.xtile3.xcella.in1))
-bnull7 0 xrow0.xtile3.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcellb.in2)-v(xrow0.xtile3.xcellb.in1))
+vinject0 inject0 0 dc 0
+vinject1 inject1 0 dc 0
+vinject2 inject2 0 dc 0
+vinject3 inject3 0 dc 0
+vinject4 inject4 0 dc 0
+vinject5 inject5 0 dc 0
+vinject6 inject6 0 dc 0
+vinject7 inject7 0 dc 0
+bnull0 0 xrow0.xtile0.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile0.xcella.in2)-v(xrow0.xtile0.xcella.in1))+v(inject0)*1e-9
+bnull1 0 xrow0.xtile0.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile0.xcellb.in2)-v(xrow0.xtile0.xcellb.in1))+v(inject1)*1e-9
+bnull2 0 xrow0.xtile1.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile1.xcella.in2)-v(xrow0.xtile1.xcella.in1))+v(inject2)*1e-9
+bnull3 0 xrow0.xtile1.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile1.xcellb.in2)-v(xrow0.xtile1.xcellb.in1))+v(inject3)*1e-9
+bnull4 0 xrow0.xtile2.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile2.xcella.in2)-v(xrow0.xtile2.xcella.in1))+v(inject4)*1e-9
+bnull5 0 xrow0.xtile2.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile2.xcellb.in2)-v(xrow0.xtile2.xcellb.in1))+v(inject5)*1e-9
+bnull6 0 xrow0.xtile3.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcella.in2)-v(xrow0.xtile3.xcella.in1))+v(inject6)*1e-9
+bnull7 0 xrow0.xtile3.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcellb.in2)-v(xrow0.xtile3.xcellb.in1))+v(inject7)*1e-9
+
+* mismatch probe: two identical diodes, whose voltages agree exactly only without mismatch
+iprobe1 vdd_pkg probe1 1u
+iprobe2 vdd_pkg probe2 1u
+xprobe1 probe1 probe1 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xprobe2 probe2 probe2 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 * Bleed VDDA by 1 Gohm, at most 1.3 nA. With the header off nothing else defines VDDA, and the
 * operating point of the read transient failed at slow without it.
 rbleed VDDA 0 1g
 
 .save v(vdd_pkg) v(HALF) v(VDD) v(VDDA) v(VBP) v(VBPC) v(EN) v(ROW_VALID) v(ROW_ON0) v(ROW_ON1) v(PWR_ON) v(BIAS_OK) i(vsup)
++ v(probe1) v(probe2) v(COLP0) v(COLN0) v(COLP1) v(COLN1) v(COLP2) v(COLN2) v(COLP3) v(COLN3) v(COLP4) v(COLN4) v(COLP5) v(COLN5) v(COLP6) v(COLN6) v(COLP7) v(COLN7)
 + v(xrow0.xtile0.xcella.in1) v(xrow0.xtile0.xcella.in2) v(xrow0.xtile0.xcellb.in1) v(xrow0.xtile0.xcellb.in2) v(xrow0.xtile1.xcella.in1) v(xrow0.xtile1.xcella.in2) v(xrow0.xtile1.xcellb.in1) v(xrow0.xtile1.xcellb.in2) v(xrow0.xtile2.xcella.in1) v(xrow0.xtile2.xcella.in2) v(xrow0.xtile2.xcellb.in1) v(xrow0.xtile2.xcellb.in2) v(xrow0.xtile3.xcella.in1) v(xrow0.xtile3.xcella.in2) v(xrow0.xtile3.xcellb.in1) v(xrow0.xtile3.xcellb.in2)
 + v(ROW_DATA0) v(ROW_MASK0) v(ROW_DATA1) v(ROW_MASK1) v(ROW_DATA2) v(ROW_MASK2) v(ROW_DATA3) v(ROW_MASK3) v(ROW_DATA4) v(ROW_MASK4) v(ROW_DATA5) v(ROW_MASK5) v(ROW_DATA6) v(ROW_MASK6) v(ROW_DATA7) v(ROW_MASK7)
 
@@ -277,6 +293,42 @@ echo "threshold 5 $z5 $p5 $m5"
 echo "threshold 6 $z6 $p6 $m6"
 echo "threshold 7 $z7 $p7 $m7"
 
+* inject around the balancing currents in a run without mismatch: +J into cells 0 to 3 and -J
+* into cells 4 to 7, J = 0.75 I_lsb + I_dz with I_lsb the cell's own step toward the opposing
+* read. The opposing tilted read then sits 0.25 I_lsb inside the dead zone, so every bit must be
+* masked while every zero read decides. I_dz is 9 nA, the largest isolated dead zone of the
+* deadzone bench over tt, slow and fast.
+meas tran probe1 find v(probe1) at=100n
+meas tran probe2 find v(probe2) at=100n
+let probe_uv = 1e6*abs(probe1-probe2)
+let injected = probe_uv lt 1e-3
+echo "mismatch_probe_uv $&probe_uv"
+let idz = 9
+let j0 = injected*(z0 + 0.75*(m0-z0) + idz)
+let j1 = injected*(z1 + 0.75*(m1-z1) + idz)
+let j2 = injected*(z2 + 0.75*(m2-z2) + idz)
+let j3 = injected*(z3 + 0.75*(m3-z3) + idz)
+let j4 = injected*(z4 - 0.75*(z4-p4) - idz)
+let j5 = injected*(z5 - 0.75*(z5-p5) - idz)
+let j6 = injected*(z6 - 0.75*(z6-p6) - idz)
+let j7 = injected*(z7 - 0.75*(z7-p7) - idz)
+alter vinject0 dc = $&j0
+alter vinject1 dc = $&j1
+alter vinject2 dc = $&j2
+alter vinject3 dc = $&j3
+alter vinject4 dc = $&j4
+alter vinject5 dc = $&j5
+alter vinject6 dc = $&j6
+alter vinject7 dc = $&j7
+echo "inject 0 $&j0"
+echo "inject 1 $&j1"
+echo "inject 2 $&j2"
+echo "inject 3 $&j3"
+echo "inject 4 $&j4"
+echo "inject 5 $&j5"
+echo "inject 6 $&j6"
+echo "inject 7 $&j7"
+
 * release the forcing and read twice, at TMAG = 1 and TMAG = 7
 alter vreference_on dc = 0
 alter rforce_pwr_on 1e12
@@ -331,6 +383,34 @@ let vbpc_kick_mv = max(vbpc_hi-vbpc_pre, vbpc_pre-vbpc_lo)*1e3
 let vbp_kick_mv = max(vbp_hi-vbp_pre, vbp_pre-vbp_lo)*1e3
 echo "vbpc_kick_mv = $&vbpc_kick_mv"
 echo "vbp_kick_mv = $&vbp_kick_mv"
+
+* columns of the zero read, 1 ns before row 0 turns off after it
+meas tran t_zero_end when v(ROW_ON0)=v(HALF) fall=1
+let tz = t_zero_end-1n
+meas tran zcolp0 find v(COLP0) at=$&tz
+meas tran zcoln0 find v(COLN0) at=$&tz
+echo "zero 0 $&zcolp0 $&zcoln0"
+meas tran zcolp1 find v(COLP1) at=$&tz
+meas tran zcoln1 find v(COLN1) at=$&tz
+echo "zero 1 $&zcolp1 $&zcoln1"
+meas tran zcolp2 find v(COLP2) at=$&tz
+meas tran zcoln2 find v(COLN2) at=$&tz
+echo "zero 2 $&zcolp2 $&zcoln2"
+meas tran zcolp3 find v(COLP3) at=$&tz
+meas tran zcoln3 find v(COLN3) at=$&tz
+echo "zero 3 $&zcolp3 $&zcoln3"
+meas tran zcolp4 find v(COLP4) at=$&tz
+meas tran zcoln4 find v(COLN4) at=$&tz
+echo "zero 4 $&zcolp4 $&zcoln4"
+meas tran zcolp5 find v(COLP5) at=$&tz
+meas tran zcoln5 find v(COLN5) at=$&tz
+echo "zero 5 $&zcolp5 $&zcoln5"
+meas tran zcolp6 find v(COLP6) at=$&tz
+meas tran zcoln6 find v(COLN6) at=$&tz
+echo "zero 6 $&zcolp6 $&zcoln6"
+meas tran zcolp7 find v(COLP7) at=$&tz
+meas tran zcoln7 find v(COLN7) at=$&tz
+echo "zero 7 $&zcolp7 $&zcoln7"
 
 * sample the masked rows half a cycle after each valid strobe
 let t1 = t_valid+25n

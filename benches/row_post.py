@@ -16,6 +16,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 THRESHOLD = re.compile(rf"^threshold (\d) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$")
 READ = re.compile(rf"^read (\d) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$")
 SUPPLY = re.compile(rf"^supply ({NUMBER})\s*$")
+INJECT = re.compile(rf"^inject (\d) ({NUMBER})\s*$")
+ZERO = re.compile(rf"^zero (\d) ({NUMBER}) ({NUMBER})\s*$")
 
 
 class BenchError(Exception):
@@ -23,8 +25,10 @@ class BenchError(Exception):
 
 
 def parse(text):
-    """Thresholds {cell: (zero, plus, minus)} in nA, reads {cell: (bit1, mask1, bit7, mask7)}, supply."""
+    """Thresholds {cell: (zero, plus, minus)} in nA, reads {cell: (bit1, mask1, bit7, mask7)},
+    injections {cell: nA}, zero-read columns {cell: (colp, coln)} and the supply."""
     thresholds, reads, supply = {}, {}, None
+    injections, columns = {}, {}
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("threshold"):
@@ -37,17 +41,28 @@ def parse(text):
             if not match:
                 raise BenchError(f"unreadable read line: {line}")
             reads[int(match.group(1))] = tuple(float(match.group(k)) for k in (2, 3, 4, 5))
+        elif line.startswith("inject "):
+            match = INJECT.match(line)
+            if not match:
+                raise BenchError(f"unreadable injection line: {line}")
+            injections[int(match.group(1))] = float(match.group(2))
+        elif line.startswith("zero "):
+            match = ZERO.match(line)
+            if not match:
+                raise BenchError(f"unreadable zero-read line: {line}")
+            columns[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
         elif line.startswith("supply"):
             match = SUPPLY.match(line)
             if not match:
                 raise BenchError(f"unreadable supply line: {line}")
             supply = float(match.group(1))
-    missing = [c for c in range(BITS) if c not in thresholds or c not in reads]
+    missing = [c for c in range(BITS)
+               if c not in thresholds or c not in reads or c not in injections or c not in columns]
     if missing:
-        raise BenchError(f"no threshold or read for cells {missing}")
+        raise BenchError(f"no threshold, read, injection or zero read for cells {missing}")
     if supply is None or supply <= 0:
         raise BenchError("no supply level in the log")
-    return thresholds, reads, supply
+    return thresholds, reads, injections, columns, supply
 
 
 def logic_level(volts, supply):
@@ -104,11 +119,14 @@ def predictions(zero, plus, minus, tmag):
 
 
 def figures(text):
-    thresholds, reads, supply = parse(text)
-    wrong, kept, kept7 = 0, 0, 0
+    thresholds, reads, injections, columns, supply = parse(text)
+    wrong, kept, kept7, zero_decided = 0, 0, 0, 0
     rows = []
     for cell in range(BITS):
-        zero, plus, minus = thresholds[cell]
+        # shift the balancing currents by the current injected during the reads
+        zero, plus, minus = (value - injections[cell] for value in thresholds[cell])
+        colp, coln = columns[cell]
+        zero_decided += (colp > supply / 2) != (coln > supply / 2)
         bit1, mask1, bit7, mask7 = (logic_level(v, supply) for v in reads[cell])
         for tmag, bit, mask in ((1, bit1, mask1), (7, bit7, mask7)):
             predicted = outcome(predictions(zero, plus, minus, tmag))
@@ -117,7 +135,7 @@ def figures(text):
         kept += 1 - mask1
         kept7 += 1 - mask7
         rows.append((cell, -zero, bit1, mask1, bit7, mask7))
-    return {"kept_wrong": wrong, "kept": kept, "kept7": kept7}, rows
+    return {"kept_wrong": wrong, "kept": kept, "kept7": kept7, "zero_decided": zero_decided}, rows
 
 
 def show(rows):
