@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/desfuse.toml
 SEQ_SRC := rtl/desfuse_seq_cosim.sv rtl/desfuse_seq.sv
 
-.PHONY: all seq tables read deadzone test unit logic cosim signoff clean
+.PHONY: all seq tables read deadzone thresholds test unit logic cosim signoff clean
 
 CORNER ?= tt
 
@@ -49,6 +49,10 @@ read: seq
 # read dead zone of one isolated cell at one corner
 deadzone:
 	$(SIGNOFF) sim $(CONFIG) deadzone --corner $(CORNER)
+
+# transient thresholds of a tile cell at every read position, one corner
+thresholds:
+	$(SIGNOFF) sim $(CONFIG) thresholds --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -71,9 +71,9 @@ ra1 a1s a1 500
 va2 a2s 0 pwl(0 0 100n 0 100.1n {b2*vdd})
 ra2 a2s a2 500
 vidac vdda vddac 0
-xdac vddac 0 vbn a0 a1 a2 vtp vtn desfuse_tiltdac
+xdac vddac 0 vbn a0 a1 a2 vtp desfuse_tiltdac
 
-* gates of 128 tilt sources and 128 tilt sinks, lumped, with the wiring
+* gates of 128 tilt sources, lumped, with the wiring
 xtp0 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
 xtp1 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
 xtp2 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
@@ -83,23 +83,11 @@ xtp5 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
 xtp6 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
 xtp7 vdda vtp vdda vdda sg13_lv_pmos w=4.8u l=2u
 cwp vtp 0 150f
-xtn0 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
-xtn1 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
-xtn2 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
-xtn3 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
-xtn4 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
-xtn5 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
-xtn6 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
-xtn7 0 vtn 0 0 sg13_lv_nmos w=4.8u l=2u
-cwn vtn 0 150f
 
-* one cell tilt source and sink with their switches, drains at the neuron input level
-xpsw psw 0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xps ps vtp psw vdda sg13_lv_pmos w=0.3u l=2u
+* one cell tilt source with its row switch, drain at the neuron input level
+xps psw vtp vdda vdda sg13_lv_pmos w=0.3u l=2u
+xpsw ps 0 psw vdda sg13_lv_pmos w=0.3u l=0.13u
 vps ps 0 0.55
-xnsw nsw vdda 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xns ns vtn nsw 0 sg13_lv_nmos w=0.3u l=2u
-vns ns 0 0.55
 
 * cell sink unit under the cell cascode, the current the converter copies
 vun un 0 0.6
@@ -107,44 +95,35 @@ xunc un vbnc unx 0 sg13_lv_nmos w=0.25u l=0.5u
 xunu unx vbn 0 0 sg13_lv_nmos w=0.5u l=1u
 
 .options method=gear reltol=1e-4
-.save v(vdda) v(vbn) v(vtp) v(vtn) i(vps) i(vns) i(vidac) i(vun)
+.save v(vdda) v(vbn) v(vtp) i(vps) i(vidac) i(vun)
 .control
 set num_threads=1
 let lin_err_pct = 0
 let dac_err_pct = 0
 let i_unit_na = 0
-let match_err_pct = 0
 let settle_max_ns = 0
 let monotonic = 1
 let ps_last = 0
-let ns_last = 0
 * results live in the constants plot, because every run opens a new plot
 let src_1 = 0
-let snk_1 = 0
 let stl_1 = 0
 let ivd_1 = 0
 let src_2 = 0
-let snk_2 = 0
 let stl_2 = 0
 let ivd_2 = 0
 let src_3 = 0
-let snk_3 = 0
 let stl_3 = 0
 let ivd_3 = 0
 let src_4 = 0
-let snk_4 = 0
 let stl_4 = 0
 let ivd_4 = 0
 let src_5 = 0
-let snk_5 = 0
 let stl_5 = 0
 let ivd_5 = 0
 let src_6 = 0
-let snk_6 = 0
 let stl_6 = 0
 let ivd_6 = 0
 let src_7 = 0
-let snk_7 = 0
 let stl_7 = 0
 let ivd_7 = 0
 foreach k 1 2 3 4 5 6 7
@@ -159,18 +138,15 @@ foreach k 1 2 3 4 5 6 7
  tran 0.5n 1.6u
  meas tran t_up when v(vdda)=0.5 rise=1
  let ip = i(vps)
- let in = -i(vns)
  let iv = i(vidac)
  meas tran fp find ip at=1.6u
- meas tran fn find in at=1.6u
  meas tran fv avg iv from=1.4u to=1.6u
  meas tran fu find i(vun) at=1.6u
  let step = -fu*60e-9/0.5e-6
  let late = time gt t_up
- let outside = (abs(ip/fp-1) gt 0.02) + (abs(in/fn-1) gt 0.02) gt 0
+ let outside = abs(ip/fp-1) gt 0.02
  let settle = (vecmax(time*outside*late)-t_up)*1e9
  let src_$k = fp*1e9
- let snk_$k = fn*1e9
  let stl_$k = settle
  let ivd_$k = fv*1e6
  echo code $k done
@@ -178,56 +154,33 @@ foreach k 1 2 3 4 5 6 7
  if e > lin_err_pct
   let lin_err_pct = e
  end
- let e = 100*abs(fn/(60e-9*$k)-1)
- if e > lin_err_pct
-  let lin_err_pct = e
- end
  let e = 100*abs(fp/(step*$k)-1)
  if e > dac_err_pct
   let dac_err_pct = e
  end
- let e = 100*abs(fn/(step*$k)-1)
- if e > dac_err_pct
-  let dac_err_pct = e
- end
  let i_unit_na = -fu*1e9
- let e = 100*abs(fn/fp-1)
- if e > match_err_pct
-  let match_err_pct = e
- end
  if settle > settle_max_ns
   let settle_max_ns = settle
  end
  if fp <= ps_last
   let monotonic = 0
  end
- if fn <= ns_last
-  let monotonic = 0
- end
  let ps_last = fp
- let ns_last = fn
 end
 let i_tilt_src_1_na = src_1
-let i_tilt_snk_1_na = snk_1
-print i_tilt_src_1_na i_tilt_snk_1_na
+print i_tilt_src_1_na
 let i_tilt_src_2_na = src_2
-let i_tilt_snk_2_na = snk_2
-print i_tilt_src_2_na i_tilt_snk_2_na
+print i_tilt_src_2_na
 let i_tilt_src_3_na = src_3
-let i_tilt_snk_3_na = snk_3
-print i_tilt_src_3_na i_tilt_snk_3_na
+print i_tilt_src_3_na
 let i_tilt_src_4_na = src_4
-let i_tilt_snk_4_na = snk_4
-print i_tilt_src_4_na i_tilt_snk_4_na
+print i_tilt_src_4_na
 let i_tilt_src_5_na = src_5
-let i_tilt_snk_5_na = snk_5
-print i_tilt_src_5_na i_tilt_snk_5_na
+print i_tilt_src_5_na
 let i_tilt_src_6_na = src_6
-let i_tilt_snk_6_na = snk_6
-print i_tilt_src_6_na i_tilt_snk_6_na
+print i_tilt_src_6_na
 let i_tilt_src_7_na = src_7
-let i_tilt_snk_7_na = snk_7
-print i_tilt_src_7_na i_tilt_snk_7_na
+print i_tilt_src_7_na
 let settle_code1_ns = stl_1
 print settle_code1_ns
 let settle_code2_ns = stl_2
@@ -246,6 +199,6 @@ let i_vdda_1_ua = ivd_1
 print i_vdda_1_ua
 let i_vdda_7_ua = ivd_7
 print i_vdda_7_ua
-print i_unit_na lin_err_pct dac_err_pct match_err_pct settle_max_ns monotonic
+print i_unit_na lin_err_pct dac_err_pct settle_max_ns monotonic
 .endc
 .end

@@ -12,7 +12,7 @@ xbias VDDA 0 IREF VBP VBPC VBN VBNC VBST BIAS_OK desfuse_bias
 rtmag0 VDDA TMAG_A0 1k
 rtmag1 TMAG_A1 0 1k
 rtmag2 TMAG_A2 0 1k
-xtilt VDDA 0 VBN TMAG_A0 TMAG_A1 TMAG_A2 VTP VTN desfuse_tiltdac
+xtilt VDDA 0 VBN TMAG_A0 TMAG_A1 TMAG_A2 VTP desfuse_tiltdac
 rtp TP 0 1k
 rtn TN 0 1k
 
@@ -20,7 +20,7 @@ rtn TN 0 1k
 von on_src 0 pulse(0 {vdd} 1000n 1n 1n 49n 100n)
 ron on_src ON 1k
 con ON 0 90f
-xcell VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ON TP TN O1 O2 desfuse_cell
+xcell VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O1 O2 desfuse_cell
 xrestore VDDA 0 O1 O2 ON COLP COLN desfuse_restore
 rcolp VDDA COLP 100k
 rcoln VDDA COLN 100k

@@ -158,7 +158,7 @@ def tile_deck(header_file, netlist):
 vtmag0 tmag0 0 {{vdd}}
 vtmag1 tmag1 0 0
 vtmag2 tmag2 0 0
-xtilt vdda 0 vbn tmag0 tmag1 tmag2 vtp vtn desfuse_tiltdac
+xtilt vdda 0 vbn tmag0 tmag1 tmag2 vtp desfuse_tiltdac
 
 * Read once with the prior tilt, rest a cycle, then read at zero tilt. The prior read is
 * plus when prior is 1 and minus when it is -1, so the search sees the history of either.
@@ -172,7 +172,7 @@ rtn tnsource tn 1k
 .include {TILE}
 von onsource 0 pulse(0 {{vdd}} {first:g} {ON_EDGE:g} {ON_EDGE:g} {READ_TIME - ON_EDGE:g} {2 * READ_TIME:g})
 ron onsource on 1k
-x1 vdda 0 vbp vbpc vbn vbnc vbst vtp vtn on tp tn colpa colna colpb colnb desfuse_tile
+x1 vdda 0 vbp vbpc vbn vbnc vbst vtp on tp tn colpa colna colpb colnb desfuse_tile
 rcolpa colpa vdda 100k
 rcolna colna vdda 100k
 rcolpb colpb vdda 100k
@@ -187,14 +187,13 @@ def cell_deck(header_file, netlist):
 * tilt switches off
 vtpin tp 0 0
 vtnin tn 0 0
-* Hold the tilt gates at their off levels instead of on the DAC: the tilt switches are off,
+* Hold the tilt gate at its off level instead of on the DAC: the tilt switches are off,
 * so the DAC does not bear on the threshold, and it would cost a quarter of each run.
 vtpoff vtp vdda 0
-vtnoff vtn 0 0
 
 * cell, columns pulled up to the supply
 von on 0 {{vdd}}
-xcell vdda 0 vbp vbpc vbn vbnc vbst vtp vtn on tp tn o1 o2 desfuse_cell
+xcell vdda 0 vbp vbpc vbn vbnc vbst vtp on tp tn o1 o2 desfuse_cell
 xrestore vdda 0 o1 o2 on colp coln desfuse_restore
 rcolp colp vdda 100k
 rcoln coln vdda 100k

@@ -78,31 +78,30 @@ btn_force TN_F 0 v=max(-v(tilt_control), 0)*v(vdd_pkg)
 * analog macro, rows 0 and 1 and column 0 in transistors
 xheader VDD VDDA PWR_ON COLP0 COLP1 COLP2 COLP3 COLP4 COLP5 COLP6 COLP7 COLN0 COLN1 COLN2 COLN3 COLN4 COLN5 COLN6 COLN7 BIAS_OK 0 desfuse_header
 xbias VDDA 0 IREF VBP VBPC VBN VBNC VBST BIAS_OK desfuse_bias
-xtilt VDDA 0 VBN TMAG_A0 TMAG_A1 TMAG_A2 VTP VTN desfuse_tiltdac
-xrow0 VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ROW_ON0 TP TN COLP0 COLN0 COLP1 COLN1 COLP2 COLN2 COLP3 COLN3 COLP4 COLN4 COLP5 COLN5 COLP6 COLN6 COLP7 COLN7 desfuse_row
-xrow1 VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ROW_ON1 TP TN COLP0 COLN0 COLP1 COLN1 COLP2 COLN2 COLP3 COLN3 COLP4 COLN4 COLP5 COLN5 COLP6 COLN6 COLP7 COLN7 desfuse_row
-xcol2 VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ROW_ON2 TP TN O2P O2N desfuse_cell
+xtilt VDDA 0 VBN TMAG_A0 TMAG_A1 TMAG_A2 VTP desfuse_tiltdac
+xrow0 VDDA 0 VBP VBPC VBN VBNC VBST VTP ROW_ON0 TP TN COLP0 COLN0 COLP1 COLN1 COLP2 COLN2 COLP3 COLN3 COLP4 COLN4 COLP5 COLN5 COLP6 COLN6 COLP7 COLN7 desfuse_row
+xrow1 VDDA 0 VBP VBPC VBN VBNC VBST VTP ROW_ON1 TP TN COLP0 COLN0 COLP1 COLN1 COLP2 COLN2 COLP3 COLN3 COLP4 COLN4 COLP5 COLN5 COLP6 COLN6 COLP7 COLN7 desfuse_row
+xcol2 VDDA 0 VBP VBPC VBN VBNC VBST VTP ROW_ON2 TP TN O2P O2N desfuse_cell
 xrst2 VDDA 0 O2P O2N ROW_ON2 COLP0 COLN0 desfuse_restore
-xcol3 VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ROW_ON3 TP TN O3P O3N desfuse_cell
+xcol3 VDDA 0 VBP VBPC VBN VBNC VBST VTP ROW_ON3 TP TN O3P O3N desfuse_cell
 xrst3 VDDA 0 O3P O3N ROW_ON3 COLP0 COLN0 desfuse_restore
-xcol4 VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ROW_ON4 TP TN O4P O4N desfuse_cell
+xcol4 VDDA 0 VBP VBPC VBN VBNC VBST VTP ROW_ON4 TP TN O4P O4N desfuse_cell
 xrst4 VDDA 0 O4P O4N ROW_ON4 COLP0 COLN0 desfuse_restore
-xcol5 VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ROW_ON5 TP TN O5P O5N desfuse_cell
+xcol5 VDDA 0 VBP VBPC VBN VBNC VBST VTP ROW_ON5 TP TN O5P O5N desfuse_cell
 xrst5 VDDA 0 O5P O5N ROW_ON5 COLP0 COLN0 desfuse_restore
-xcol6 VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ROW_ON6 TP TN O6P O6N desfuse_cell
+xcol6 VDDA 0 VBP VBPC VBN VBNC VBST VTP ROW_ON6 TP TN O6P O6N desfuse_cell
 xrst6 VDDA 0 O6P O6N ROW_ON6 COLP0 COLN0 desfuse_restore
-xcol7 VDDA 0 VBP VBPC VBN VBNC VBST VTP VTN ROW_ON7 TP TN O7P O7N desfuse_cell
+xcol7 VDDA 0 VBP VBPC VBN VBNC VBST VTP ROW_ON7 TP TN O7P O7N desfuse_cell
 xrst7 VDDA 0 O7P O7N ROW_ON7 COLP0 COLN0 desfuse_restore
 
 * off cells of rows 2 to 7, columns 1 to 7, as their measured off-state load plus 20%
-* (per cell at tt: VBP 0.9 fF, VBN 53 fF, VBNC 12 fF, VBST 20 fF, VTP 2.5 fF, VTN 2.2 fF, ON 9.2 fF,
+* (per cell at tt: VBP 0.9 fF, VBN 53 fF, VBNC 12 fF, VBST 20 fF, VTP 2.5 fF, ON 9.2 fF,
 * TP and TN 0.8 fF, column 0.8 fF a restore stage; 42 cells)
 cload_vbp VBP 0 45f
 cload_vbn VBN 0 2.67p
 cload_vbnc VBNC 0 0.59p
 cload_vbst VBST 0 1.01p
 cload_vtp VTP 0 0.13p
-cload_vtn VTN 0 0.11p
 cload_tp TP 0 40f
 cload_tn TN 0 40f
 cload_on2 ROW_ON2 0 88f
@@ -157,7 +156,6 @@ cwire_vbn VBN 0 40f
 cwire_vbnc VBNC 0 40f
 cwire_vbst VBST 0 40f
 cwire_vtp VTP 0 40f
-cwire_vtn VTN 0 40f
 
 * nulling loop for the DC thresholds: while vnull is 1, each row 0 cell gets the current into
 * neuron 1 that balances its input nodes, 1 uA per mV of imbalance; it is 0 in the transient.

@@ -261,19 +261,17 @@ which puts the unit drains near 0.1 V and gives 0.93 of a cell unit at every cor
 flows into a diode of eight cell tilt-source legs on VTP, each leg a PMOS switch and a 0.3 um by
 2 um device like the cell's, so each cell tilt source carries k x 60 nA at tt.
 
-The sink side does not use a plain diode, because an NMOS diode sits at 0.12 to 0.43 V while the
-cell sinks sit near 0.55 V. Five copies of the source leg feed a node D. Four cell sink replicas
-take their drain from D, and a common-gate PMOS with its gate at VSS holds D one Vsg above VSS. The
-error current flows through it into VTN, so VTN is the only high-impedance node and settles like a
-diode. One diode-connected sink leg takes the fifth copy. While TMAG_A2 is low, every branch and
-diode is doubled, so codes 1 to 3 settle about as fast as code 4. A one-shot of about 25 ns after
-VDDA rises pulls VTP down and VTN up. An NMOS from VTN to D, off in balance, brings VTN back down.
+Both tilts use the cell's PMOS sources (plus into neuron 1, minus into neuron 2), so VTP is the
+converter's only output. While TMAG_A2 is low, every branch and diode is doubled, so codes 1 to 3
+settle about as fast as code 4. A one-shot of about 25 ns after VDDA rises pulls VTP down, because
+the gates of the 128 cell sources couple it up to VDDA at power-up.
 
-The bench runs one converter with the real bias generator. It loads VTP and VTN with the gates of
-128 tilt sources and 128 tilt sinks plus 150 fF of wiring, and it measures one cell tilt source and
-one sink with their switches at 0.55 V. It wakes the converter once at each code from 1 to 7. You
-can compare the currents with i_unit_na, the current of a cell sink unit in the same run, because
-the converter follows VBN's absolute error.
+The bench runs one converter with the real bias generator. It loads VTP with the gates of the 128
+tilt sources plus 150 fF of wiring, and it measures one cell tilt source with its drain switch at
+0.55 V. It wakes the converter once at each code from 1 to 7. You can compare the currents with
+i_unit_na, the current of a cell sink unit in the same run, because the converter follows VBN's
+absolute error. The figures below are from signoff sim of the bench at each corner on the
+source-only converter (the commit that made minus tilt a second source).
 
 .. list-table:: desfuse_tiltdac, ``benches/blk_tiltdac.sp``
    :header-rows: 1
@@ -283,71 +281,66 @@ the converter follows VBN's absolute error.
      - tt
      - slow
      - fast
-   * - i_tilt_src_1_na, i_tilt_snk_1_na
-     - cell tilt source and sink at code 1
-     - 59.0, 60.9
-     - 56.3, 56.6
-     - 67.7, 72.2
-   * - i_tilt_src_2_na, i_tilt_snk_2_na
+   * - i_tilt_src_1_na
+     - cell tilt source at code 1
+     - 58.7
+     - 56.2
+     - 66.3
+   * - i_tilt_src_2_na
      - same at code 2
-     - 120.2, 121.1
-     - 114.6, 113.0
-     - 136.6, 140.9
-   * - i_tilt_src_4_na, i_tilt_snk_4_na
+     - 120.2
+     - 115.0
+     - 134.1
+   * - i_tilt_src_4_na
      - same at code 4
-     - 244.5, 244.8
-     - 233.0, 228.8
-     - 276.8, 282.8
-   * - i_tilt_src_7_na, i_tilt_snk_7_na
+     - 245.8
+     - 235.5
+     - 273.0
+   * - i_tilt_src_7_na
      - same at code 7
-     - 422.2, 415.9
-     - 403.0, 390.3
-     - 476.2, 477.0
+     - 426.8
+     - 410.5
+     - 471.7
    * - settle_code1_ns, settle_code7_ns
-     - VDDA at 0.5 V to both currents within 2%, code 1 and 7
-     - 488, 401
-     - 436, 337
-     - 552, 472
+     - VDDA at 0.5 V to the current within 2%, code 1 and 7
+     - 392, 350
+     - 275, 214
+     - 465, 425
    * - settle_max_ns
      - worst of codes 1 to 7
-     - 488
-     - 436
-     - 552
+     - 392
+     - 275
+     - 465
    * - i_vdda_1_ua, i_vdda_7_ua
      - converter VDDA current, settled, code 1 and 7
-     - 1.53, 5.46
-     - 1.46, 5.22
-     - 1.78, 6.20
+     - 0.93, 3.33
+     - 0.89, 3.19
+     - 1.07, 3.72
    * - i_unit_na
      - cell sink unit under the cell cascode
-     - 504
-     - 488
-     - 562
+     - 498
+     - 482
+     - 545
    * - lin_err_pct
      - worst deviation from k x 60 nA
-     - 2.0
-     - 7.6
-     - 20.3
+     - 2.4
+     - 6.4
+     - 13.8
    * - dac_err_pct
      - worst deviation from k x 60 nA x i_unit_na / 500 nA
-     - 2.5
-     - 5.4
-     - 7.1
-   * - match_err_pct
-     - worst sink against source
-     - 3.2
-     - 3.2
-     - 6.7
+     - 2.9
+     - 2.8
+     - 4.4
    * - monotonic
-     - 1 when both currents rise with every code
+     - 1 when the current rises with every code
      - 1
      - 1
      - 1
 
 The 450 ns settling limit applies at slow, where the first tilted read comes about 450 ns after
 VDDA rises. At tt and fast the bias one-shot overshoots VBN more and the converter follows it. At
-fast the absolute tilt is high because a cell unit carries 562 nA there, and the sink is 6.7% above
-the source at code 1 because D sits lower at fast. At fast the converter draws 6.2 uA at code 7.
+fast the absolute tilt is high because a cell unit carries 545 nA there. At fast the converter
+draws 3.7 uA at code 7.
 
 Corner crossings
 ----------------

@@ -36,14 +36,18 @@ pair reads (1,0) for a 1, (0,1) for a 0 and (1,1) when the cell is undecided.
 Tilt
 ----
 
-The tilt source (PMOS on VTP, 0.3 um by 2 um) and the tilt sink (NMOS on VTN) of neuron 1 are
-switched on at their sources with the row, so their currents flow through every read. A pair of
-small switches at each drain steers the current into neuron 1 when TP (or TN) is high and into a
-dump node otherwise. The PMOS dump holds the idle source drain near |Vtp| and the NMOS dump holds
-the idle sink drain near VDDA - Vtn, both close to the input node. No node of the tilt path floats
-between reads, so a read does not inherit charge from the read before it. Neuron 2 carries the
-same devices and source switches, with its steering switches held off and its dumps on. Each tilt
-device carries TMAG x 60 nA.
+Each neuron has its own tilt source, a PMOS of 0.3 um by 2 um on VTP whose source sits on VDDA.
+A switch at its drain turns it on with the row, and a pair of small switches then steers the
+current into the neuron's input node (neuron 1 when TP is high, neuron 2 when TN is high) or into a
+dump. Plus tilt therefore adds TMAG x 60 nA to neuron 1 and minus tilt adds the same to neuron 2,
+so both tilts come from matched devices on one converter line. The PMOS dump holds the idle drain
+near |Vtp|, close to the input node, and no node of the tilt path floats between reads.
+
+The row switch is at the drain because the 128 source gates of the array share VTP. Switched at
+their sources, the sources of a row stepped VTP through their gates when the row turned on, and an
+NMOS sink on VTN, used before for minus tilt, held its idle drain 0.29 V above the input node at tt.
+A tilted read then saw 9 to 24% less tilt than its DC threshold predicts. With the switch at the drain, a tilted read's transient threshold
+stays within 0.2 nA (slow), 1.1 nA (tt) and 4.2 nA (fast) of its DC threshold (design notes).
 
 Supply stack
 ------------
@@ -59,4 +63,4 @@ Current
 
 An enabled cell draws about 9 uA at tt: 2 uA in the mirrors, 4.5 uA in the tail (3.5 uA through
 the followers and 1 uA through the level-shift diode), 1 uA in the two boosters, up to 2 uA in the
-winning comparator and TMAG x 120 nA in the tilt source and sink. Only the row being read is on.
+winning comparator and TMAG x 120 nA in the two tilt sources. Only the row being read is on.

@@ -403,6 +403,32 @@ Fix
    The converter keeps eight legs and the 60 nA step, so the prediction band is 30 nA. A finer
    step waits for a headroom bench that converges with it.
 
+Tilted reads fell short of their DC tilt
+----------------------------------------
+
+What failed
+   With +J into cells 0 to 3 and -J into cells 4 to 7 of a row without mismatch (J = 0.75 I_lsb +
+   I_dz), the row bench at tt kept all four +J cells as 1 (balanced_masked 4, signoff sim of the row
+   bench at tt, mismatch off, commit ebf5846). Their minus read sat 5.4 nA below its DC threshold
+   and still decided 1. Slow passed (0 kept).
+
+Cause
+   A scratch tile deck (bias block, converter at code 1 and the tile, one read after a read of the
+   other tilt, bisecting a current into IN1 for the balance 45 ns into the read) put the transient
+   threshold of the minus read 11.1 nA short of its DC threshold at tt and 15.5 nA short at fast,
+   and the plus read 5.2 nA short at tt. Two mechanisms added up. The tilt source and sink were
+   switched at their sources, so their gates stepped VTP and VTN when the row turned on (holding
+   the sources on alone took the minus shortfall at tt to 6.7 nA). The NMOS dump held the idle sink
+   drain at VDDA - Vtn, 0.74 V at tt against 0.45 V at the input node, and that charge went into
+   IN1 when the sink was steered there (a dump at the input level alone took it to 5.2 nA).
+
+Fix
+   Minus tilt is now a second PMOS source, steered into IN2, instead of a sink on IN1, and both
+   sources are switched at their drains. The two tilts come from matched devices on VTP, VTN and
+   the converter's sink half are gone, and the neuron-2 dummies became the minus source. In the
+   same scratch deck the transient thresholds of both tilted reads lie within 0.16 nA of their DC
+   thresholds at slow, 1.1 nA at tt and 4.2 nA at fast (toward more tilt there).
+
 Header, bias and tilt converter
 -------------------------------
 

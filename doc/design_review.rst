@@ -125,8 +125,8 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - F4
      - The mismatch-off rows cannot fail, because with mismatch off the zero read never decides.
      - major
-     - Not done yet: the runs with +J into cells 0 to 3 and -J into cells 4 to 7 need the threshold run's I_dz.
-     - listed in signoff/pending; the four balanced rows stay as they are meanwhile
+     - The mismatch-off runs of the row bench inject +J into cells 0 to 3 and -J into cells 4 to 7 around each cell's balancing current, J = 0.75 I_lsb + I_dz, with I_lsb the cell's own step toward its opposing read and I_dz = 9 nA (the largest isolated dead zone of the deadzone bench). A pair of identical probe diodes tells a run without mismatch, where their voltages agree exactly. The bench samples the columns of the zero read and prints zero_decided.
+     - balanced rows (kept, kept7, both tilt orders) and balanced_zero_decided rows; signoff sim of the row bench at slow, mismatch off, commit ebf5846: 8 zero reads decided, 0 kept at TMAG = 1 and 7, J = 50.1 nA
    * - F5
      - The offset figure is the last bisection bracket on a symmetric schematic tile started from an operating point.
      - major
@@ -165,10 +165,10 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - A3
      - An injection of 0.75 I_lsb in the mismatch-off runs passed a screen with history and failed a compliant design.
      - major
-     - Not done yet, with F4.
-     - listed in signoff/pending
+     - J = 0.75 I_lsb + I_dz around the balancing current, so the opposing read sits 0.25 I_lsb inside the dead zone.
+     - as F4
    * - A4
      - New mismatch-off decks would add 6 to 10 minutes to CI.
      - minor
-     - Not done yet, with F4.
-     - CI wall time
+     - The injection goes into the existing mismatch-off runs of the row and row_minus_first benches; no deck is added.
+     - CI wall time printed by .ci/run

@@ -1,5 +1,5 @@
 * desfuse_cell
-.subckt desfuse_cell VDDA VSS VBP VBPC VBN VBNC VBST VTP VTN ON TP TN O1 O2
+.subckt desfuse_cell VDDA VSS VBP VBPC VBN VBNC VBST VTP ON TP TN O1 O2
 
 * local enable
 xoninvp ONB ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
@@ -92,29 +92,22 @@ xtnnand4 TNM ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xtninvp TNA TNB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 xtninvn TNA TNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* tilt source of neuron 1, on with the row and steered into IN1 by TP
-* The current flows through the whole read whatever TP is, so no node of the path floats
-* between reads; the PMOS dump holds the idle drain near |Vtp|, close to the input node.
-xtpon1 TS1 ONB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-xtps1 TD1 VTP TS1 VDDA sg13_lv_pmos w=0.3u l=2u       ; 60 nA a code step, weak inversion at code 1
+* tilt source of neuron 1, steered into IN1 by TP
+* The row switch sits at the drain, so the source's own source stays on VDDA and the 64 gates on
+* VTP see no step when a row turns on. Switched at its source, the source fell 9% short in the
+* first 45 ns of a read. The PMOS dump holds the idle drain near |Vtp|, close to the input node.
+xtps1 TS1 VTP VDDA VDDA sg13_lv_pmos w=0.3u l=2u       ; 60 nA a code step, weak inversion at code 1
+xtpon1 TD1 ONB TS1 VDDA sg13_lv_pmos w=0.3u l=0.13u
 xtpst1 IN1 TPB TD1 VDDA sg13_lv_pmos w=0.15u l=0.13u    ; least width, least charge into IN1
 xtpdp1 VSS TPA TD1 VDDA sg13_lv_pmos w=0.15u l=0.13u
 
-* tilt sink of neuron 1, on with the row and steered from IN1 by TN
-xtnon1 NS1 ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtnk1 ND1 VTN NS1 VSS sg13_lv_nmos w=0.3u l=2u         ; geometry of the converter's sink replicas
-xtnst1 IN1 TNA ND1 VSS sg13_lv_nmos w=0.15u l=0.13u
-xtndp1 VDDA TNB ND1 VSS sg13_lv_nmos w=0.15u l=0.13u
-
-* matched tilt dummies of neuron 2, switched with the row and always dumped
-xtpon2 TS2 ONB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-xtps2 TD2 VTP TS2 VDDA sg13_lv_pmos w=0.3u l=2u
-xtpst2 IN2 VDDA TD2 VDDA sg13_lv_pmos w=0.15u l=0.13u
-xtpdp2 VSS VSS TD2 VDDA sg13_lv_pmos w=0.15u l=0.13u
-xtnon2 NS2 ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtnk2 ND2 VTN NS2 VSS sg13_lv_nmos w=0.3u l=2u
-xtnst2 IN2 VSS ND2 VSS sg13_lv_nmos w=0.15u l=0.13u
-xtndp2 VDDA VDDA ND2 VSS sg13_lv_nmos w=0.15u l=0.13u
+* tilt source of neuron 2, steered into IN2 by TN
+* Minus tilt is the same source into the other input, so the two tilts match by construction and
+* no sink dump has to sit near the input level.
+xtps2 TS2 VTP VDDA VDDA sg13_lv_pmos w=0.3u l=2u
+xtpon2 TD2 ONB TS2 VDDA sg13_lv_pmos w=0.3u l=0.13u
+xtpst2 IN2 TNB TD2 VDDA sg13_lv_pmos w=0.15u l=0.13u
+xtpdp2 VSS TNA TD2 VDDA sg13_lv_pmos w=0.15u l=0.13u
 
 * reset while off, matched on both sides
 xrin1 IN1 ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u

@@ -1,5 +1,5 @@
 * desfuse_tiltdac
-.subckt desfuse_tiltdac VDDA VSS VBN TMAG_A0 TMAG_A1 TMAG_A2 VTP VTN
+.subckt desfuse_tiltdac VDDA VSS VBN TMAG_A0 TMAG_A1 TMAG_A2 VTP
 
 * range select
 * Codes 1 to 3 run every branch at twice the current into twice the diode width. The cell
@@ -57,52 +57,13 @@ xpdr5 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
 xpdr6 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
 xpdr7 VTP VTP PDRS VDDA sg13_lv_pmos w=0.3u l=2u
 
-* sink reference, five copies of the cell tilt source into D
-xpcs PCS VSS VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-xpc0 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u        ; cell tilt source, drain near the cell's
-xpc1 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u
-xpc2 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u
-xpc3 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u
-xpc4 D VTP PCS VDDA sg13_lv_pmos w=0.3u l=2u
-xpcrs PCRS TMAG_A2 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-xpcr0 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
-xpcr1 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
-xpcr2 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
-xpcr3 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
-xpcr4 D VTP PCRS VDDA sg13_lv_pmos w=0.3u l=2u
-
-* sink replicas at the cell's drain level
-* A plain diode would sit at 0.12 to 0.43 V, where the drain-induced gain of the long NMOS
-* left the cell sinks 11 to 24% strong at code 1. These four replicas take their drain from D
-* instead, which the common-gate device holds one Vsg above VSS, near the 0.55 V of a read.
-* Their error current flows through it into VTN, so VTN is the only high-impedance node.
-xnds NDS VDDA VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-xnd0 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink
-xnd1 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u
-xnd2 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u
-xnd3 D VTN NDS VSS sg13_lv_nmos w=0.3u l=2u
-xndrs NDRS A2B VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-xndr0 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, range half
-xndr1 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u
-xndr2 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u
-xndr3 D VTN NDRS VSS sg13_lv_nmos w=0.3u l=2u
-xng VTN VSS D VDDA sg13_lv_pmos w=0.3u l=2u         ; D at 0.55 to 0.66 V at tt over the codes
-xnh D VTN VTN VSS sg13_lv_nmos w=1.2u l=2u          ; off in balance; while D is low it drains VTN like four legs
-xnbs NBS VDDA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnb0 VTN VTN NBS VSS sg13_lv_nmos w=0.3u l=2u        ; cell tilt sink, takes the fifth copy
-xnbrs NBRS A2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnbr0 VTN VTN NBRS VSS sg13_lv_nmos w=0.3u l=2u
-
 * start-up kick, about 25 ns after VDDA rises
 * The tilt-source gates couple VTP up to VDDA, where the diode is off and only the code current
-* pulls it back. VTP gets a short pull down and VTN a short pull up, and both lines then return
-* through their diode sides, whose current grows exponentially with the error.
+* pulls it back. VTP gets a short pull down and then returns through the diode, whose current
+* grows exponentially with the error.
 xkpu KRC VSS VDDA VDDA sg13_lv_pmos w=0.15u l=4u     ; weak charger, sets the 25 ns
 xkcap VSS KRC VSS VSS sg13_lv_nmos w=4u l=2u        ; about 0.1 pF of timing capacitance
 xki1p KON KRC VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u   ; slow-edge inverter, long to limit crowbar current
 xki1n KON KRC VSS VSS sg13_lv_nmos w=0.15u l=0.5u    ; slow-edge inverter
-xki2p KICKB KON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ; restoring inverter, minimum size
-xki2n KICKB KON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xkp VTP KON VSS VSS sg13_lv_nmos w=0.15u l=0.5u      ; narrow, so the kick ends below the final VTP
-xkn VTN KICKB VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u   ; pulls VTN up in 25 ns
 .ends desfuse_tiltdac
