@@ -142,7 +142,7 @@ def find_cell_nets(ports, devices):
         neuron.follower_drain = drains.pop()
 
     # Order the neurons by output
-    outputs = ports[12:14]
+    outputs = ports[-2:]
     ordered = []
     for output in outputs:
         drivers = {device.pins["g"] for device in devices if device.kind == "pmos" and output in device.channel()}
@@ -365,8 +365,8 @@ def main():
 
     # Find the loops
     ports, body = read_subckt(Path(netlist).read_text(errors="replace"), CELL)
-    if len(ports) != 14:
-        raise SimulationError(f"{CELL} has {len(ports)} ports, expected 14")
+    if len(ports) != 13:
+        raise SimulationError(f"{CELL} has {len(ports)} ports, expected 13")
     devices = kit_devices(body)
     nets = find_cell_nets(ports, devices)
     probe = nets.neurons[0].input
