@@ -5,9 +5,23 @@ SIGNOFF ?= signoff
 CONFIG := signoff/desfuse.toml
 SEQ_SRC := rtl/desfuse_seq_cosim.sv rtl/desfuse_seq.sv
 
-.PHONY: all seq tables read deadzone test unit logic cosim signoff clean
+.PHONY: all seq tables read deadzone crossings test unit logic cosim signoff clean
 
 CORNER ?= tt
+
+# block benches at the crossings of the supply and temperature ranges, outside CI
+CROSSING_CONFIG := signoff/desfuse_crossings.toml
+CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
+BLOCK ?= header bias tiltdac cell row
+JOBS ?= 3
+SAMPLES ?= 0
+CROSSING_RUN = $${bench}$(if $(filter-out 0,$(SAMPLES)),_mismatch)
+bench_header := blk_header
+bench_bias := blk_bias
+bench_tiltdac := blk_tiltdac
+bench_cell := deadzone
+bench_row := row
+CROSSING_BENCHES = $(foreach block,$(BLOCK),$(or $(bench_$(block)),$(error unknown block $(block), use header bias tiltdac cell or row)))
 
 all: seq
 
@@ -49,6 +63,21 @@ read: seq
 # read dead zone of one isolated cell at one corner
 deadzone:
 	$(SIGNOFF) sim $(CONFIG) deadzone --corner $(CORNER)
+
+# Run each bench at the four crossings, at most JOBS ngspice runs at a time, and summarise
+crossings: $(if $(filter row,$(BLOCK)),seq)
+	mkdir -p build/crossings
+	status=0; names=; for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench at $(CROSSING_CORNERS)"; \
+	  run=$(CROSSING_RUN); rm -f build/crossings/$$run.failed; \
+	  { $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) --samples $(SAMPLES) \
+	      --out build/crossings/$$run 2>&1 || touch build/crossings/$$run.failed; } \
+	    | tee build/crossings/$$run.log; \
+	  test ! -f build/crossings/$$run.failed || status=1; \
+	  names="$$names $$run"; \
+	done; \
+	$(PYTHON) tools/crossings_summary.py $$names || status=1; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests
