@@ -67,7 +67,7 @@ deadzone:
 # Run each bench at the four crossings, at most JOBS ngspice runs at a time, and summarise
 crossings: $(if $(filter row,$(BLOCK)),seq)
 	mkdir -p build/crossings
-	status=0; names=; for bench in $(CROSSING_BENCHES); do \
+	@status=0; names=; for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench at $(CROSSING_CORNERS)"; \
 	  run=$(CROSSING_RUN); rm -f build/crossings/$$run.failed; \
 	  { $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) --samples $(SAMPLES) \
