@@ -9,8 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("slow_cold_high", "fast_hot_low", "slow_passives_fast", "fast_passives_slow")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 RESULT = re.compile(r"^(\S+) (\S+)( mismatch)?: (.*)$")
-FIGURE = re.compile(r"^(\w+)=(.+)$")
 MISMATCH = "_mismatch"
 
 
@@ -22,77 +23,97 @@ def commit():
     return f"{head} with local changes" if dirty else head
 
 
-def read_log(bench, log):
-    """{(corner, sample): {figure: text}} and the lines that carry no figures."""
-    runs, other = {}, []
-    for line in log.read_text().splitlines():
-        match = RESULT.match(line.strip())
-        if not match or match.group(1) != bench:
-            continue
-        corner, sample, body = match.group(2), "mismatch" if match.group(3) else "", match.group(4)
-        figures = {}
-        for item in body.split(", "):
-            pair = FIGURE.match(item.strip())
-            if pair:
-                figures[pair.group(1)] = pair.group(2)
-        if figures:
-            runs[(corner, sample)] = figures
-        else:
-            other.append(line.strip())
-    return runs, other
+def figures(folder):
+    """{name: [values]} from what the deck and its post script printed, in order of appearance."""
+    found = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def failures(bench, log):
+    """Lines of the sign-off output that report a failed run, by corner."""
+    failed = {}
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            match = RESULT.match(line.strip())
+            if match and match.group(1) == bench and "failed" in match.group(4):
+                failed[match.group(2)] = match.group(4)
+    return failed
+
+
+def corner_of(label):
+    """The crossing of a run folder (CORNER or CORNER_sample_N), or the label itself."""
+    return next((corner for corner in CORNERS if label == corner or label.startswith(corner + "_")), label)
+
+
+def shown(values):
+    if len(set(values)) == 1:
+        return f"{values[0]:.5g}"
+    return f"{min(values):.5g}..{max(values):.5g}"
 
 
 def table(bench, runs):
-    columns = sorted(runs, key=lambda key: (CORNERS.index(key[0]) if key[0] in CORNERS else 99, key[1]))
+    labels = sorted(runs, key=lambda label: (CORNERS.index(corner_of(label))
+                                             if corner_of(label) in CORNERS else 99, label))
     names = []
-    for key in columns:
-        for name in runs[key]:
+    for label in labels:
+        for name in runs[label]:
             if name not in names:
                 names.append(name)
-    heads = [corner + (f" {sample}" if sample else "") for corner, sample in columns]
-    lines = ["| " + " | ".join([bench] + heads) + " |", "|" + "---|" * (len(heads) + 1)]
+    lines = ["| " + " | ".join([bench] + labels) + " |", "|" + "---|" * (len(labels) + 1)]
     for name in names:
-        cells = [runs[key].get(name, "--") for key in columns]
+        cells = [shown(runs[label][name]) if name in runs[label] else "--" for label in labels]
         lines.append("| " + " | ".join([name] + cells) + " |")
     return lines
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("logs", nargs="+", help="log names: a bench, with _mismatch for sampled runs")
+    parser.add_argument("logs", nargs="+", help="run names: a bench, with _mismatch for sampled runs")
     parser.add_argument("--folder", default="build/crossings")
     args = parser.parse_args()
     folder = ROOT / args.folder
     failed = []
     out = [f"# Block benches at the range crossings, commit {commit()}", ""]
 
-    # Tabulate each bench
+    # Tabulate each bench from its run folders
     for name in args.logs:
         bench = name.removesuffix(MISMATCH)
-        log = folder / f"{name}.log"
-        print(f"crossings_summary: reading {log.relative_to(ROOT)}")
-        if not log.is_file():
-            failed.append(f"{name}: no log")
-            out += [f"{name}: no log", ""]
-            continue
-        runs, other = read_log(bench, log)
+        spec = folder / name / "spec" / bench
+        print(f"crossings_summary: reading {spec.relative_to(ROOT)}")
+        broken = failures(bench, folder / f"{name}.log")
+        runs = {}
+        for log in sorted(spec.glob("**/run.log")):
+            label = str(log.parent.relative_to(spec))
+            found = figures(log.parent)
+            corner = corner_of(label)
+            if corner in broken:
+                failed.append(f"{name} {label}: {broken[corner]}")
+            elif not found:
+                failed.append(f"{name} {label}: no line 'name = number' in the log")
+            runs[label] = found
         for corner in CORNERS:
-            if not any(key[0] == corner for key in runs):
-                failed.append(f"{name} {corner}: no figures")
-        out += [f"signoff sim signoff/desfuse_crossings.toml {bench}, runs in "
-                f"{args.folder}/{name}/spec/{bench}/CORNER", ""]
-        out += table(bench, runs) if runs else ["no figures"]
-        out += [""] + [f"    {line}" for line in other] + [""]
+            if not any(corner_of(label) == corner for label in runs):
+                failed.append(f"{name} {corner}: no run")
+        out += [f"signoff sim signoff/desfuse_crossings.toml {bench}, runs in {args.folder}/{name}/spec/{bench}", ""]
+        out += table(bench, runs) if runs else ["no runs"]
+        out += [""]
 
-    # Record the runs that gave nothing
-    out += ["## Runs without figures", ""]
+    # Record the runs that failed
+    out += ["## Failed runs", ""]
     out += [f"- {item}" for item in failed] or ["none"]
     summary = folder / "summary.md"
     summary.write_text("\n".join(out) + "\n")
     print("\n".join(out))
     print(f"crossings_summary: wrote {summary.relative_to(ROOT)}")
     if failed:
-        sys.exit(f"crossings_summary: {len(failed)} runs gave no figures")
+        sys.exit(f"crossings_summary: {len(failed)} runs failed")
 
 
 if __name__ == "__main__":
