@@ -353,8 +353,8 @@ Corner crossings
 ----------------
 
 Each bench was also run once at ff, 105 C and 1.08 V, at ss with bcs resistors, and at ff with wcs
-resistors, with the first-cut bias generator and converter; the present ones have not been run at
-these crossings yet. The header meets every limit at all three (drop_peak_mv 14.2 at ff and 1.08 V,
+resistors, with the first-cut bias generator and converter. The present blocks' runs at the four
+crossings are in doc/crossings.rst (``make crossings``). The header meets every limit at all three (drop_peak_mv 14.2 at ff and 1.08 V,
 col_rise_ns 13.0). The BIAS_OK threshold is 0.55 uA at ff and 1.08 V, close to its lower limit.
 The resistor-set voltages move with the resistor corner: at ss with bcs resistors vsd_mv is 127 and
 vx_mv is 141, and at ff with wcs resistors vsd_mv is 240 and vx_mv is 201.

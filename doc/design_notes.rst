@@ -452,3 +452,46 @@ diode devices instead. The redesigned converter doubles its diode current below 
 The VTN diode at first gave a code-dependent error of 12% at tt, because the cell tilt sinks sit at
 0.55 V of drain voltage and the diode at 0.2 to 0.3 V. An eleventh diode device centres the error,
 and the worst code is now 8.6% off at tt.
+
+BIAS_OK threshold above 1 uA at high supply and cold
+----------------------------------------------------
+
+What failed
+   At ss, 1.32 V and -20 C (slow_cold_high in doc/crossings.rst) BIAS_OK rises only when IREF
+   exceeds 1.065 uA, so a reference between 1 and 1.065 uA leaves KEY_ERR raised. At the same
+   process and temperature with 1.08 V it rises at 0.575 uA.
+
+Cause
+   The comparison current is a 0.15 um by 16 um PMOS with its gate at VSS, whose Vsg is VDDA. A
+   scratch run of the bench's threshold sweep at ss, -20 C, wcs passives gave a threshold of
+   0.575, 0.685, 0.805, 0.925 and 1.065 uA at VDDA = 1.065, 1.125, 1.185, 1.245 and 1.305 V, always
+   2.3 times the current of that PMOS (248 to 459 nA). Process and passives move the threshold
+   far less than supply (0.575 to 0.585 uA at 1.08 V, 0.955 to 1.065 uA at 1.32 V).
+
+Fix
+   Not mended yet. The smallest change is a longer comparison PMOS (about 18 um), which takes about
+   a tenth off every threshold: about 0.96 uA at slow_cold_high and 0.52 uA at 1.08 V. A threshold
+   that stays near 1 uA over the supply range needs a comparison current that does not scale with
+   VDDA, for example a peaking current source on kit resistors, which has no loop.
+
+Mirror copy cascode squeezed at fast, hot and 1.08 V
+----------------------------------------------------
+
+What failed
+   At ff, 1.08 V and 105 C (fast_hot_low) the cell mirror copy of blk_bias.sp, with its output at
+   0.575 V, moves 2.58% as VDDA falls by 165 mV, against 0.92% at fast and 0.22% at slow. A scratch
+   run of the same sweep puts the 1% change at a fall of 92 mV (VDDA 0.973 V), short of the
+   100 mV of headroom that the specification asks at slow.
+
+Cause
+   The unit source-drain voltage grows with temperature: 329 mV at fast_hot_low and 359 mV at
+   fast_passives_slow, against 220 mV at slow. VBPC is VDDA minus the Vsg of a PMOS diode in strong
+   inversion, whose overdrive rises when hot while the weak-inversion cascode's Vsg falls. At
+   VDDA = 1.065 V the copy's cascode already sits 28 mV below its saturation voltage, while the
+   unit keeps 117 mV above its own.
+
+Fix
+   Not mended yet. A VBPC diode of the cascode's own length in weak inversion (a wide-swing bias
+   device at a few times the cascode's current density) would make the unit's source-drain voltage
+   follow its saturation voltage, which also rises with temperature, and give the cascode back
+   about 80 mV when hot. The headroom bench has not been run at this crossing.

@@ -93,8 +93,12 @@ def main():
             label = str(log.parent.relative_to(spec))
             found = figures(log.parent)
             corner = corner_of(label)
-            if corner in broken:
+            named = f"/{label}/run.log" in broken.get(corner, "")
+            aborted = "simulation(s) aborted" in log.read_text(errors="replace")
+            if corner in broken and (named or aborted or label == corner):
                 failed.append(f"{name} {label}: {broken[corner]}")
+            elif aborted:
+                failed.append(f"{name} {label}: an analysis was aborted, see {log.relative_to(ROOT)}")
             elif not found:
                 failed.append(f"{name} {label}: no line 'name = number' in the log")
             runs[label] = found
