@@ -494,4 +494,30 @@ Fix
    Not mended yet. A VBPC diode of the cascode's own length in weak inversion (a wide-swing bias
    device at a few times the cascode's current density) would make the unit's source-drain voltage
    follow its saturation voltage, which also rises with temperature, and give the cascode back
-   about 80 mV when hot. The headroom bench has not been run at this crossing.
+   about 80 mV when hot. The headroom bench itself, run at this crossing with
+   ``signoff sim signoff/desfuse.toml headroom --corner fast --at vdd=1.08``, stopped with a time
+   step too small at 3.03 us, where its calibration injection starts, and gave no value.
+
+Row threshold transient stopped at slow, cold and 1.32 V
+--------------------------------------------------------
+
+What failed
+   In mismatch sample 2 at ss, 1.32 V, -20 C with wcs passives (slow_cold_high), the row bench's
+   nulled transient stopped with a time step too small at 400.4 ns, 0.4 ns into the 1 ns turn-on
+   of row 0. The run had no DC thresholds, so signoff voided it. Sample 1 there, and both samples
+   and the mismatch-off run at the other crossings, ran through.
+
+Cause
+   The nulling loop (1 uA per mV into neuron 1 of every cell) is already on while the row turns
+   on. Scratch runs of that sample's threshold transient alone showed it. With ``reltol=1e-4`` it
+   stopped at the initial time point, with a 0.5 ns largest step at the same instant, and with a
+   10 ns row edge at 403.9 ns, as the row line passed 0.5 V. With the loop off the power-up and
+   the turn-on ran through. With the loop ramped in from 420 to 440 ns, after the row is on, the
+   transient finished in 7 minutes, and the run's own reads judged against those thresholds give
+   kept_wrong = 0 with 5 bits kept.
+
+Fix
+   Not mended yet. The bench can ramp the loop in after row 0 turns on, for example by multiplying
+   the nulling sources by a ramp source from 420 to 440 ns, and keep ``vnull`` as the switch that
+   the control block turns off before the read. The thresholds are sampled from 1195 ns on, so
+   they must come out unchanged at tt, slow and fast before the bench is changed.

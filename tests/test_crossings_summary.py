@@ -53,3 +53,29 @@ def test_sample_folders_belong_to_their_crossing():
     assert crossings_summary.corner_of("fast_hot_low_sample_2") == "fast_hot_low"
     assert crossings_summary.corner_of("slow_cold_high") == "slow_cold_high"
     assert crossings_summary.corner_of("tt") == "tt"
+
+
+def test_only_the_broken_sample_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings_summary, "ROOT", tmp_path)
+    spec = tmp_path / "build" / "crossings" / "row_mismatch" / "spec" / "row"
+    for corner in crossings_summary.CORNERS:
+        for sample in (1, 2):
+            folder = spec / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text("t_valid_ns = 765.4\n")
+    broken = spec / "slow_cold_high_sample_2" / "run.log"
+    broken.write_text("tran simulation(s) aborted\nt_valid_ns = 765.5\n")
+    (tmp_path / "build" / "crossings" / "row_mismatch.log").write_text(
+        "row slow_cold_high mismatch: 1 of 2 runs failed: ngspice: Timestep too small; "
+        "see build/crossings/row_mismatch/spec/row/slow_cold_high_sample_2/run.log\n")
+    monkeypatch.setattr(crossings_summary, "commit", lambda: "abc1234")
+    monkeypatch.setattr(sys, "argv", ["crossings_summary", "row_mismatch"])
+    try:
+        crossings_summary.main()
+    except SystemExit as stop:
+        assert "1 runs failed" in str(stop)
+    else:
+        raise AssertionError("a broken run passed")
+    summary = (tmp_path / "build" / "crossings" / "summary.md").read_text()
+    assert "row_mismatch slow_cold_high_sample_2:" in summary
+    assert "row_mismatch slow_cold_high_sample_1:" not in summary
