@@ -48,14 +48,14 @@ xkb vdda5 0 iref5 vbp5 vbpc5 vbn5 vbnc5 vbst5 ok5 desfuse_bias
 von5 onr5 0 pulse(0 {vdd} 300n 1n 1n 49n 100n)
 ron5 onr5 on5 1k
 vz5 z5 0 0
-xk0 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 z5 on5 z5 z5 ko10 ko20 desfuse_cell
-xk1 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 z5 on5 z5 z5 ko11 ko21 desfuse_cell
-xk2 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 z5 on5 z5 z5 ko12 ko22 desfuse_cell
-xk3 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 z5 on5 z5 z5 ko13 ko23 desfuse_cell
-xk4 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 z5 on5 z5 z5 ko14 ko24 desfuse_cell
-xk5 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 z5 on5 z5 z5 ko15 ko25 desfuse_cell
-xk6 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 z5 on5 z5 z5 ko16 ko26 desfuse_cell
-xk7 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 z5 on5 z5 z5 ko17 ko27 desfuse_cell
+xk0 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 on5 z5 z5 ko10 ko20 desfuse_cell
+xk1 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 on5 z5 z5 ko11 ko21 desfuse_cell
+xk2 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 on5 z5 z5 ko12 ko22 desfuse_cell
+xk3 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 on5 z5 z5 ko13 ko23 desfuse_cell
+xk4 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 on5 z5 z5 ko14 ko24 desfuse_cell
+xk5 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 on5 z5 z5 ko15 ko25 desfuse_cell
+xk6 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 on5 z5 z5 ko16 ko26 desfuse_cell
+xk7 vdda5 0 vbp5 vbpc5 vbn5 vbnc5 vbst5 vdda5 on5 z5 z5 ko17 ko27 desfuse_cell
 xkln0 0 vbn5 0 0 sg13_lv_nmos w=14u l=1u
 xkln1 0 vbn5 0 0 sg13_lv_nmos w=14u l=1u
 xkln2 0 vbn5 0 0 sg13_lv_nmos w=14u l=1u

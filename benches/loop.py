@@ -227,7 +227,7 @@ xbias vdda 0 iref vbp vbpc vbn vbnc vbst bias_ok desfuse_bias
 
 * cell on, no tilt devices, restore stage on columns pulled up to the supply
 von on 0 {{vdd}}
-xcell vdda 0 vbp vbpc vbn vbnc vbst vdda 0 on 0 0 o1 o2 loop_input loop_output in1 {BROKEN_CELL}
+xcell vdda 0 vbp vbpc vbn vbnc vbst vdda on 0 0 o1 o2 loop_input loop_output in1 {BROKEN_CELL}
 xrestore vdda 0 o1 o2 on colp coln desfuse_restore
 rcolp colp vdda 100k
 rcoln coln vdda 100k
