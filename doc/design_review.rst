@@ -115,8 +115,8 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - F2
      - The tilt devices' source nodes float between reads and carry charge into the next read, and the neuron 2 dummies never switch.
      - blocker
-     - The tilt source and sink switch on at their sources with the row and are steered at their drains into neuron 1 or a dump; the dummies switch with the row.
-     - function rows; the threshold run of each read position is not built yet (listed in signoff/pending)
+     - Each neuron has its own PMOS tilt source on VTP (plus into neuron 1, minus into neuron 2), switched on with the row at its drain and steered into the input node or a dump, so no node of the path floats and the two neurons see the same switching. A first repair with a sink on VTN for minus tilt and switches at the sources read 9 to 24% short of the DC tilt (design notes).
+     - function rows; balanced rows with injection; make thresholds (transient thresholds of a tile cell at each read position, doc/cell.rst)
    * - F3
      - Reads stay undecided up to 30 to 60 nA while the tilt step is 40 to 58 nA and sigma 122 nA, so half of every row is masked.
      - blocker

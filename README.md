@@ -17,7 +17,7 @@ host sources while EN is high.
       │ desfuse_header: long-L PMOS header, column pull-ups, clamps  PWR_ON ◄ seq
       └─► VDDA ──────────────────────────────────────────────┐               │
  IREF ─► desfuse_bias ── VBP VBPC VBN VBNC VBST, BIAS_OK ─┐   │               │
-         desfuse_tiltdac ── VTP VTN  (TMAG_A[2:0]) ───────┤   │               │
+         desfuse_tiltdac ── VTP  (TMAG_A[2:0]) ───────────┤   │               │
                                                           ▼   ▼               │
    array: 8 rows x 4 desfuse_tile; tile = 2 x (desfuse_cell + desfuse_restore)│
      ROW_ON[r], TP, TN ─► row r;   read row ─► COLP[7:0], COLN[7:0]           │
