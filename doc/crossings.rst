@@ -38,7 +38,7 @@ runs once at each of these crossings, outside CI:
 The corners live in ``benches/crossings.toml``, a configuration with the same cells and
 benches as ``signoff/desfuse.toml`` and no rows, so it judges nothing. The figures on this page are
 judged by hand against the locked limit where the specification names one, and otherwise against
-the block's own target from the plan. A locked row that the specification names at one corner only
+the block's own target in doc/blocks_periphery.rst. A locked row that the specification names at one corner only
 is shown for information at the crossings.
 
 Running the crossings
@@ -62,8 +62,11 @@ a run fails or prints no figure. On a shared machine the four short benches took
 together with two runs at a time, and the row bench 20 minutes with mismatch off and about 40
 minutes for two samples, with three runs at a time.
 
-Every figure on this page is a schematic figure from runs of the circuits of commit 576f439. The
-commits after it change only the Makefile, the summary script, the pending list and the documents.
+Every figure on this page is a schematic figure. The header, bias and read-path figures come from
+runs of the circuits of commit 576f439, the converter and cell figures from commit 7ef24e7. Between
+the two, minus tilt moved from an NMOS sink on VTN to a second PMOS source into neuron 2 (design
+notes, "Tilted reads fell short of their DC tilt"); the read path has not been run at the crossings
+since.
 
 desfuse_header
 --------------
@@ -278,8 +281,8 @@ misses are described in the design notes.
 desfuse_tiltdac
 ---------------
 
-``make crossings BLOCK=tiltdac``, ``benches/blk_tiltdac.sp``, commit 576f439, run folders
-``build/crossings/blk_tiltdac/spec/blk_tiltdac/CROSSING``.
+``make crossings BLOCK="tiltdac cell"``, ``benches/blk_tiltdac.sp``, commit 7ef24e7 (the converter
+with the sink half removed), run folders ``build/crossings/blk_tiltdac/spec/blk_tiltdac/CROSSING``.
 
 .. list-table::
    :header-rows: 1
@@ -291,69 +294,55 @@ desfuse_tiltdac
      - slow_passives_fast
      - fast_passives_slow
      - Status
-   * - i_tilt_src_1_na, i_tilt_snk_1_na
-     - none (I_lsb)
-     - 57.1, 56.8
-     - 63.9, 69.1
-     - 58.2, 58.5
-     - 63.5, 68.0
-     -
-   * - i_tilt_src_7_na, i_tilt_snk_7_na
-     - none
-     - 407.0, 393.0
-     - 451.5, 455.4
-     - 416.7, 403.2
-     - 447.1, 448.8
-     -
+   * - i_tilt_src_1_na
+     - k x 60 nA
+     - 57.4
+     - 64.3
+     - 58.7
+     - 63.9
+     - 
+   * - i_tilt_src_7_na
+     - k x 60 nA
+     - 415.6
+     - 461.0
+     - 429.1
+     - 454.5
+     - 
    * - settle_max_ns
-     - at most 450 ns at a slow process
-     - 439
-     - 564
-     - 406
-     - 573
-     - pass (fast 552 at the fast corner)
-   * - settle_code1_ns, settle_code7_ns
-     - none
-     - 439, 339
-     - 564, 487
-     - 406, 275
-     - 573, 495
-     -
+     - at most 450 ns with the slow process
+     - 329
+     - 462
+     - 272
+     - 470
+     - pass
    * - i_vdda_7_ua
      - none
-     - 5.25
-     - 5.88
-     - 5.40
-     - 5.82
-     -
+     - 3.23
+     - 3.62
+     - 3.34
+     - 3.59
+     - 
    * - i_unit_na
      - none
      - 485
      - 539
      - 480
      - 545
-     -
+     - 
    * - lin_err_pct
      - none
-     - 7.1
-     - 15.2
-     - 4.6
-     - 13.4
-     -
+     - 4.4
+     - 11.3
+     - 2.5
+     - 9.6
+     - 
    * - dac_err_pct
-     - at most 10% (the row's prediction band at TMAG = 7)
-     - 4.3
-     - 6.9
-     - 4.6
-     - 4.0
-     - pass
-   * - match_err_pct
      - none
-     - 3.5
-     - 8.1
-     - 3.2
-     - 7.0
-     -
+     - 2.4
+     - 3.3
+     - 6.8
+     - 2.4
+     - 
    * - monotonic
      - 1
      - 1
@@ -362,15 +351,17 @@ desfuse_tiltdac
      - 1
      - pass
 
-The converter works at every crossing. At slow_cold_high it settles in 439 ns at code 1, 11 ns
-inside its target. The sink runs 8.1% above the source at fast_hot_low, against 6.7% at fast.
+The converter works at every crossing. With the slow process it settles in 329 ns (1.32 V) and
+272 ns (bcs passives) at code 1, inside its 450 ns target. The runs of commit 576f439, before minus
+tilt moved to a second source, gave 439 and 406 ns there.
 
 desfuse_cell
 ------------
 
-``make crossings BLOCK=cell``, ``benches/deadzone.sp``, commit 576f439, run folders
+``make crossings BLOCK="tiltdac cell"``, ``benches/deadzone.sp``, commit 7ef24e7, run folders
 ``build/crossings/deadzone/spec/deadzone/CROSSING``. The target is I_dz <= 0.5 I_lsb, with I_lsb
-the cell tilt source current at code 1 from the converter's run at the same crossing.
+the cell tilt source current at code 1 from the converter's run at the same crossing. The runs of
+commit 576f439 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -384,10 +375,10 @@ the cell tilt source current at code 1 from the converter's run at the same cros
      - Status
    * - dead_zone_na
      - at most 0.5 I_lsb
-     - 8 (28.5)
-     - 6 (32.0)
-     - 6 (29.1)
-     - 8 (31.8)
+     - 8 (28.7)
+     - 6 (32.2)
+     - 6 (29.4)
+     - 8 (31.9)
      - pass
    * - dead_zone_high_na, dead_zone_low_na
      - none
@@ -397,8 +388,8 @@ the cell tilt source current at code 1 from the converter's run at the same cros
      - 8, -8
      -
 
-This is the isolated cell with mismatch off. The dead zone of the cells in the row, at every read
-position, waits for the threshold run.
+This is the isolated cell with mismatch off. ``make thresholds`` measures the dead zone of a tile
+cell at every read position (doc/cell.rst); it has not been run at the crossings.
 
 Read path
 ---------
