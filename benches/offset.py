@@ -17,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 TILE = ROOT / "spice" / "desfuse_tile.spice"
 TILE_PROBES = ("x1.xcella.in1", "x1.xcella.in2")
+EXTRACTED_TILE_PROBES = ("x1.xcella_in1", "x1.xcella_in2")
 CELL_PROBES = ("xcell.in1", "xcell.in2")
 
 ON_DELAY = 10e-9
@@ -150,8 +151,14 @@ xbias vdda 0 iref vbp vbpc vbn vbnc vbst bias_ok desfuse_bias
 """
 
 
-def tile_deck(header_file, netlist):
+def drawn_tile(netlist):
+    """True when the netlist holds the extracted tile, whose inner nets are flat."""
+    return re.search(r"(?im)^\.subckt\s+desfuse_tile\s", Path(netlist).read_text()) is not None
+
+
+def tile_deck(header_file, netlist, probes):
     first = ON_DELAY
+    tile = "" if probes == EXTRACTED_TILE_PROBES else f".include {TILE}"
     second = ON_DELAY + 2 * READ_TIME
     return supply_lines(header_file, netlist) + f"""
 * tilt DAC at its least code
@@ -169,7 +176,7 @@ rtp tpsource tp 1k
 rtn tnsource tn 1k
 
 * tile, columns pulled up to the supply
-.include {TILE}
+{tile}
 von onsource 0 pulse(0 {{vdd}} {first:g} {ON_EDGE:g} {ON_EDGE:g} {READ_TIME - ON_EDGE:g} {2 * READ_TIME:g})
 ron onsource on 1k
 x1 vdda 0 vbp vbpc vbn vbnc vbst vtp vtn on tp tn colpa colna colpb colnb desfuse_tile
@@ -177,7 +184,7 @@ rcolpa colpa vdda 100k
 rcolna colna vdda 100k
 rcolpb colpb vdda 100k
 rcolnb colnb vdda 100k
-itilt 0 {TILE_PROBES[0]} pwl(0 0 {second - ON_EDGE:g} 0 {second:g} {{tilt}})
+itilt 0 {probes[0]} pwl(0 0 {second - ON_EDGE:g} 0 {second:g} {{tilt}})
 .end
 """
 
@@ -295,7 +302,8 @@ def balancing_tilt(run_dir, header, netlist, prior):
     header_file = run_dir / "header_nominal.spice"
     header_file.write_text(nominal_header(Path(header).read_text()))
     deck_name = f"offset_tran_{name}.sp"
-    (run_dir / deck_name).write_text(tile_deck(header_file.name, netlist))
+    probes = EXTRACTED_TILE_PROBES if drawn_tile(netlist) else TILE_PROBES
+    (run_dir / deck_name).write_text(tile_deck(header_file.name, netlist, probes))
     session = Session(run_dir, deck_name)
     session.command(f"alterparam prior={prior}")
     stop = ON_DELAY + 2 * READ_TIME + SAMPLE_AFTER_ON
@@ -304,7 +312,7 @@ def balancing_tilt(run_dir, header, netlist, prior):
         session.command(f"alterparam tilt={tilt:.6e}")
         session.command("reset")
         session.command(f"tran {TRAN_STEP:g} {stop:g} 0 {TRAN_MAX_STEP:g}")
-        session.command(f"let difference = v({TILE_PROBES[0]}) - v({TILE_PROBES[1]})")
+        session.command(f"let difference = v({probes[0]}) - v({probes[1]})")
         difference = session.value("difference[length(difference) - 1]")
         progress(f"after {name}: tilt {tilt * 1e9:+.3f} nA, difference {difference * 1e3:+.3f} mV at the sample")
         return difference
@@ -358,7 +366,8 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     run_dir.mkdir(parents=True, exist_ok=True)
-    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}")
+    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+             f"{'extracted' if drawn_tile(netlist) else 'schematic'} tile")
 
     # Run the search and the draws one at a time, dropping queued runs after a failure
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL_RUNS) as pool:

@@ -234,10 +234,12 @@ def draw_row(row, y):
 
 def assign_tracks(columns):
     """Metal3 tracks for the nets, by left edge; mirrored net pairs share one track."""
-    spans = {}
+    spans, places = {}, {}
     for net, x in columns:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
+        places.setdefault(net, []).append(x)
+    symmetric = {net for net, xs in places.items() if all(min(abs(x + y) for y in xs) < 0.01 for x in xs)}
     groups, seen = [], set()
     for net in sorted(spans, key=lambda name: spans[name][0]):
         if net in seen:
@@ -249,18 +251,32 @@ def assign_tracks(columns):
             group.append(partner)
         seen.update(group)
         groups.append(group)
+    # A track beside a mirrored pair carries no net that lies on one side only, so that both
+    # halves of the pair see the same neighbours
     tracks, used = {}, []
     for group in groups:
         intervals = [(spans[net][0] - 0.15, max(spans[net][1] + 0.15, spans[net][0] + 0.6)) for net in group]
-        index = next((k for k, occupied in enumerate(used)
-                      if all(high + 0.21 < a or low > b + 0.21 for low, high in intervals for a, b in occupied)),
-                     len(used))
-        if index == len(used):
+        kind = "pair" if len(group) == 2 else "symmetric" if group[0] in symmetric else "single"
+        index = next(k for k in range(len(used) + 2) if fits(used, k, intervals, kind))
+        while index >= len(used):
             used.append([])
-        used[index].extend(intervals)
+        used[index].extend((low, high, kind) for low, high in intervals)
         for net, (low, high) in zip(group, intervals):
             tracks[net] = (index, low, high)
     return tracks, len(used)
+
+
+def fits(used, index, intervals, kind):
+    """Whether the intervals fit on a track, clear of its neighbours where a pair needs that."""
+    def overlaps(occupied, gap, kinds):
+        return any(high + gap > a and low < b + gap for low, high in intervals
+                   for a, b, other in occupied if other in kinds)
+
+    if index < len(used) and overlaps(used[index], 0.21, ("pair", "symmetric", "single")):
+        return False
+    neighbours = [used[k] for k in (index - 1, index + 1) if 0 <= k < len(used)]
+    shunned = {"pair": ("single",), "single": ("pair",), "symmetric": ()}[kind]
+    return not any(overlaps(occupied, 1.0, shunned) for occupied in neighbours)
 
 
 def mirror_net(net):
