@@ -5,9 +5,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/desfuse.toml
 SEQ_SRC := rtl/desfuse_seq_cosim.sv rtl/desfuse_seq.sv
 
-.PHONY: all seq tables read deadzone test unit logic cosim signoff clean
+.PHONY: all seq tables read deadzone test unit logic cosim signoff layout tile clean
 
 CORNER ?= tt
+PYTHON_EXE ?= python3
+TILE_CONFIG := signoff/desfuse_tile.toml
 
 all: seq
 
@@ -36,6 +38,19 @@ build/benches/row_minus_first.sp: benches/row.sp benches/seq_cosim.inc build/seq
 	sed 's|desfuse_seq_cosim.so|desfuse_seq_cosim_mf.so|' benches/seq_cosim.inc > build/benches/seq_cosim_mf.inc
 	sed -e '1s|.*|desfuse row 0 read path, sequencer reading minus before plus (generated from benches/row.sp)|' \
 	    -e 's|\$$ROOT/benches/seq_cosim.inc|$$ROOT/build/benches/seq_cosim_mf.inc|' benches/row.sp > $@
+
+# drawn two-cell tile: PCells through KLayout, placement and routing with gdstk
+layout: build/gds/desfuse_tile.gds
+
+build/gds/desfuse_tile.gds: layout/desfuse_tile.py layout/pcell.py spice/desfuse_tile.spice spice/desfuse_cell.spice spice/desfuse_restore.spice
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) layout/desfuse_tile.py
+
+doc/desfuse_tile_layout.png: build/gds/desfuse_tile.gds layout/plot_tile.py
+	$(PYTHON_EXE) layout/plot_tile.py $< $@
+
+# the tile's own sign-off: DRC, LVS, extraction and the offset row on the extracted tile
+tile: layout
+	$(SIGNOFF) run $(TILE_CONFIG)
 
 tables:
 	$(PYTHON) tools/gmid_sweep.py

@@ -30,6 +30,11 @@ GATE_PAD_Y = -0.45      # poly contact centre, below the diffusion
 TRACK_PITCH = 0.42
 CENTRE_GAP = 0.80       # between the two mirrored halves of a row
 SEGMENT_GAP = 3.0       # between the top row's NMOS and PMOS segments
+ISOLATION_GAP = 1.0     # either side of a tilt switch
+
+# Tilt switches whose gates differ between the neurons (the neuron 2 copies are tied to the rails).
+# Their gate straps are kept away from the input nodes' straps, whose loads would differ otherwise.
+TILT_SWITCHES = ("xtpst", "xtpdp", "xtnst", "xtndp")
 
 PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP VTN ON TP TN COLPA COLNA COLPB COLNB".split()
 
@@ -202,7 +207,9 @@ def row_sequence(left, right):
 def place_row(sequence, flip, stacked, start=None):
     """Placements and terminals of a row at y = 0, centred on x = 0 or from start."""
     units = [unit(entry["model"], entry["w"], entry["l"], stacked) for entry, _ in sequence]
-    widths = [high - low for _, _, (low, high), _ in units]
+    pads = [ISOLATION_GAP if entry["name"].split(".")[-1].startswith(TILT_SWITCHES) else 0.0
+            for entry, _ in sequence]
+    widths = [high - low + 2 * pad for (_, _, (low, high), _), pad in zip(units, pads)]
     mirrored_from = next((k for k, (_, mirrored) in enumerate(sequence) if mirrored), len(sequence))
     total = sum(widths) + (CENTRE_GAP if 0 < mirrored_from < len(sequence) else 0)
     left = -0.5 * total if start is None else start
@@ -213,9 +220,9 @@ def place_row(sequence, flip, stacked, start=None):
             x += CENTRE_GAP
         # x_reflection flips y; a half turn more flips x instead
         if mirrored:
-            origin, rotation, reflect = x + high, math.pi, not flip
+            origin, rotation, reflect = x + pads[k] + high, math.pi, not flip
         else:
-            origin, rotation, reflect = x - low, 0.0, flip
+            origin, rotation, reflect = x + pads[k] - low, 0.0, flip
         references.append((cell, origin, rotation, reflect))
         for terminal, (px, py) in points.items():
             columns.append((entry["nets"][terminal], origin + (-px if mirrored else px), -py if flip else py))
