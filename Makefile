@@ -74,7 +74,7 @@ logic:
 cosim: seq
 	sh tests/seq/cosim_smoke.sh
 
-signoff: seq
+signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit logic cosim signoff

@@ -403,6 +403,78 @@ Fix
    The converter keeps eight legs and the 60 nA step, so the prediction band is 30 nA. A finer
    step waits for a headroom bench that converges with it.
 
+First tile DRC
+--------------
+
+What failed
+   The first drawn tile gave 76 pSD.b notches between neighbouring PMOS devices and 224 Metal1
+   areas under 0.09 um2 at the source and drain vias (``signoff run signoff/desfuse_tile.toml
+   --only drc`` on the script before commit 01c0b50).
+
+Cause
+   Each PMOS PCell draws its own pSD, and the 0.65 um between diffusions leaves less than 0.31 um
+   between them. The via pad that widens a 0.16 um source or drain strip was only 0.29 um tall.
+
+Fix
+   One pSD rectangle covers the whole PMOS segment, 0.31 um beyond the tallest device, and the via
+   pads are 0.44 um tall.
+
+Tilt nets shorted on a shared track
+-----------------------------------
+
+What failed
+   The first routed tile did not match its schematic. The layout had 92 of 94 NMOS and 70 of
+   74 PMOS after merging, and 96 of 100 nets (``signoff extract signoff/desfuse_tile.toml
+   desfuse_tile`` on the script before commit 01c0b50).
+
+Cause
+   The router gives the two nets of a mirrored pair one track. TPB and TNB (and TPA and TNA) are
+   not mirror images. The neuron 1 tilt switches sit in the left half but are driven from both
+   halves of the tilt gating, so both nets span the centre and their pieces of the shared track
+   overlapped.
+
+Fix
+   A pair shares a track only where its two spans are at least 1 um apart. Otherwise its nets are
+   routed as two.
+
+Input node coupled to the level-shift node
+------------------------------------------
+
+What failed
+   The offset bench on the extracted tile balanced after the plus read at +137.9 nA at tt, about
+   0.7 sigma, where the schematic tile needs 0.1 nA (``signoff sim signoff/desfuse_tile.toml offset
+   --corner tt`` on the layout of commit 01c0b50, stopped after the first bisection).
+
+Cause
+   In the extraction, IN1 of cell A had 37.0 fF and IN2 30.5 fF, of which 10.2 fF and 2.7 fF went
+   to the cell's level-shift node L1. L1 serves one shared device on the left, so its track is one
+   sided, and the router had put it beside the IN track there. L1 moves when the row switches on
+   and its charge reaches IN1 alone.
+
+Fix
+   A track beside a mirrored pair carries only pairs and nets whose terminals are mirror-symmetric.
+   The channel grew from 33 to 42 tracks, and the offset fell to 23.5 nA after plus (0.121 sigma,
+   same command, commit 493ab03).
+
+Tilt-switch gate straps beside the input straps
+-----------------------------------------------
+
+What failed
+   With the tracks balanced, the offset at tt was still 23.5 nA after plus and 23.1 nA after
+   minus, 0.121 sigma against a limit of 0.1 (commit 493ab03).
+
+Cause
+   IN1 of cell A still had 1.87 fF more than IN2 (32.77 fF against 30.90 fF). Of this, 2.66 fF
+   went to cell B's TNA and 1.36 fF to its TPB. Because A and B alternate along a row, the gate
+   straps of B's neuron 1 tilt switches run beside A's IN1 straps. The neuron 2 copies have their
+   gates on VDDA and VSS, whose straps end on other tracks, so IN2 sees a shorter neighbour. The
+   same offset after either history points to a static load and not to charge injection.
+
+Fix
+   The tilt switches get 1 um of free space on either side. This adds 16 um to the tile's width.
+   The IN1 excess fell to 0.26 fF and the offset to 8.3 nA after plus and 6.7 nA after minus
+   (0.0426 sigma, same command, commit fa594ac).
+
 Header, bias and tilt converter
 -------------------------------
 

@@ -23,7 +23,6 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 # Rule-derived pitches, in um
 VIA = 0.19
-STRAP = 0.20
 GATE_COLUMN = 0.36      # gate strap centre, left of the device's diffusion
 DEVICE_GAP = 0.65       # diffusion to diffusion along a row
 GATE_PAD_Y = -0.45      # poly contact centre, below the diffusion
