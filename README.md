@@ -28,7 +28,8 @@ host sources while EN is high.
 
 ## Results
 
-Every figure below is from the schematic with the kit's models (no layout is drawn yet). Only
+Every figure below is from the schematic with the kit's models. The two-cell tile is drawn and
+judged alone by `signoff/desfuse_tile.toml` (doc/layout.rst), and this table does not use it yet. Only
 `SIGNOFF PASS` is signed off; the rows that are not met yet, and the parts not built yet, are listed
 in `signoff/pending`. Worst is the worst value over the corners and mismatch samples that the row
 names, and margin is its distance from the limit.
@@ -95,6 +96,7 @@ The project needs these tools on the machine:
 |---|---|
 | `spice/` | One block a file: the five leaf blocks and the tile, row, array and analog levels |
 | `rtl/` | The sequencer and its co-simulation wrapper |
+| `layout/` | The tile's layout script, its PCell helper and the layout picture (`make layout`) |
 | `benches/` | The sign-off benches (plain ngspice decks and short Python commands) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tools/` | The gm/ID and delay sweeps of the kit (`make tables`) |
