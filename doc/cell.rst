@@ -49,6 +49,43 @@ NMOS sink on VTN, used before for minus tilt, held its idle drain 0.29 V above t
 A tilted read then saw 9 to 24% less tilt than its DC threshold predicts. With the switch at the drain, a tilted read's transient threshold
 stays within 0.2 nA (slow), 1.1 nA (tt) and 4.2 nA (fast) of its DC threshold (design notes).
 
+Read thresholds
+---------------
+
+``make thresholds CORNER=...`` runs ``benches/thresholds.py`` on one tile with the bias block and
+the converter at code 1. For each read position it bisects the current into IN1 of cell A at which
+a read 45 ns after ON starts to decide 1, and the current below which it decides 0, and compares
+both with the DC threshold of that tilt. I_dz is the largest distance of either edge from its DC
+threshold, and the history is the largest shift of a tilted read's midpoint between a read after
+zero and a read after the other tilt. The bisection resolution is 0.5 nA.
+
+.. list-table:: Thresholds of a tile cell, mismatch off, signoff sim of the thresholds bench, commit cc6efcf
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+   * - i_lsb_na (DC tilt step at code 1)
+     - 58.87
+     - 56.16
+   * - i_dz_na
+     - 8.28
+     - 8.28
+   * - dz_over_lsb (at most 0.5)
+     - 0.141
+     - 0.147
+   * - history_na
+     - 0.16
+     - 0.16
+   * - history_over_lsb (under 0.25)
+     - 0.003
+     - 0.003
+
+Every read position (zero after wake, plus after zero, minus after plus, minus after zero, plus
+after minus) decides within 8.3 nA of its DC threshold at both corners. The run covers one tile,
+not the eight cells of a row with the other row read between them, and it has not been run at fast
+or with mismatch.
+
 Supply stack
 ------------
 
