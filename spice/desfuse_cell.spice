@@ -12,8 +12,8 @@ xpcup PC ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
 * entropy mirror pair, 1 uA each
 * W and L shrink together so that sigma(Vt) reaches 11 mV a device while W/L stays 1 and the
-* saturation voltage stays near 0.17 V at ss. The pair then carries most of the threshold's
-* variance (169 nA of about 195 nA at tt).
+* saturation voltage stays near 0.17 V at ss. At 0.15 um the narrow-width effect makes the
+* pair's W mismatch a large term that falls with temperature, so 0.2 um is kept.
 xmp1 S1 VBP VDDA VDDA sg13_lv_pmos w=0.2u l=0.2u     ; gm/ID 12 at ss, 0.04 um2
 xmp2 S2 VBP VDDA VDDA sg13_lv_pmos w=0.2u l=0.2u
 xmc1 IN1 PC S1 VDDA sg13_lv_pmos w=0.5u l=0.15u     ; 2 uA/um, small gate so a row switch puts 13.5 fC into VBPC
@@ -33,10 +33,13 @@ xmb2 B2 VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u
 xsb1 G1 ONB B1 VDDA sg13_lv_pmos w=0.3u l=0.13u
 xsb2 G2 ONB B2 VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-* neuron input devices in strong inversion (W/L 0.3 at 1 uA, gm/ID near 8), so gm1 and the
-* common node's capacitance stay small and the common node sits low
-xm11 D1 VG VSS VSS sg13_lv_nmos w=0.3u l=1u
-xm12 D2 VG VSS VSS sg13_lv_nmos w=0.3u l=1u
+* neuron input devices at the pair's short length
+* A short M1 follows the pair's gm/ID over temperature, so the two mismatch terms of the threshold
+* scale together from -20 C to 105 C and a sign no longer turns over as their weights move. M1
+* then carries most of the variance. A long M1 (0.3 um by 1 um or 2 um) fell off faster with
+* temperature than the pair, and at 2 um its drain sensitivity to the booster's Vt grew as well.
+xm11 D1 VG VSS VSS sg13_lv_nmos w=0.3u l=0.3u       ; W/L 1 at 1 uA, sigma(Vt) 13 mV, small gate on VG
+xm12 D2 VG VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 
 * common-node level shift, 1 uA diode
 xmls VG VG VC VSS sg13_lv_nmos w=4u l=0.5u          ; W/L 8 at 1 uA, 0.30 V at ss, -20 C
