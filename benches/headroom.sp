@@ -1,5 +1,9 @@
 desfuse supply headroom of the header, mirror and neuron stack
 
+* Tighten reltol, because the winner-state ramp stops with a time step too small at the
+* default once M1 runs at short length
+.options reltol=1e-4
+
 .include $ROOT/spice/desfuse_tile.spice
 .include $ROOT/spice/desfuse_row.spice
 
