@@ -5,12 +5,12 @@ Each bit of desfuse is one desfuse_cell with its desfuse_restore stage. The cell
 regulated-cascode two-neuron winner-take-all (A Low Bit Instability CMOS PUF Based on Current
 Mirrors and WTA Cells, Section 2) fed by a pair of wide-swing cascode PMOS mirrors of 1 uA each
 (Section 3). Mismatch between the two mirror outputs, and between the two input devices M1, decides
-which neuron wins. The mirror devices are 0.2 um by 0.2 um, so that the pair carries most of the
-threshold's variance. In a scratch population of 32 cells at tt (not one of the benches) the
-threshold sigma was 169 nA with mismatch on the pair alone and 125 nA with mismatch on M1 alone,
-and the offset bench gives 195 nA with every device (64 draws at tt). The pair's share, about two
-thirds of the variance, is not yet enough to keep signs from turning over with temperature at
-fast (see the design notes).
+which neuron wins. The mirror devices are 0.2 um by 0.2 um and the M1 devices 0.3 um by 0.3 um,
+both at W/L 1 and a short length. Velocity saturation then flattens the gm/ID of both against
+temperature alike, so the two mismatch terms of the threshold scale nearly together from -20 C
+to 105 C and a cell's sign does not turn over as their weights move. M1 carries about 70% of the
+variance, and a scratch sensitivity run (not one of the benches) gives a threshold sigma of about
+316 nA at fast. The design notes give the unstable bench's figures.
 
 Read
 ----
@@ -50,7 +50,7 @@ Supply stack
 
 The plain Sekerkiran neuron puts its input node at Vgs(M1) + Vgs(M2), which does not leave the mirror
 enough headroom at 1.08 V and -20 C on the slow corner. In desfuse, M1 runs in strong inversion and
-its gates sit one NMOS diode (1 uA) above the common node, so the common node stays near 0.13 V
+its gates sit one NMOS diode (1 uA) above the common node, so the common node stays near 0.15 V
 and the winner's input node near 0.57 V at ss, -20 C and VDDA = 0.944 V. The headroom bench
 measures the result.
 

@@ -385,6 +385,59 @@ Fix
    brought it back only to 39 degrees at fast. The next attempt is a longer M1 with its own loop
    compensation.
 
+Unstable bits at fast, third attempt
+------------------------------------
+
+What failed
+   After the second attempt the unstable bench still gave 6.5% at fast (10, 4, 10 and 2%, sign-off
+   run of commit 915c806) against the limit of 5%. The longer M1 that the second attempt proposed
+   made it worse in a scratch run, before any loop compensation was tried.
+
+Cause
+   A scratch sensitivity run (not a bench of the project) moved each device of neuron 1 by one
+   sigma of each of the kit's mismatch parameters (delvto, factuo, W and L) and took the nulled
+   threshold at the unstable bench's nine points at fast. Drawn as a linear population, it gives
+   the bench's statistics: scales of 1.12 and 0.90 at -20 C and 105 C against 42.5 C, with
+   residuals of 10.0 and 12.5 nA. It predicts 3.7% at fast, below the bench's 6.5% for its four
+   fixed samples. Between 42.5 C and 105 C the weight of the pair's Vt falls to 0.93, but that of
+   the M1 Vt (0.3 um by 1 um, deep in strong inversion) falls to 0.83. The M1 Vt gives about two
+   fifths of the residual variance and the pair's own terms about a third, because the weights of
+   its W, L and mobility terms rise with temperature. At 105 C, xm31 gives about a fifth, because
+   its Vt moves the M1 drain voltage.
+
+   A longer M1 falls off faster still. At 0.3 um by 2 um its weight fell to 0.74 at 105 C and M1
+   came close enough to its linear region that the xm31 term grew sevenfold, and the prediction
+   rose to 5.4%. At the same W/L, 0.6 um by 2 um predicted 3.3% and 0.9 um by 3 um 3.0%, both with
+   the larger gate on VG that cost the second attempt its loop margin. A 0.15 um pair predicted
+   4.2%, because its narrow-width effect turns the W mismatch into a large term that falls with
+   temperature.
+
+Fix
+   M1 is 0.3 um by 0.3 um, at the pair's short length and W/L 1. Velocity saturation flattens its
+   gm/ID against temperature as it flattens the pair's, so its weight falls only to 0.88 at 105 C
+   and the two Vt terms scale nearly together. M1 now carries about 70% of the variance and the
+   scratch sigma is 316 nA at fast, with a prediction of 2.0%. The smaller gate on VG offsets the
+   higher gm1 in the common-node loop, and VG and the common node sit about 20 mV higher at slow.
+   The figures below come from ``signoff sim`` at commit 648f389.
+
+   ======================================  =============================================
+   Bench and corner                        Result
+   ======================================  =============================================
+   unstable, fast, 4 samples               4.5% (6, 2, 6 and 4%), from 6.5%
+   loop, tt                                45.9 deg (common node, winner state)
+   loop, slow                              46.7 deg, from 45.5 deg
+   loop, fast                              47.1 deg, from 46.9 deg
+   deadzone, slow                          8 nA, from 9 nA
+   headroom, slow                          325.2 mV, from 329.1 mV (commit 30b1679)
+   ======================================  =============================================
+
+   With this cell the headroom bench at slow first gave no value. The balance state gave 325 mV,
+   but the winner-state transient stopped with a time step too small at 6.33 us, soon after the
+   supply ramp starts. A scratch copy of the deck with the previous M1 converged (329 mV), and the
+   same copy with the new M1 converged at reltol = 1e-4, so the bench now runs at that tolerance
+   (commit 30b1679). The unstable bench at tt and slow and the offset bench's sigma have not been
+   rerun on this cell.
+
 Tilt step of 40 nA broke the headroom bench
 -------------------------------------------
 
