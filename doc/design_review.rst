@@ -161,7 +161,7 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
      - A read decides when the input difference reaches the follower offset, about 2.3 nA sigma, which DC never shows.
      - major
      - The band of the prediction (0.5 I_lsb = 30 nA) holds the isolated dead zone (at most 9 nA) and the follower offset at 3 sigma.
-     - function rows; the threshold run is not built yet
+     - function rows; make thresholds at tt and slow (commit cc6efcf): every read position of a tile cell decides within 8.3 nA of its DC threshold, so the follower offset and the dead zone together stay under 0.15 I_lsb (doc/cell.rst)
    * - A3
      - An injection of 0.75 I_lsb in the mismatch-off runs passed a screen with history and failed a compliant design.
      - major
