@@ -429,14 +429,16 @@ Fix
    loop, fast                              47.1 deg, from 46.9 deg
    deadzone, slow                          8 nA, from 9 nA
    headroom, slow                          325.2 mV, from 329.1 mV (commit 30b1679)
+   row, slow, 2 samples                    kept_wrong 0 and 0, t_valid 765.4 and 765.3 ns,
+                                           header drop 13.5 and 14.5 mV (commit 30b1679)
    ======================================  =============================================
 
    With this cell the headroom bench at slow first gave no value. The balance state gave 325 mV,
    but the winner-state transient stopped with a time step too small at 6.33 us, soon after the
    supply ramp starts. A scratch copy of the deck with the previous M1 converged (329 mV), and the
    same copy with the new M1 converged at reltol = 1e-4, so the bench now runs at that tolerance
-   (commit 30b1679). The unstable bench at tt and slow and the offset bench's sigma have not been
-   rerun on this cell.
+   (commit 30b1679). The unstable bench at tt and slow, the offset bench's sigma and the row bench
+   at tt and fast have not been rerun on this cell.
 
 Tilt step of 40 nA broke the headroom bench
 -------------------------------------------
