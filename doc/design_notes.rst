@@ -440,6 +440,23 @@ Fix
    (commit 30b1679). The unstable bench at tt and slow, the offset bench's sigma and the row bench
    at tt and fast have not been rerun on this cell.
 
+Common-node loop margin thin after the short M1
+-----------------------------------------------
+
+What failed
+   With the 0.3 um by 0.3 um M1 and the source-only tilt path together, the loop bench gave
+   45.51 deg at tt, 46.32 deg at slow and 46.73 deg at fast (signoff sim of the loop bench at each
+   corner, commit 277aca1), against the locked 45 deg.
+
+Cause
+   The NMOS tilt switch left each input node, and the short M1 raised gm1, so the common-node loop
+   crossed over higher with the same input compensation.
+
+Fix
+   The input compensation devices grew from 1 um to 1.3 um by 0.5 um, which gave 49.14, 49.69 and
+   50.29 deg at tt, slow and fast (the same bench on a copy of commit 277aca1 with only this
+   change).
+
 Tilt step of 40 nA broke the headroom bench
 -------------------------------------------
 

@@ -20,8 +20,8 @@ xmc1 IN1 PC S1 VDDA sg13_lv_pmos w=0.5u l=0.15u     ; 2 uA/um, small gate so a r
 xmc2 IN2 PC S2 VDDA sg13_lv_pmos w=0.5u l=0.15u
 
 * input compensation, sets the common-node loop's crossover near 150 MHz
-xcc1 VSS IN1 VSS VSS sg13_lv_nmos w=1u l=0.5u
-xcc2 VSS IN2 VSS VSS sg13_lv_nmos w=1u l=0.5u
+xcc1 VSS IN1 VSS VSS sg13_lv_nmos w=1.3u l=0.5u     ; 1 um left 45.5 deg at tt with the short M1
+xcc2 VSS IN2 VSS VSS sg13_lv_nmos w=1.3u l=0.5u
 
 * regulated cascodes
 xm41 IN1 G1 D1 VSS sg13_lv_nmos w=1u l=0.3u         ; W/L 3.3 at 1 uA, 0.33 V Vgs at ss
