@@ -440,6 +440,12 @@ Fix
    (commit 30b1679). The unstable bench at tt and slow, the offset bench's sigma and the row bench
    at tt and fast have not been rerun on this cell.
 
+   After minus tilt moved to a second PMOS source (commit 277aca1, the same M1), the bench gave
+   6.5% at fast (10, 6, 6 and 4%). The cell lost eight devices, so the fixed seeds draw other
+   mismatch for every device, and four samples of 50 cells leave about 1.4% of binomial spread on
+   a rate near 4%. The row is still missed, with 4.5% as its best figure, and the three attempts
+   stand as recorded here.
+
 Common-node loop margin thin after the short M1
 -----------------------------------------------
 
