@@ -31,11 +31,11 @@ CENTRE_GAP = 0.80       # between the two mirrored halves of a row
 SEGMENT_GAP = 3.0       # between the top row's NMOS and PMOS segments
 ISOLATION_GAP = 1.0     # either side of a tilt switch
 
-# Tilt switches whose gates differ between the neurons (the neuron 2 copies are tied to the rails).
-# Their gate straps are kept away from the input nodes' straps, whose loads would differ otherwise.
-TILT_SWITCHES = ("xtpst", "xtpdp", "xtnst", "xtndp")
+# Tilt switches, whose gate straps switch with TP and TN during a read. The free space beside them
+# keeps those straps, and the tracks packed after them, away from the input nodes' straps.
+TILT_SWITCHES = ("xtpst", "xtpdp")
 
-PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP VTN ON TP TN COLPA COLNA COLPB COLNB".split()
+PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP ON TP TN COLPA COLNA COLPB COLNB".split()
 
 # Placement table: pairs from the row's ends towards its centre. The first name of a pair sits
 # in the left half, its partner at the mirrored place in the right half; cell A is outside cell B.
@@ -50,14 +50,13 @@ TOP_PMOS_PAIRS = [("xtpnand1", "xtnnand1"), ("xtpnand2", "xtnnand2"), ("xtpinvp"
 MIRROR_PAIR = ("xmp1", "xmp2")
 BOTTOM_PAIRS = [("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
                 ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"),
-                ("xtnon1", "xtnon2"), ("xtnk1", "xtnk2"), ("xtnst1", "xtnst2"), ("xtndp1", "xtndp2"),
                 ("xms1a", "xms2a"), ("xms1b", "xms2b"), ("xms1c2", "xms2c2"), ("xms1d", "xms2d"),
                 ("xms1c", "xms2c"), ("xro1", "xro2"), ("xrin1", "xrin2"), ("xm31", "xm32"),
                 ("xm11", "xm12"), ("xm41", "xm42"), ("xm21", "xm22"), ("xcc1", "xcc2")]
 
 # Nets of the two neurons that are routed as mirror images
 MIRRORED_NETS = [("IN1", "IN2"), ("S1", "S2"), ("D1", "D2"), ("G1", "G2"), ("B1", "B2"), ("X1", "X2"),
-                 ("K1", "K2"), ("O1", "O2"), ("TS1", "TS2"), ("TD1", "TD2"), ("NS1", "NS2"), ("ND1", "ND2"),
+                 ("K1", "K2"), ("O1", "O2"), ("TS1", "TS2"), ("TD1", "TD2"),
                  ("TPB", "TNB"), ("TPM", "TNM"), ("TPA", "TNA"), ("A1", "A2"), ("E1", "E2")]
 
 
