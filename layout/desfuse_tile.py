@@ -256,32 +256,59 @@ def assign_tracks(columns):
             group.append(partner)
         seen.update(group)
         groups.append(group)
-    # A track beside a mirrored pair carries no net that lies on one side only, so that both
-    # halves of the pair see the same neighbours
+    # A net that is neither one of a pair nor mirror-symmetric itself gets a track as long right
+    # of the centre line as left of it, so that both halves of a pair beside it see the same
+    # neighbour
     tracks, used = {}, []
     for group in groups:
         intervals = [(spans[net][0] - 0.15, max(spans[net][1] + 0.15, spans[net][0] + 0.6)) for net in group]
-        kind = "pair" if len(group) == 2 else "symmetric" if group[0] in symmetric else "single"
-        index = next(k for k in range(len(used) + 2) if fits(used, k, intervals, kind))
+        if len(group) == 1 and group[0] not in symmetric:
+            reach = max(abs(value) for value in intervals[0])
+            intervals = [(-reach, reach)]
+        index = next(k for k in range(len(used) + 3) if fits(used, k, intervals, group))
         while index >= len(used):
             used.append([])
-        used[index].extend((low, high, kind) for low, high in intervals)
+        used[index].extend((low, high, net) for net, (low, high) in zip(group, intervals))
         for net, (low, high) in zip(group, intervals):
             tracks[net] = (index, low, high)
     return tracks, len(used)
 
 
-def fits(used, index, intervals, kind):
-    """Whether the intervals fit on a track, clear of its neighbours where a pair needs that."""
-    def overlaps(occupied, gap, kinds):
-        return any(high + gap > a and low < b + gap for low, high in intervals
-                   for a, b, other in occupied if other in kinds)
-
-    if index < len(used) and overlaps(used[index], 0.21, ("pair", "symmetric", "single")):
+def fits(used, index, intervals, group):
+    """Whether the intervals fit on a track, two tracks clear of what an input node must not see."""
+    if index < len(used) and any(high + 0.21 > a and low < b + 0.21 for low, high in intervals
+                                 for a, b, _ in used[index]):
         return False
-    neighbours = [used[k] for k in (index - 1, index + 1) if 0 <= k < len(used)]
-    shunned = {"pair": ("single",), "single": ("pair",), "symmetric": ()}[kind]
-    return not any(overlaps(occupied, 1.0, shunned) for occupied in neighbours)
+    for k in range(max(index - 2, 0), min(index + 3, len(used))):
+        for a, b, other in used[k] if k != index else ():
+            for net, (low, high) in zip(group, intervals):
+                if high + 1.0 > a and low < b + 1.0 and (disturbs(net, other) or disturbs(other, net)):
+                    return False
+    return True
+
+
+def is_input(net):
+    return net.rpartition(".")[2] in ("IN1", "IN2")
+
+
+def owner(net):
+    """The bit (a or b) whose net this is, or None for the shared nets."""
+    prefix = net.rpartition(".")[0]
+    if prefix:
+        return prefix[-1]
+    return {"OA1": "a", "OA2": "a", "COLPA": "a", "COLNA": "a",
+            "OB1": "b", "OB2": "b", "COLPB": "b", "COLNB": "b"}.get(net)
+
+
+def disturbs(net, other):
+    """Whether other must stay away from the input node net. A tilt drain holds the level of the
+    last read, and the other bit's nets swing with its decision, so either would make the
+    threshold depend on the history."""
+    if not is_input(net):
+        return False
+    if other.rpartition(".")[2] in ("TD1", "TD2"):
+        return True
+    return owner(other) not in (None, owner(net))
 
 
 def mirror_net(net):
