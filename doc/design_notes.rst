@@ -501,6 +501,33 @@ Fix
    The IN1 excess fell to 0.26 fF and the offset to 8.3 nA after plus and 6.7 nA after minus
    (0.0426 sigma, same command, commit fa594ac).
 
+Tilt drains beside the input nodes
+----------------------------------
+
+What failed
+   The first tile routed for the source-only tilt balanced at 15.9 nA after the plus read and
+   -20.2 nA after the minus read, so offset_over_sigma was 0.1036 at tt against a limit of 0.1
+   (``signoff sim signoff/desfuse_tile.toml offset --corner tt``, commit 218b7ad). The schematic
+   tile balances within 0.10 nA after either read (``signoff sim signoff/desfuse.toml offset
+   --corner tt``, stopped after the two searches).
+
+Cause
+   IN1 and IN2 of cell A carried the same wiring capacitance within 0.015 fF, and every coupling
+   had its mirror image, but the offset changed sign with the prior read. IN1 had 1.05 fF to its
+   own TD1 and 2.22 fF to cell B's TD1 on the next track. A tilt drain keeps the level of the last
+   read until the row turns on again, so its step at the next read differs between the two sides.
+   The two searches on the same extraction gave 3.4 and -7.3 nA with the four couplings between
+   A's inputs and the tilt drains removed, and -1.7 and -2.8 nA with the 34 couplings from cell
+   B's nets removed instead (scratch copies of the extracted netlist).
+
+Fix
+   No tilt drain and no net of the other bit runs within two tracks of an input track. The first
+   attempt at this moved L1 of cell B beside one input of cell A only (0.4 against 1.4 fF), so the
+   one-sided nets of the shared devices now get tracks that reach as far right of the centre line
+   as left of it. The channel grew from 31 to 35 tracks and the area from 5368.5 to 5736.9 um2,
+   and the offset fell to 0.098 nA after either read, 0.0005 sigma (same command, commit
+   d1cd0e4).
+
 Header, bias and tilt converter
 -------------------------------
 

@@ -3,8 +3,9 @@ Tile layout
 
 desfuse_tile holds two bits (cells A and B, each a desfuse_cell with its desfuse_restore) in one
 strip of two device rows around a routing channel. Every device is a single-finger IHP PCell at the
-schematic's W and L, so the drawn tile has the 198 devices of spice/desfuse_tile.spice and four
-shorted dummies.
+schematic's W and L, so the drawn tile has the 182 devices of spice/desfuse_tile.spice and four
+shorted dummies. The script reads every size from the netlists, so a resized device needs only
+``make layout`` again.
 
 .. image:: desfuse_tile_layout.png
 
@@ -12,10 +13,10 @@ Placement
 ---------
 
 The layout is mirror-symmetric about its vertical centre line. Every device pair of a cell
-(neuron 1 and neuron 2, or the TP and TN halves of the tilt gating) has its first device in the
-left half and its partner at the mirrored place in the right half. Within a half the pairs of the
-two cells alternate (A, B, A, B from the outside in), so each pair of both cells is in common
-centroid about the centre line.
+(neuron 1 and neuron 2, or the TP and TN halves of the tilt gating and of the tilt path) has its
+first device in the left half and its partner at the mirrored place in the right half. Within a
+half the pairs of the two cells alternate (A, B, A, B from the outside in), so each pair of both
+cells is in common centroid about the centre line.
 
 .. list-table::
    :header-rows: 1
@@ -30,17 +31,22 @@ centroid about the centre line.
        switches, the booster and level-shift loads, the comparator PMOS, the mirror cascodes, and at
        the centre the mirror pair as A.xmp1 B.xmp1 | B.xmp2 A.xmp2
    * - Bottom
-     - dummy, the restore NMOS, the tilt gating and sinks, the comparator sinks, the resets, M3, M1,
+     - dummy, the restore NMOS, the tilt gating NMOS, the comparator sinks, the resets, M3, M1,
        M4, M2 and the input capacitors at the centre
 
-The dummies (W = L = 0.2 um PMOS at the ends of the PMOS segment, W = 0.3 um L = 1 um NMOS at the
-ends of the bottom row) have gate, source and drain on their rail, so LVS drops them. The PMOS
+The dummies (PMOS of the mirror pair's size at the ends of the PMOS segment, NMOS of M1's size at
+the ends of the bottom row) have gate, source and drain on their rail, so LVS drops them. The PMOS
 segment sits in one NWell with a 1 um ntap1 strip on VDDA along its top. 1 um ptap1 strips on VSS
 run along the top NMOS segments and under the bottom row.
 
-The tilt switches (xtpst, xtpdp, xtnst, xtndp) have 1 um of free space on either side. Their
-gates are tilt nets in neuron 1 but rails in neuron 2, so a strap beside them would load the two
-input nodes differently.
+Each neuron has its own PMOS tilt source, row switch, steering switch and dump (xtps, xtpon,
+xtpst, xtpdp), so the tilt path is a mirrored pair like the rest. The tilt switches (xtpst and
+xtpdp) have 1 um of free space on either side, because their gates switch with TP and TN during a
+read. Without the free space the tile is 16 um narrower and IN1 and IN2 still balance, but the
+tracks pack differently. Cell B's outputs then run beside its own input tracks (5.5 fF from OB1
+onto IN1 against 0.07 fF), and TN beside those of cell A (6.5 fF onto each input against 2.4 fF).
+These figures are from ``signoff extract signoff/desfuse_tile.toml desfuse_tile`` at commit
+d1cd0e4, once as drawn and once with TILT_SWITCHES emptied.
 
 Routing
 -------
@@ -48,13 +54,18 @@ Routing
 Each device gets a gate contact on the channel side, and a via on each source and drain strip.
 Each terminal then runs straight to the channel on its own column. The top row uses Metal2
 straps and the bottom row Metal4 straps, so the straps of the two rows never meet. Each net has one
-horizontal Metal3 track in the channel. Tracks are packed by left edge, with three rules:
+horizontal Metal3 track in the channel. Tracks are packed by left edge, with these rules:
 
 - The two nets of a mirrored pair (IN1 and IN2, S1 and S2, D1 and D2, O1 and O2, ...) share a track
-  and are laid as mirror images, with the same layers and lengths. A pair whose halves overlap
-  (the tilt nets TPB and TNB, TPA and TNA) is routed as two nets.
-- A track beside a pair carries only pairs and nets whose terminals are themselves
-  mirror-symmetric (the rails and bias lines, ON, TP, TN).
+  and are laid as mirror images, with the same layers and lengths. This includes the tilt nets
+  (TPB with TNB, TPA with TNA, TS1 with TS2, TD1 with TD2). A pair whose halves overlap is routed
+  as two nets.
+- A net that is neither one of a pair nor mirror-symmetric itself (the nets of the shared devices,
+  such as L1, VC and PC) gets a track that reaches as far right of the centre line as left of it,
+  so both halves of a pair see the same neighbour beside them.
+- No tilt drain (TD1, TD2) and no net of the other bit runs within two tracks of an input node's
+  track. A tilt drain holds the level of the last read, and the other bit's nets swing with its
+  decision, so either would make the threshold depend on the history.
 - Every port is labelled on its Metal3 track in the top cell.
 
 Rebuilding
@@ -88,23 +99,26 @@ Status
      - Result
      - Run
    * - Size
-     - 219.30 um by 29.10 um
-     - ``make layout``, commit fa594ac
+     - 219.30 um by 26.16 um
+     - ``make layout``, commit d1cd0e4
    * - Area (desfuse_tile.area_um2)
-     - 6381.6 um2
-     - ``signoff run signoff/desfuse_tile.toml -j 2``, commit fa594ac, run folder build/signoff/desfuse_tile
+     - 5736.9 um2
+     - ``signoff run signoff/desfuse_tile.toml --only drc,lvs,pex -j 1``, commit d1cd0e4, run folder build/signoff/desfuse_tile
    * - DRC, KLayout deck of the kit, one thread
      - passed, no violation
-     - ``signoff run signoff/desfuse_tile.toml -j 2``, commit fa594ac, run folder build/signoff/desfuse_tile
+     - ``signoff run signoff/desfuse_tile.toml --only drc,lvs,pex -j 1``, commit d1cd0e4, run folder build/signoff/desfuse_tile
    * - LVS, Magic and netgen
-     - passed, 198 devices and 4 shorted dummies
-     - ``signoff run signoff/desfuse_tile.toml -j 2``, commit fa594ac, run folder build/signoff/desfuse_tile
+     - passed, 182 devices and 15 ports, 4 shorted dummies dropped
+     - ``signoff run signoff/desfuse_tile.toml --only drc,lvs,pex -j 1``, commit d1cd0e4, run folder build/signoff/desfuse_tile
    * - Extraction, capacitance only
-     - passed, 1583 fF of wiring
-     - ``signoff run signoff/desfuse_tile.toml -j 2``, commit fa594ac, run folder build/signoff/desfuse_tile
+     - passed, 1612 fF of wiring
+     - ``signoff run signoff/desfuse_tile.toml --only drc,lvs,pex -j 1``, commit d1cd0e4, run folder build/signoff/desfuse_tile
    * - Offset over sigma, extracted tile
-     - 0.0426 at tt, 0.0624 at slow, 0.0359 at fast (limit 0.1); the row is not yet signed off, see below
-     - ``signoff run signoff/desfuse_tile.toml -j 2``, commit fa594ac, run folder build/signoff/desfuse_tile
+     - 0.0005 at tt (0.098 nA after either read, at the bench's 0.2 nA resolution, sigma 195.0 nA,
+       limit 0.1); slow and fast not yet rerun on this layout, and the row is not yet signed off, see
+       below
+     - ``signoff sim signoff/desfuse_tile.toml offset --corner tt``, commit d1cd0e4, run folder
+       build/signoff/desfuse_tile.sim.offset
 
 In the configuration the tile is the only drawn cell. desfuse_cell, desfuse_restore, desfuse_bias
 and desfuse_tiltdac are listed with ``layout = ""``, so the offset bench simulates the extracted
