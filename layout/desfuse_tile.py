@@ -31,11 +31,11 @@ CENTRE_GAP = 0.80       # between the two mirrored halves of a row
 SEGMENT_GAP = 3.0       # between the top row's NMOS and PMOS segments
 ISOLATION_GAP = 1.0     # either side of a tilt switch
 
-# Tilt switches whose gates differ between the neurons (the neuron 2 copies are tied to the rails).
-# Their gate straps are kept away from the input nodes' straps, whose loads would differ otherwise.
-TILT_SWITCHES = ("xtpst", "xtpdp", "xtnst", "xtndp")
+# Tilt switches, whose gate straps switch with TP and TN during a read. The free space beside them
+# keeps those straps, and the tracks packed after them, away from the input nodes' straps.
+TILT_SWITCHES = ("xtpst", "xtpdp")
 
-PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP VTN ON TP TN COLPA COLNA COLPB COLNB".split()
+PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP ON TP TN COLPA COLNA COLPB COLNB".split()
 
 # Placement table: pairs from the row's ends towards its centre. The first name of a pair sits
 # in the left half, its partner at the mirrored place in the right half; cell A is outside cell B.
@@ -50,14 +50,13 @@ TOP_PMOS_PAIRS = [("xtpnand1", "xtnnand1"), ("xtpnand2", "xtnnand2"), ("xtpinvp"
 MIRROR_PAIR = ("xmp1", "xmp2")
 BOTTOM_PAIRS = [("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
                 ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"),
-                ("xtnon1", "xtnon2"), ("xtnk1", "xtnk2"), ("xtnst1", "xtnst2"), ("xtndp1", "xtndp2"),
                 ("xms1a", "xms2a"), ("xms1b", "xms2b"), ("xms1c2", "xms2c2"), ("xms1d", "xms2d"),
                 ("xms1c", "xms2c"), ("xro1", "xro2"), ("xrin1", "xrin2"), ("xm31", "xm32"),
                 ("xm11", "xm12"), ("xm41", "xm42"), ("xm21", "xm22"), ("xcc1", "xcc2")]
 
 # Nets of the two neurons that are routed as mirror images
 MIRRORED_NETS = [("IN1", "IN2"), ("S1", "S2"), ("D1", "D2"), ("G1", "G2"), ("B1", "B2"), ("X1", "X2"),
-                 ("K1", "K2"), ("O1", "O2"), ("TS1", "TS2"), ("TD1", "TD2"), ("NS1", "NS2"), ("ND1", "ND2"),
+                 ("K1", "K2"), ("O1", "O2"), ("TS1", "TS2"), ("TD1", "TD2"),
                  ("TPB", "TNB"), ("TPM", "TNM"), ("TPA", "TNA"), ("A1", "A2"), ("E1", "E2")]
 
 
@@ -257,32 +256,59 @@ def assign_tracks(columns):
             group.append(partner)
         seen.update(group)
         groups.append(group)
-    # A track beside a mirrored pair carries no net that lies on one side only, so that both
-    # halves of the pair see the same neighbours
+    # A net that is neither one of a pair nor mirror-symmetric itself gets a track as long right
+    # of the centre line as left of it, so that both halves of a pair beside it see the same
+    # neighbour
     tracks, used = {}, []
     for group in groups:
         intervals = [(spans[net][0] - 0.15, max(spans[net][1] + 0.15, spans[net][0] + 0.6)) for net in group]
-        kind = "pair" if len(group) == 2 else "symmetric" if group[0] in symmetric else "single"
-        index = next(k for k in range(len(used) + 2) if fits(used, k, intervals, kind))
+        if len(group) == 1 and group[0] not in symmetric:
+            reach = max(abs(value) for value in intervals[0])
+            intervals = [(-reach, reach)]
+        index = next(k for k in range(len(used) + 3) if fits(used, k, intervals, group))
         while index >= len(used):
             used.append([])
-        used[index].extend((low, high, kind) for low, high in intervals)
+        used[index].extend((low, high, net) for net, (low, high) in zip(group, intervals))
         for net, (low, high) in zip(group, intervals):
             tracks[net] = (index, low, high)
     return tracks, len(used)
 
 
-def fits(used, index, intervals, kind):
-    """Whether the intervals fit on a track, clear of its neighbours where a pair needs that."""
-    def overlaps(occupied, gap, kinds):
-        return any(high + gap > a and low < b + gap for low, high in intervals
-                   for a, b, other in occupied if other in kinds)
-
-    if index < len(used) and overlaps(used[index], 0.21, ("pair", "symmetric", "single")):
+def fits(used, index, intervals, group):
+    """Whether the intervals fit on a track, two tracks clear of what an input node must not see."""
+    if index < len(used) and any(high + 0.21 > a and low < b + 0.21 for low, high in intervals
+                                 for a, b, _ in used[index]):
         return False
-    neighbours = [used[k] for k in (index - 1, index + 1) if 0 <= k < len(used)]
-    shunned = {"pair": ("single",), "single": ("pair",), "symmetric": ()}[kind]
-    return not any(overlaps(occupied, 1.0, shunned) for occupied in neighbours)
+    for k in range(max(index - 2, 0), min(index + 3, len(used))):
+        for a, b, other in used[k] if k != index else ():
+            for net, (low, high) in zip(group, intervals):
+                if high + 1.0 > a and low < b + 1.0 and (disturbs(net, other) or disturbs(other, net)):
+                    return False
+    return True
+
+
+def is_input(net):
+    return net.rpartition(".")[2] in ("IN1", "IN2")
+
+
+def owner(net):
+    """The bit (a or b) whose net this is, or None for the shared nets."""
+    prefix = net.rpartition(".")[0]
+    if prefix:
+        return prefix[-1]
+    return {"OA1": "a", "OA2": "a", "COLPA": "a", "COLNA": "a",
+            "OB1": "b", "OB2": "b", "COLPB": "b", "COLNB": "b"}.get(net)
+
+
+def disturbs(net, other):
+    """Whether other must stay away from the input node net. A tilt drain holds the level of the
+    last read, and the other bit's nets swing with its decision, so either would make the
+    threshold depend on the history."""
+    if not is_input(net):
+        return False
+    if other.rpartition(".")[2] in ("TD1", "TD2"):
+        return True
+    return owner(other) not in (None, owner(net))
 
 
 def mirror_net(net):
