@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Offset bench, trim search and mismatch
 
+import argparse
 import math
 import os
 import queue
@@ -151,9 +152,20 @@ xbias vdda 0 iref vbp vbpc vbn vbnc vbst bias_ok desfuse_bias
 """
 
 
+def subcircuits(text):
+    """Each subcircuit of a netlist with the names of the subcircuits that it instantiates."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends\b", text):
+        lines = re.sub(r"\n\+", " ", match.group(2)).splitlines()
+        found[match.group(1).lower()] = {[word for word in line.split() if "=" not in word][-1].lower()
+                                          for line in lines if re.match(r"(?i)x\S*\s", line)}
+    return found
+
+
 def drawn_tile(netlist):
     """True when the netlist holds the extracted tile, whose inner nets are flat."""
-    return re.search(r"(?im)^\.subckt\s+desfuse_tile\s", Path(netlist).read_text()) is not None
+    tile = subcircuits(Path(netlist).read_text()).get("desfuse_tile")
+    return tile is not None and "desfuse_cell" not in tile
 
 
 def tile_deck(header_file, netlist, probes):
@@ -205,6 +217,96 @@ xrestore vdda 0 o1 o2 on colp coln desfuse_restore
 rcolp colp vdda 100k
 rcoln coln vdda 100k
 itilt 0 {CELL_PROBES[0]} {{tilt}}
+.end
+"""
+
+
+# Tile-alone decks
+
+# Stand in for desfuse_bias and desfuse_tiltdac with one ideal current into a diode of each cell unit,
+# so the tile is the only block in the bench. The lines sit within 30 mV of the bias block's and the
+# converter's least code at tt, slow and fast, except VBPC, which is 58 mV high at fast. The fixture
+# needs no start-up circuit because every run starts from an operating point.
+BIAS_FIXTURE = """
+* supply
+vdda vdda 0 {vdd}
+
+* bias fixture in place of desfuse_bias and desfuse_tiltdac
+* mirror cascode gate, the bias block's narrow diode at 1.5 uA
+ivbpc vbpc 0 1.5u
+xfixpc vbpc vbpc vdda vdda sg13_lv_pmos w=0.2u l=1.3u
+cvbpc vdda vbpc 1.2p
+
+* mirror gate, 1 uA into a cell mirror unit under a cell cascode
+ivbp vbp 0 1u
+xfixpu mirror_tap vbp vdda vdda sg13_lv_pmos w=0.2u l=0.2u
+xfixpc2 vbp vbpc mirror_tap vdda sg13_lv_pmos w=0.5u l=0.15u
+cvbp vdda vbp 0.3p
+
+* sink gate, 0.5 uA into a cell tail unit
+ivbn vdda vbn 0.5u
+xfixnu vbn vbn 0 0 sg13_lv_nmos w=0.5u l=1u
+
+* sink cascode gate, the bias block's 4 uA into its diode and 40 kohm
+ivbnc vdda vbnc 4u
+xfixnc vbnc vbnc sink_tap 0 sg13_lv_nmos w=2u l=0.5u
+xfixnr1 sink_tap sink_mid 0 rppd w=0.5u l=51u
+xfixnr2 sink_mid 0 0 rhigh w=0.5u l=5.2u
+
+* booster gate, 0.5 uA into a cell booster unit
+ivbst vbst 0 0.5u
+xfixst vbst vbst vdda vdda sg13_lv_pmos w=0.5u l=1u
+
+* tilt source gate, one leg of the converter's least code
+ivtp vtp 0 60n
+xfixtp vtp vtp vdda vdda sg13_lv_pmos w=0.3u l=2u
+"""
+
+TILE_INSTANCE = """x1 vdda 0 vbp vbpc vbn vbnc vbst vtp on tp tn colpa colna colpb colnb desfuse_tile
+rcolpa colpa vdda 100k
+rcolna colna vdda 100k
+rcolpb colpb vdda 100k
+rcolnb colnb vdda 100k
+"""
+
+
+def alone_lines(header_file, netlist):
+    return f"""desfuse offset, tile alone
+.include {header_file}
+.include {netlist}
+.param tilt=0
+{BIAS_FIXTURE}"""
+
+
+def alone_tile_deck(header_file, netlist, probes):
+    first = ON_DELAY
+    second = ON_DELAY + 2 * READ_TIME
+    return alone_lines(header_file, netlist) + f"""
+* Read once with the prior tilt, rest a cycle, then read at zero tilt. The prior read is
+* plus when prior is 1 and minus when it is -1, so the search sees the history of either.
+.param prior=1
+vtpin tpsource 0 pulse(0 {{vdd*(1+prior)/2}} {first - ON_EDGE:g} {ON_EDGE:g} {ON_EDGE:g} {READ_TIME:g} 1)
+vtnin tnsource 0 pulse(0 {{vdd*(1-prior)/2}} {first - ON_EDGE:g} {ON_EDGE:g} {ON_EDGE:g} {READ_TIME:g} 1)
+rtp tpsource tp 1k
+rtn tnsource tn 1k
+
+* tile, columns pulled up to the supply
+von onsource 0 pulse(0 {{vdd}} {first:g} {ON_EDGE:g} {ON_EDGE:g} {READ_TIME - ON_EDGE:g} {2 * READ_TIME:g})
+ron onsource on 1k
+{TILE_INSTANCE}itilt 0 {probes[0]} pwl(0 0 {second - ON_EDGE:g} 0 {second:g} {{tilt}})
+.end
+"""
+
+
+def alone_cell_deck(header_file, netlist, probes):
+    return alone_lines(header_file, netlist) + f"""
+* tilt switches off
+vtpin tp 0 0
+vtnin tn 0 0
+
+* tile on, columns pulled up to the supply, threshold of cell A
+von on 0 {{vdd}}
+{TILE_INSTANCE}itilt 0 {probes[0]} {{tilt}}
 .end
 """
 
@@ -296,13 +398,14 @@ def read_sweep(path):
 
 # Balancing tilt in transient
 
-def balancing_tilt(run_dir, header, netlist, prior):
+def balancing_tilt(run_dir, header, netlist, prior, alone=False):
     name = "plus" if prior > 0 else "minus"
     header_file = run_dir / "header_nominal.spice"
     header_file.write_text(nominal_header(Path(header).read_text()))
     deck_name = f"offset_tran_{name}.sp"
     probes = EXTRACTED_TILE_PROBES if drawn_tile(netlist) else TILE_PROBES
-    (run_dir / deck_name).write_text(tile_deck(header_file.name, netlist, probes))
+    deck = alone_tile_deck if alone else tile_deck
+    (run_dir / deck_name).write_text(deck(header_file.name, netlist, probes))
     session = Session(run_dir, deck_name)
     session.command(f"alterparam prior={prior}")
     stop = ON_DELAY + 2 * READ_TIME + SAMPLE_AFTER_ON
@@ -329,28 +432,35 @@ def balancing_tilt(run_dir, header, netlist, prior):
 
 # DC threshold of one mismatch draw
 
-def dc_sweep(session, name, start, stop, step):
+def dc_sweep(session, name, start, stop, step, probes=CELL_PROBES):
     session.command(f"dc itilt {start:.6e} {stop:.6e} {step:.6e}")
-    session.command(f"let difference = v({CELL_PROBES[0]}) - v({CELL_PROBES[1]})")
+    session.command(f"let difference = v({probes[0]}) - v({probes[1]})")
     session.command(f"wrdata {name}.txt difference")
     return read_sweep(session.run_dir / f"{name}.txt")
 
 
-def dc_threshold(run_dir, header, netlist, seed):
+def dc_threshold(run_dir, header, netlist, seed, alone=False):
     header_file = run_dir / f"header_seed{seed}.spice"
     header_file.write_text(mismatch_header(Path(header).read_text(), seed))
     deck_name = f"offset_seed{seed}.sp"
-    (run_dir / deck_name).write_text(cell_deck(header_file.name, netlist))
+    if alone:
+        probes = EXTRACTED_TILE_PROBES if drawn_tile(netlist) else TILE_PROBES
+        (run_dir / deck_name).write_text(alone_cell_deck(header_file.name, netlist, probes))
+    else:
+        probes = CELL_PROBES
+        (run_dir / deck_name).write_text(cell_deck(header_file.name, netlist))
     session = Session(run_dir, deck_name)
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
 
         # Sweep coarsely, then the crossing step finely
-        current, difference = dc_sweep(session, f"coarse_seed{seed}", -THRESHOLD_RANGE, THRESHOLD_RANGE, COARSE_STEP)
+        current, difference = dc_sweep(session, f"coarse_seed{seed}", -THRESHOLD_RANGE, THRESHOLD_RANGE, COARSE_STEP,
+                                       probes)
         k = sign_change(current, difference)
         low, high = sorted((current[k], current[k + 1]))
-        current, difference = dc_sweep(session, f"fine_seed{seed}", low - FINE_STEP, high + FINE_STEP, FINE_STEP)
+        current, difference = dc_sweep(session, f"fine_seed{seed}", low - FINE_STEP, high + FINE_STEP, FINE_STEP,
+                                       probes)
         threshold = crossing(current, difference)
     except ValueError as error:
         raise SimulationError(f"seed {seed}: {error}") from None
@@ -360,18 +470,28 @@ def dc_threshold(run_dir, header, netlist, seed):
     return threshold
 
 
-def main():
+def parse_arguments(arguments):
+    parser = argparse.ArgumentParser(description="Offset bench of the tile")
+    parser.add_argument("--tile-alone", action="store_true",
+                        help="the tile is the only cell; a bias fixture in the deck feeds it, and the draws are its cell A")
+    return parser.parse_args(arguments)
+
+
+def main(arguments=None):
+    options = parse_arguments(arguments)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     run_dir.mkdir(parents=True, exist_ok=True)
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-             f"{'extracted' if drawn_tile(netlist) else 'schematic'} tile")
+             f"{'extracted' if drawn_tile(netlist) else 'schematic'} tile"
+             f"{', alone on a bias fixture' if options.tile_alone else ''}")
 
     # Run the search and the draws one at a time, dropping queued runs after a failure
+    alone = options.tile_alone
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL_RUNS) as pool:
-        tilts = [pool.submit(balancing_tilt, run_dir, header, netlist, prior) for prior in (1, -1)]
-        draws = [pool.submit(dc_threshold, run_dir, header, netlist, seed) for seed in SEEDS]
+        tilts = [pool.submit(balancing_tilt, run_dir, header, netlist, prior, alone) for prior in (1, -1)]
+        draws = [pool.submit(dc_threshold, run_dir, header, netlist, seed, alone) for seed in SEEDS]
         try:
             thresholds = np.array([draw.result() for draw in draws])
             after_plus, after_minus = (tilt.result() for tilt in tilts)

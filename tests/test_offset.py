@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -189,13 +190,62 @@ def test_session_bisection_and_sweep_on_ideal_circuit(tmp_path):
         session.close()
 
 
-def test_bench_with_failing_simulation_exits_non_zero(tmp_path):
+@pytest.mark.parametrize("arguments", [[], ["--tile-alone"]])
+def test_bench_with_failing_simulation_exits_non_zero(tmp_path, arguments):
     (tmp_path / "header.spice").write_text(".lib nokit.lib mos_tt\n.param vdd=1.2\n")
     (tmp_path / "cells.spice").write_text((ROOT / "spice" / "desfuse_cell.spice").read_text())
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path / "run"))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py")], env=environment,
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py"), *arguments], env=environment,
                             capture_output=True, text=True, timeout=300)
     print(result.stderr[-2000:])
     assert result.returncode != 0
     assert " = " not in result.stdout + result.stderr
+
+
+# Tile-alone mode
+
+def test_arguments_select_the_tile_alone_mode():
+    assert offset.parse_arguments([]).tile_alone is False
+    assert offset.parse_arguments(["--tile-alone"]).tile_alone is True
+    with pytest.raises(SystemExit):
+        offset.parse_arguments(["--tile-only"])
+
+
+FLAT_TILE = """.subckt desfuse_tile VDDA VSS VBP VBPC VBN VBNC VBST VTP ON TP TN COLPA COLNA COLPB COLNB
+X0 xcella_in1 xcella_g1 xcella_d1 VSS sg13_lv_nmos w=1u
++ l=0.3u
+C0 xcella_in1 VSS 1.5f
+.ends
+"""
+
+
+def test_schematic_and_extracted_tile_are_told_apart(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("".join((ROOT / "spice" / f"{name}.spice").read_text()
+                                 for name in ("desfuse_cell", "desfuse_restore", "desfuse_tile")))
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(FLAT_TILE)
+    cells = tmp_path / "cells.spice"
+    cells.write_text((ROOT / "spice" / "desfuse_cell.spice").read_text())
+    assert not offset.drawn_tile(schematic)
+    assert offset.drawn_tile(extracted)
+    assert not offset.drawn_tile(cells)
+    assert offset.subcircuits(FLAT_TILE) == {"desfuse_tile": {"sg13_lv_nmos"}}
+
+
+@pytest.mark.parametrize("deck", ["alone_tile_deck", "alone_cell_deck"])
+def test_tile_alone_decks_hold_the_tile_only(deck):
+    text = getattr(offset, deck)("header.spice", "cells.spice", offset.EXTRACTED_TILE_PROBES)
+    instances = [line.split()[-1] for line in text.splitlines() if re.match(r"(?i)x\S*\s", line)
+                 and "=" not in line.split()[-1]]
+    print(f"{deck}: cells {instances}")
+    assert instances == ["desfuse_tile"]
+    assert "x1.xcella_in1" in text
+    for name in ("vbp", "vbpc", "vbn", "vbnc", "vbst", "vtp"):
+        assert re.search(rf"(?m)^i{name} ", text), f"no fixture current for {name}"
+
+
+def test_default_decks_keep_the_bias_block():
+    assert "desfuse_bias" in offset.cell_deck("header.spice", "cells.spice")
+    assert "desfuse_tiltdac" in offset.tile_deck("header.spice", "cells.spice", offset.TILE_PROBES)
