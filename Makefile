@@ -110,7 +110,7 @@ cosim: seq
 signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit logic cosim signoff
+test: unit logic cosim signoff tile
 
 clean:
 	rm -rf build spec

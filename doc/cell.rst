@@ -59,7 +59,7 @@ both with the DC threshold of that tilt. I_dz is the largest distance of either 
 threshold, and the history is the largest shift of a tilted read's midpoint between a read after
 zero and a read after the other tilt. The bisection resolution is 0.5 nA.
 
-.. list-table:: Thresholds of a tile cell, mismatch off, signoff sim of the thresholds bench, commit cc6efcf
+.. list-table:: Thresholds of a tile cell, mismatch off, signoff sim of the thresholds bench, commit cc6efcf (M1 of 0.3 um by 1 um)
    :header-rows: 1
 
    * - Figure

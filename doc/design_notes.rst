@@ -606,6 +606,27 @@ Fix
    and the offset fell to 0.098 nA after either read, 0.0005 sigma (same command, commit
    d1cd0e4).
 
+Extracted tile in the row bench
+-------------------------------
+
+What failed
+   With desfuse_tile listed in signoff/desfuse.toml with its layout, so that the row bench ran on
+   the extracted tile, the mismatch-off run at tt left the zero reads of cells 1, 3, 5 and 7 (every
+   cell B) undecided with 53 nA injected (balanced_zero_decided 4 against at least 8), and the
+   first read kicked VBPC by 97 mV (9.4 mV with the schematic tile). signoff sim of the row bench at
+   tt, mismatch off, on the tree of commit 11c0b19 with the tile entry and flat probe names.
+
+Cause
+   Not found. The tile's own offset bench, whose bias fixture holds every bias line on an ideal
+   source, meets its row at every corner, so the fault lies in what the row adds: four tiles on
+   the real bias lines and the other row's reads. Two leads are the 7.5 fF that the full-width L1
+   track of cell B puts on each of its inputs and the coupling of the VBPC track to ON, PC and the
+   tilt nets across the 219 um of each tile.
+
+Fix
+   Not done yet. signoff/desfuse.toml keeps the schematic tile, and the extracted tile is judged
+   only in signoff/desfuse_tile.toml.
+
 Header, bias and tilt converter
 -------------------------------
 

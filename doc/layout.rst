@@ -120,13 +120,17 @@ Status
      - ``signoff sim signoff/desfuse_tile.toml offset --corner tt``, commit d1cd0e4, run folder
        build/signoff/desfuse_tile.sim.offset
 
-In the configuration the tile is the only drawn cell. desfuse_cell, desfuse_restore, desfuse_bias
-and desfuse_tiltdac are listed with ``layout = ""``, so the offset bench simulates the extracted
-tile around their schematics. benches/offset.py takes the tile from $SIGNOFF_NETLIST when that
-netlist defines desfuse_tile, and then injects the tilt into the flat net x1.xcella_in1.
+In the tile's configuration the offset bench holds the tile alone (``benches/offset.py
+--tile-alone``). A bias fixture in the deck, built from the kit's devices and ideal currents, stands
+in for the bias block and the tilt converter, and the 64 mismatch draws of the threshold sigma are
+those of the tile's cell A. benches/offset.py takes the tile from $SIGNOFF_NETLIST when that netlist
+holds the extracted desfuse_tile, and then injects the tilt into the flat net x1.xcella_in1.
 
-The offset row stands open in signoff/pending. Its figures are from the extracted tile, but the
-bench also holds desfuse_cell and desfuse_restore (the isolated cell of the 64 mismatch draws),
-desfuse_bias and desfuse_tiltdac. None of these has a layout of its own, and signoff judges a row of
-kind analog only when every cell of its bench is laid out. The run therefore ends in FAIL on spec
-without the pending row, and in OPEN with it.
+The main configuration, signoff/desfuse.toml, still simulates the schematic tile. With the tile
+listed there with its layout, the row bench at tt without mismatch (signoff sim of the row bench,
+the tree of commit 11c0b19 with that entry and the probes renamed to the flat nets) left the zero
+reads of every cell B undecided with 53 nA injected, where the schematic tile decides all eight,
+and kicked VBPC by 97 mV at the first read against 9.4 mV. The tile's own offset bench does not see
+either, because its fixture holds the bias lines on ideal sources. The cause is not found yet; a
+lead is the extra wiring capacitance of cell B's inputs (7.5 fF each from the L1 track, which runs
+the full width) and the coupling of the VBPC track to the switched nets of the row (design notes).
