@@ -72,7 +72,7 @@ tables:
 	$(PYTHON) tools/sizing_summary.py
 
 read: seq
-	$(SIGNOFF) sim $(CONFIG) row --corner tt --samples 1
+	$(SIGNOFF) sim $(CONFIG) row --corner tt --samples 2 -j 3
 	$(PYTHON) benches/row_post.py --show build/signoff/desfuse.sim.row/spec/row
 
 # read dead zone of one isolated cell at one corner

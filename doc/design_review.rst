@@ -150,7 +150,7 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - F9
      - make read called a script that did not exist.
      - major
-     - make read runs the row bench at tt with one sample and prints the masked rows with benches/row_post.py --show.
+     - make read runs the row bench at tt without mismatch and with two samples (signoff sim refuses a single sample) and prints the masked rows with benches/row_post.py --show.
      - make read on a fresh clone
    * - A1
      - The screen compared the tilt window with the whole V/T drift of a threshold instead of the residual after its common scale.

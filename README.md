@@ -70,10 +70,19 @@ make read     # simulates the typical read of row 0 and prints the masked row
 make test     # the checks that CI runs, ending with the sign-off run
 ```
 
-`make read` runs the row bench at the typical corner, with mismatch off and with one fixed-seed
-mismatch sample, and prints, for each cell of row 0, its DC threshold and the masked outcome at
-TMAG = 1 and TMAG = 7; one row run took about 12 minutes on one core here. `make deadzone CORNER=slow` reads one
-isolated cell through a staircase of injected imbalance and prints its dead zone.
+`make read` runs the row bench at the typical corner, with mismatch off and with two fixed-seed
+mismatch samples, and prints, for each cell of row 0, its DC threshold and the masked outcome at
+TMAG = 1 and TMAG = 7; one row run took about 12 minutes on one core here.
+
+These targets run outside CI and their results are recorded in `doc/`:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the two-cell tile into `build/gds/desfuse_tile.gds` (gdstk and the kit's KLayout PCells) |
+| `make tile` | `signoff run signoff/desfuse_tile.toml`: DRC, LVS, extraction and the offset row of the drawn tile (also part of `make test`) |
+| `make deadzone CORNER=slow` | reads one isolated cell through a staircase of injected imbalance and prints its dead zone |
+| `make thresholds CORNER=slow` | bisects the transient thresholds of a tile cell at five read positions and prints I_dz and the history shift (doc/cell.rst) |
+| `make crossings` | runs each block's shortest bench at the four crossings of the supply and temperature ranges (doc/crossings.rst) |
 
 ## Tools
 
@@ -86,7 +95,8 @@ The project needs these tools on the machine:
 | Verilator | The sequencer inside the row bench, built by ngspice's `vlnggen` script (`make seq`) |
 | Icarus Verilog | The sequencer's self-checking bench and reset test |
 | Yosys | Synthesis check of the sequencer |
-| Python 3 with numpy and pytest | Sizing tables, bench post-processing and their tests |
+| Python 3 with numpy, pytest, gdstk and klayout | Sizing tables, bench post-processing and their tests, the tile's layout script |
+| KLayout, Magic and Netgen | DRC, extraction and LVS of the tile, run by `signoff` |
 
 `.ci/run` installs the Python packages and checks that the rest are present.
 
