@@ -120,7 +120,7 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - F3
      - Reads stay undecided up to 30 to 60 nA while the tilt step is 40 to 58 nA and sigma 122 nA, so half of every row is masked.
      - blocker
-     - Mirror pair of 0.2 um by 0.2 um (sigma 195 nA at tt), a ninth tail unit (isolated dead zone 6 to 9 nA), tilt step 60 nA. I_lsb + I_dz is about 0.35 sigma, above the 0.2 sigma aim; a 40 nA step met the function rows in a full sign-off run but broke the headroom bench's operating point at slow, so it was set back (design notes).
+     - Mirror pair of 0.2 um by 0.2 um, a ninth tail unit (isolated dead zone 6 to 9 nA), tilt step 60 nA, and since the third unstable attempt an M1 of 0.3 um by 0.3 um. The offset bench's sigma is 328, 359 and 283 nA at tt, slow and fast (fresh-clone CI of commit e94f426, 64 draws), so I_lsb + I_dz is about 0.20 sigma at tt and 0.18 at slow (I_dz 8.3 nA from make thresholds) and about 0.26 at fast with the isolated dead zone. M1 now carries about 70% of the variance, against the aim of at least 60% in the mirror pair, because a short M1 is what made the threshold's drift a common scale (design notes).
      - deadzone bench at every corner; offset bench prints sigma_na; function rows; masked fraction waits for the model
    * - F4
      - The mismatch-off rows cannot fail, because with mismatch off the zero read never decides.
