@@ -627,6 +627,25 @@ Fix
    Not done yet. signoff/desfuse.toml keeps the schematic tile, and the extracted tile is judged
    only in signoff/desfuse_tile.toml.
 
+Tilted reads undecided beyond the band with mismatch
+----------------------------------------------------
+
+What failed
+   The fresh-clone CI of commit e94f426 (M1 of 0.3 um by 0.3 um, source-only tilt path, 1.3 um
+   input compensation) gave kept_wrong 1 at slow sample 1 and 2 at fast sample 1, and 0 in the
+   other four row runs. Cell 5 at slow left its minus read undecided 30.6 nA beyond its DC
+   threshold, and cells 1 and 4 at fast their plus reads 51.5 and 61.0 nA beyond it, so bits that
+   the DC thresholds keep were masked.
+
+Cause
+   Not found. The isolated dead zone is 8 nA at fast on this cell (deadzone bench), the threshold
+   run of a tile cell on the previous M1 gave 8.3 nA at every read position, and the mismatch-off
+   rows pass at every corner. The misses come with mismatch and with the tilted reads only, so a
+   mismatch-dependent transient of the tilt sources or of the short M1 is the lead.
+
+Fix
+   Not done yet. The row stands in signoff/pending.
+
 Header, bias and tilt converter
 -------------------------------
 
