@@ -28,38 +28,44 @@ host sources while EN is high.
 
 ## Results
 
-Every figure below is from the schematic with the kit's models. The two-cell tile is drawn and
-judged alone by `signoff/desfuse_tile.toml` (doc/layout.rst), and this table does not use it yet. Only
-`SIGNOFF PASS` is signed off; the rows that are not met yet, and the parts not built yet, are listed
-in `signoff/pending`. Worst is the worst value over the corners and mismatch samples that the row
-names, and margin is its distance from the limit.
+Only `SIGNOFF PASS` is signed off; the rows that are not met, and the parts not built yet, are
+listed in `signoff/pending`. Worst is the worst value over the corners and mismatch samples that
+the row names, and margin is its distance from the limit. The main configuration simulates every
+block from its schematic. The tile is drawn, and its own configuration judges it from its
+extraction.
 
 The runs behind the figures:
 
-- A: `signoff run signoff/desfuse.toml` by `bash .ci/run` in a fresh clone of commit 7e2d45f
-  (tilt step 60 nA), read from its run folders while the run was still going. Rows marked A are
-  complete in those folders.
-- B: the same in a fresh clone of commit 915c806 (2837 s on 8 cores), whose converter had a 40 nA
-  tilt step. The rows marked B do not depend on the tilt step (zero-tilt thresholds, loops, mismatch
-  off). Its headroom run gave no value (design notes).
+- C: `bash .ci/run` in a fresh clone of commit e94f426 with an empty HOME (2280 s on 8 cores). Its
+  main sign-off run ended `SIGNOFF FAIL` on the function row (not then in the pending list), so
+  make stopped before the tile's configuration.
+- T: `signoff run signoff/desfuse_tile.toml -j 3` on the circuits and layout of commit e94f426,
+  with the offset bench's threshold range still at 1.5 uA: DRC, LVS and extraction passed, and the
+  offset row gave 0.0007 at tt and 0.0003 at fast. Its slow run stopped at a draw beyond that
+  range (1.61 uA), and `signoff sim signoff/desfuse_tile.toml offset --corner slow` on commit
+  e94f426 (range 3 uA) gave 0.0002. The planted routing fault, run by hand as the same bench at
+  tt on a patched copy, gave 0.387.
 
 | Row | Limit | Worst | Margin | Corner | Run | Status |
 |---|---|---|---|---|---|---|
-| Masked row 0: kept bits that differ from the DC prediction of their cells, typical | at most 0 | 0 | 0 | tt, both samples | A | met on the schematic |
-| Masked row 0: kept bits that differ from the DC prediction of their cells | at most 0 | 0 | 0 | tt, slow, fast, both samples | A | met on the schematic |
-| Enable to masked row valid | at most 1000 ns | 765.6 ns | 234 ns | every sample | A | met on the schematic |
-| Start-up energy per key bit, enable to row 0 valid | at most 25 pJ | 11.46 pJ | 13.5 pJ | tt sample 2 | A | met on the schematic |
-| Standby current, enable low, IREF on | at most 500 nA | 42.7 nA | 457 nA | fast | A | met on the schematic |
-| Systematic offset over the threshold sigma | at most 0.1 | 0.0006 | 0.099 | fast | A | met on the schematic (bisection resolution 0.2 nA; sigma 195, 211 and 171 nA at tt, slow and fast) |
-| Header drop in the decision window of each read | at most 30 mV | 24.1 mV | 5.9 mV | fast sample 2 | A | met on the schematic |
-| Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 6.5% | -1.5% | fast | B | missed on the schematic (tt 3.5%, slow 3.0%) |
-| Phase margin of every feedback loop | at least 45 deg | 45.52 deg | 0.52 deg | slow | B | met on the schematic |
-| Headroom of the header, mirror and neuron stack | at least 100 mV | 329.1 mV | 229 mV | slow | A | met on the schematic |
-| Mismatch off: bits kept at TMAG 1 and 7, both tilt orders | at most 0 | 0 | 0 | tt, slow, fast | B | met on the schematic, but these rows cannot fail yet (signoff/pending) |
+| Masked row 0: kept bits that differ from the DC prediction of their cells, typical | at most 0 | 0 | 0 | tt, both samples | C | met on the schematic |
+| Masked row 0: kept bits that differ from the DC prediction of their cells | at most 0 | 2 | -2 | fast sample 1 (slow sample 1 gave 1) | C | missed on the schematic (signoff/pending) |
+| Enable to masked row valid | at most 1000 ns | 765.6 ns | 234 ns | fast sample 2 | C | met on the schematic |
+| Start-up energy per key bit, enable to row 0 valid | at most 25 pJ | 11.52 pJ | 13.5 pJ | tt sample 2 | C | met on the schematic |
+| Standby current, enable low, IREF on | at most 500 nA | 42.7 nA | 457 nA | fast | C | met on the schematic |
+| Systematic offset over the threshold sigma | at most 0.1 | 0.0003 | 0.0997 | every corner | C | met on the schematic (sigma 328, 359 and 283 nA at tt, slow and fast) |
+| Header drop in the decision window of each read | at most 30 mV | 22.7 mV | 7.3 mV | fast sample 2 | C | met on the schematic |
+| Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 6.5% | -1.5% | fast | C | missed on the schematic after three attempts (tt 4.0%, slow 2.0%) |
+| Phase margin of every feedback loop | at least 45 deg | 49.14 deg | 4.14 deg | tt | C | met on the schematic |
+| Headroom of the header, mirror and neuron stack | at least 100 mV | 326.2 mV | 226 mV | slow | C | met on the schematic |
+| Mismatch off, +J and -J injected: bits kept at TMAG 1 and 7, both tilt orders | at most 0 | 0 | 0 | tt, slow, fast | C | met on the schematic |
+| Mismatch off, +J and -J injected: zero reads that decide, both tilt orders | at least 8 | 8 | 0 | tt, slow, fast | C | met on the schematic |
+| Tile: DRC, LVS, extraction | clean | clean, 182 devices, 5829 um2 | | | T | passed |
+| Tile: systematic offset over sigma, extracted tile alone | at most 0.1 | 0.0007 | 0.0993 | tt | T | met on the extraction (sigma 409, 452 and 340 nA at tt, slow and fast) |
 | Model, sequencer-around-model and OpenROAD rows, stretch rows | | | | | | not measured: not built yet |
 
-The row bench also prints the largest VBPC and VBP excursion of the first read: 9.3 to 12.0 mV
-and 5.6 to 9.1 mV over the samples of run A.
+The row bench also prints the largest VBPC excursion of the first read: 9.4 to 10.9 mV over the
+samples of run C.
 
 ## Quick start
 
