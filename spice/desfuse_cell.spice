@@ -117,8 +117,23 @@ xrin1 IN1 ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xrin2 IN2 ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xro1 O1 ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xro2 O2 ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrg1 G1 ON VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
-xrg2 G2 ON VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+xrg1 G1 ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u      ; cascode off at turn-on, so no booster race
+xrg2 G2 ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xrvc VC ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xrvg VG ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* input equalizer, closed while off and for the first 10 to 13 ns of a read
+* The input nodes integrate every current difference from the moment ON rises, and during
+* start-up the mirror pair charges them before the neuron devices draw their share, so without
+* it a read keeps a start-up difference that its DC threshold never sees.
+xeqp DLY ON VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+xeqn DLY ON EQS VSS sg13_lv_nmos w=0.15u l=0.13u
+xeqs EQS VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; one tail unit, 0.5 uA from the reference
+xeqc VSS DLY VSS VSS sg13_lv_nmos w=1u l=1u          ; about 10 fF, release 13 ns after ON at slow
+xeqip EQB DLY VDDA VDDA sg13_lv_pmos w=0.15u l=1u      ; long, so the slow DLY edge draws no crowbar current
+xeqin EQB DLY VSS VSS sg13_lv_nmos w=0.15u l=1u
+xeqjp EQ EQB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xeqjn EQ EQB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xeqtn IN1 EQ IN2 VSS sg13_lv_nmos w=0.6u l=0.13u     ; both halves, inputs near mid-supply at slow
+xeqtp IN1 EQB IN2 VDDA sg13_lv_pmos w=0.6u l=0.13u
 .ends desfuse_cell
