@@ -227,6 +227,12 @@ print vsd_mv
 print bias_ok_on
 print bias_ok_open
 
+* Time BIAS_OK from VDDA at 0.5 V
+let vh_ok = vdd_v/2
+meas tran t_ok when v(ok)=vh_ok rise=1
+let bias_ok_ns = (t_ok-t_up)*1e9
+print bias_ok_ns
+
 * Mirror margin at the settled point: source-drain voltage above the model's vdss
 meas tran vdss_m find @n.xmu.nsg13_lv_pmos[vdss] at=1.45u
 let vsd_margin_mv = vsd_mv - vdss_m*1000

@@ -137,12 +137,22 @@ xkickn VBN KICKB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 xkickc VBNC KICKB VDDA VDDA sg13_lv_pmos w=0.8u l=0.5u
 xkpc VBPC KON VSS VSS sg13_lv_nmos w=0.15u l=1u      ; about 10 uA: 0.3 um by 0.5 um took VBPC to 0.1 of final and cost 100 ns
 
-* reference detector, half of IREF against a long pmos of its own
-xokp OKS VBP VDDA VDDA sg13_lv_pmos w=0.2u l=0.2u    ; cell mirror unit, IREF/2
-xokc DET VBPC OKS VDDA sg13_lv_pmos w=0.5u l=0.15u   ; cell mirror cascode
-xokr OKR VSS VDDA VDDA sg13_lv_pmos w=0.15u l=16u    ; 0.25 to 0.41 uA over the corners
-xokd OKR OKR VSS VSS sg13_lv_nmos w=0.5u l=1u
-xokn DET OKR VSS VSS sg13_lv_nmos w=0.5u l=1u
+* reference detector
+* The booster copies source IREF/2 into DET against a sink unit array whose gate is the pin and whose
+* source sits on a resistor. The sink can take only about the log of IREF, so DET rises once IREF/2
+* times the resistor outgrows the log of the density ratio, whatever VDDA is. The wide sink's own
+* threshold, lower than the pin units' at ss, holds the trip within 0.62 to 0.83 uA.
+xokp1 DET VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u   ; two booster units, IREF/2; a mirror unit spread the trip by 28% sigma
+xokp2 DET VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u
+xokm DET IREF OKW VSS sg13_lv_nmos w=4u l=1u        ; eight units wide, 2 IREF undegenerated
+xokw OKW VSS VSS rppd w=0.5u l=405u                 ; 210 kohm, about 70 mV at the trip
+
+* hold DET low while the pin is open
+xokr NOREF VSS VDDA VDDA sg13_lv_pmos w=0.15u l=64u ; 25 to 70 nA, so the pin unit takes over from 0.3 uA of IREF
+xoks NOREF IREF VSS VSS sg13_lv_nmos w=0.5u l=1u
+xokn DET NOREF VSS VSS sg13_lv_nmos w=0.15u l=1u
+
+* restore the level
 xoki1p DETB DET VDDA VDDA sg13_lv_pmos w=0.3u l=1u
 xoki1n DETB DET VSS VSS sg13_lv_nmos w=0.15u l=1u
 xoki2p BIAS_OK DETB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
