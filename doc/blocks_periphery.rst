@@ -139,9 +139,15 @@ The array gates couple VBP and VBST up to VDDA when the header turns on, and the
 pin, VBN and VBNC up and pulls VBPC down. It is timed by a long PMOS charging a MOS capacitor and is
 switched off by an inverter pair. It sets no operating point of its own.
 
-BIAS_OK compares half of IREF, a cascoded copy of the cell mirror, with the current of a PMOS of
-its own (0.15 um by 16 um with its gate at VSS), mirrored through an NMOS diode. Two inverters on
-VDDA restore the level. With IREF open every copy is off and BIAS_OK stays low.
+BIAS_OK compares two copies of the booster unit, IREF/2 in all, with a 4 um by 1 um NMOS whose gate
+is the pin and whose source sits on 210 kohm of rppd. Undegenerated, that sink would take 2 IREF,
+but the resistor limits it to about the log of IREF, so DET rises once IREF/2 times the resistor
+outgrows the log of the density ratio. The trip point does not depend on VDDA, and it is 0.61 to
+0.84 uA over the corners and crossings. The log term alone grows with temperature, but the wide
+sink's threshold sits 25 mV below the pin units' at ss, which raises the trip at the cold corners. A
+PMOS of 0.15 um by 64 um with its gate at VSS pulls NOREF up against a sink unit on the pin, so
+NOREF holds DET low only while IREF is below about 0.3 uA and costs the trip nothing. Two inverters
+on VDDA restore the level. BIAS_OK rises 23 to 36 ns after VDDA, and with IREF open it stays low.
 
 The bench loads the bias nets with the gate capacitance of 64 cells with ON low, lumped into wide
 devices of the same gate length. Its kick case runs 8 instances of ``desfuse_cell`` with ON driven
@@ -149,7 +155,7 @@ through 1 kohm with 1 ns edges, 50 ns on and 50 ns off, so the deck needs ``desf
 well, and one run takes about 2 minutes. The host reference starts 100 ns before VDDA rises, the
 longest synchroniser delay between EN and PWR_ON.
 
-.. list-table:: desfuse_bias, ``benches/blk_bias.sp``
+.. list-table:: desfuse_bias, ``benches/blk_bias.sp``, signoff sim at each corner, commit 0ec9628
    :header-rows: 1
 
    * - Figure
@@ -159,19 +165,19 @@ longest synchroniser delay between EN and PWR_ON.
      - fast
    * - settle_ns
      - VDDA at 0.5 V to cell unit, mirror and booster currents within 0.5%
-     - 255
-     - 230
+     - 257
+     - 231
      - 343
    * - vbias_settle_ns
      - same for the VBNC and VBPC voltages within 0.5%
      - 601
-     - 307
-     - 758
+     - 308
+     - 759
    * - i_bias_ua
      - VDDA current, settled
-     - 18.6
+     - 18.4
      - 17.9
-     - 19.7
+     - 19.4
    * - vbp
      - VBP (V)
      - 0.632
@@ -214,9 +220,9 @@ longest synchroniser delay between EN and PWR_ON.
      - 0.92
    * - iref_threshold_ua
      - IREF at which BIAS_OK rises
-     - 0.81
-     - 0.58
-     - 0.95
+     - 0.675
+     - 0.675
+     - 0.755
    * - bias_ok_on
      - BIAS_OK at IREF = 2 uA
      - 1
@@ -227,6 +233,11 @@ longest synchroniser delay between EN and PWR_ON.
      - 0
      - 0
      - 0
+   * - bias_ok_ns
+     - VDDA at 0.5 V to BIAS_OK at half of VDDA
+     - 26.0
+     - 34.7
+     - 23.0
    * - kick_vbpc_mv
      - largest VBPC excursion in the first 40 ns after 8 cells switch on
      - 10.2
@@ -234,23 +245,24 @@ longest synchroniser delay between EN and PWR_ON.
      - 12.9
    * - kick_vbp_mv
      - same for VBP
-     - 2.6
-     - 2.6
      - 2.8
+     - 2.8
+     - 2.9
    * - kick_margin_mv
      - cell mirror above its saturation voltage, 10 to 50 ns into the read
-     - 86
-     - 43
+     - 85
+     - 42
      - 112
    * - kick_end_mv
      - VBPC left at the end of the 50 ns read
-     - 6.9
-     - 7.4
-     - 8.9
+     - 6.7
+     - 7.3
+     - 8.8
 
 The 300 ns settling limit applies at slow. At fast a cell sink unit is still 6.6% high because the
 cascode of the VBN composite works in its linear region (VBN is 0.21 V there). The BIAS_OK
-threshold at fast, 0.95 uA, is close to the 1 uA limit.
+threshold also depends on mismatch, with a sigma of 12 to 15% in scratch runs of the threshold
+sweep with the kit's mismatch models (design notes).
 
 desfuse_tiltdac
 ---------------

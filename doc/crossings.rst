@@ -62,11 +62,12 @@ a run fails or prints no figure. On a shared machine the four short benches took
 together with two runs at a time, and the row bench 20 minutes with mismatch off and about 40
 minutes for two samples, with three runs at a time.
 
-Every figure on this page is a schematic figure. The header, bias and read-path figures come from
-runs of the circuits of commit 576f439, the converter and cell figures from commit 7ef24e7. Between
-the two, minus tilt moved from an NMOS sink on VTN to a second PMOS source into neuron 2 (design
-notes, "Tilted reads fell short of their DC tilt"); the read path has not been run at the crossings
-since.
+Every figure on this page is a schematic figure. The header and read-path figures come from runs
+of the circuits of commit 576f439, the converter and cell figures from commit 7ef24e7 and the bias
+figures from commit 0ec9628. Between the first two, minus tilt moved from an NMOS sink on VTN to a
+second PMOS source into neuron 2 (design notes, "Tilted reads fell short of their DC tilt"), and
+commit 0ec9628 gave BIAS_OK a new detector. The read path has not been run at the crossings since
+either change.
 
 desfuse_header
 --------------
@@ -161,7 +162,7 @@ the first cut's crossing runs found.
 desfuse_bias
 ------------
 
-``make crossings BLOCK=bias``, ``benches/blk_bias.sp``, commit 576f439, run folders
+``make crossings BLOCK=bias``, ``benches/blk_bias.sp``, commit 0ec9628, run folders
 ``build/crossings/blk_bias/spec/blk_bias/CROSSING``.
 
 .. list-table::
@@ -176,38 +177,45 @@ desfuse_bias
      - Status
    * - settle_ns
      - at most 300 ns at a slow process
-     - 291
+     - 293
      - 340
-     - 243
+     - 244
      - 351
      - pass (fast 343 at the fast corner)
    * - vbias_settle_ns
      - none
      - 509
-     - 733
+     - 736
      - 310
-     - 763
+     - 764
      -
    * - i_bias_ua
      - at most 20 uA
+     - 18.4
      - 18.9
-     - 18.8
      - 18.0
-     - 19.8
+     - 19.4
      - pass
    * - iref_threshold_ua
      - at most 1 uA
-     - 1.065
-     - 0.585
-     - 0.575
-     - 0.955
-     - **fail** at slow_cold_high
+     - 0.675
+     - 0.745
+     - 0.835
+     - 0.615
+     - pass
    * - bias_ok_on, bias_ok_open
      - 1, 0
      - 1, 0
      - 1, 0
      - 1, 0
      - 1, 0
+     - pass
+   * - bias_ok_ns
+     - inside the 400 ns wake
+     - 24.7
+     - 28.2
+     - 35.6
+     - 22.3
      - pass
    * - ibn_ua
      - none
@@ -250,33 +258,37 @@ desfuse_bias
      - 2.58
      - 0.25
      - 1.04
-     - **fail** at fast_hot_low (1% at 92 mV)
+     - **fail** at fast_hot_low (1% at 91 mV)
    * - kick_vbpc_mv
      - none
-     - 11.0
-     - 9.9
-     - 11.0
-     - 12.6
+     - 11.1
+     - 10.0
+     - 11.1
+     - 12.8
      -
    * - kick_margin_mv
      - above 0
      - 72
-     - 100
+     - 102
      - 45
-     - 107
+     - 108
      - pass
 
 hr_dev_pct is the largest change of the cell mirror copy (output at 0.575 V) over the whole
 165 mV fall of VDDA. At fast_hot_low a scratch run of the same sweep puts the 1% change at a fall
-of 92 mV (VDDA 0.973 V), against the 100 mV that the headroom row asks at slow. At
+of 91 mV (VDDA 0.974 V), against the 100 mV that the headroom row asks at slow. At
 fast_passives_slow the 1% comes only near the end of the sweep. The headroom bench, which judges
 the whole stack, stopped at fast_hot_low with a time step too small and gave no value
 (``signoff sim signoff/desfuse.toml headroom --corner fast --at vdd=1.08``, commit 2d9b50f, run
-folder ``build/crossings/headroom_fast_1v08/spec/headroom/fast_vdd_1.08``).
+folder ``build/crossings/headroom_fast_1v08/spec/headroom/fast_vdd_1.08``). A VBPC generator that
+gave the copy's cascode 52 mV more at this crossing moved the 1% point only to 101 mV and cost
+margin at slow, so VBPC was kept (design notes, "Mirror copy cascode squeezed at fast, hot and
+1.08 V").
 
-The BIAS_OK threshold follows the supply, not the process: 0.575 to 0.585 uA at 1.08 V and 0.955
-to 1.065 uA at 1.32 V. At slow_cold_high a reference between 1 and 1.065 uA leaves BIAS_OK low. Both
-misses are described in the design notes.
+BIAS_OK now trips at 0.615 to 0.835 uA whatever the supply. The lowest trip comes with wcs
+resistors and the highest with bcs resistors, and at the same resistor corner the fast, hot
+crossing trips about 10% lower than the slow, cold one. The commit 576f439 detector followed VDDA
+and tripped at 1.065 uA at slow_cold_high.
 
 desfuse_tiltdac
 ---------------

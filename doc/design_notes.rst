@@ -700,22 +700,58 @@ BIAS_OK threshold above 1 uA at high supply and cold
 ----------------------------------------------------
 
 What failed
-   At ss, 1.32 V and -20 C (slow_cold_high in doc/crossings.rst) BIAS_OK rises only when IREF
-   exceeds 1.065 uA, so a reference between 1 and 1.065 uA leaves KEY_ERR raised. At the same
-   process and temperature with 1.08 V it rises at 0.575 uA.
+   At ss, 1.32 V and -20 C (slow_cold_high in doc/crossings.rst) BIAS_OK rose only when IREF
+   exceeded 1.065 uA, so a reference between 1 and 1.065 uA left KEY_ERR raised. At the same
+   process and temperature with 1.08 V it rose at 0.575 uA (make crossings BLOCK=bias, commit
+   576f439).
 
 Cause
-   The comparison current is a 0.15 um by 16 um PMOS with its gate at VSS, whose Vsg is VDDA. A
+   The comparison current was a 0.15 um by 16 um PMOS with its gate at VSS, whose Vsg is VDDA. A
    scratch run of the bench's threshold sweep at ss, -20 C, wcs passives gave a threshold of
    0.575, 0.685, 0.805, 0.925 and 1.065 uA at VDDA = 1.065, 1.125, 1.185, 1.245 and 1.305 V, always
-   2.3 times the current of that PMOS (248 to 459 nA). Process and passives move the threshold
+   2.3 times the current of that PMOS (248 to 459 nA). Process and passives moved the threshold
    far less than supply (0.575 to 0.585 uA at 1.08 V, 0.955 to 1.065 uA at 1.32 V).
 
 Fix
-   Not mended yet. The smallest change is a longer comparison PMOS (about 18 um), which takes about
-   a tenth off every threshold: about 0.96 uA at slow_cold_high and 0.52 uA at 1.08 V. A threshold
-   that stays near 1 uA over the supply range needs a comparison current that does not scale with
-   VDDA, for example a peaking current source on kit resistors, which has no loop.
+   The detector no longer draws on VDDA. Two booster units source IREF/2 into DET against a 4 um by
+   1 um sink whose gate is the pin and whose source sits on 210 kohm of rppd. The sink can take
+   only about the log of IREF, so DET rises at a fixed product of IREF and the resistor. A pull-down
+   gated by the pin holds DET low while the pin is open and lets go below 0.3 uA. The threshold is
+   0.675, 0.675 and 0.755 uA at tt, slow and fast (signoff sim of benches/blk_bias.sp, commit
+   0ec9628) and 0.675, 0.745, 0.835 and 0.615 uA at the four crossings (make crossings BLOCK=bias,
+   commit 0ec9628). BIAS_OK now rises 23 to 36 ns after VDDA (bias_ok_ns), against 2 ns before,
+   which the 400 ns wake budget absorbs. The block draws about the same at 1.08 V and 0.3 to
+   0.5 uA less at 1.32 V.
+
+   A sink of eight separate units, which matches the pin units exactly, makes the threshold
+   proportional to absolute temperature over the resistor, and fast gave 1.67 times slow in scratch
+   sweeps, against 1.12 with the wide device. The single wide device has a threshold 25 mV below the
+   pin units' at slow, 12 mV at tt and none at fast in the kit's models, which cancels most of that
+   spread. The compensation follows the process, not the temperature, so it holds for the corners as
+   paired. Scratch sweeps at ss with 105 C and ff with -20 C, which no corner or crossing pairs,
+   gave 0.80 and 0.56 uA.
+
+BIAS_OK threshold spread by mismatch
+------------------------------------
+
+What failed
+   With the kit's mismatch models, scratch runs of the bench's threshold sweep (20 fixed seeds at
+   each corner, commit 0ec9628) spread the threshold with a sigma of 14% at tt (0.55 to 0.94 uA),
+   15% at slow (0.53 to 0.95 uA) and 12% at fast (0.64 to 1.04 uA), so a few parts would keep
+   BIAS_OK low at a reference just above 1 uA. The comparator of commit 576f439 gave 27% at tt
+   (0.44 to 1.28 uA) in the same kind of run.
+
+Cause
+   The booster copy that sources DET varies by 7.4% because of the VBST chain itself (six NMOS
+   feed units against the four pin units, and the six booster diode units). Eight booster units
+   in place of two changed nothing. At the trip the sink's current follows about the 0.4 power of
+   IREF, so the threshold moves 1.7 times as much as the copy. A cascoded cell mirror unit as the
+   source gave 24%, and a sink twice or four times as wide gave 13% and 12%.
+
+Fix
+   Not mended. blk_bias.sp runs without mismatch, so no run judges it. Halving the spread needs a
+   source with its own larger NMOS feed, about 1 uA more, and the block already draws 19.4 uA of
+   its 20 uA at fast.
 
 Mirror copy cascode squeezed at fast, hot and 1.08 V
 ----------------------------------------------------
@@ -734,12 +770,28 @@ Cause
    unit keeps 117 mV above its own.
 
 Fix
-   Not mended yet. A VBPC diode of the cascode's own length in weak inversion (a wide-swing bias
-   device at a few times the cascode's current density) would make the unit's source-drain voltage
-   follow its saturation voltage, which also rises with temperature, and give the cascode back
-   about 80 mV when hot. The headroom bench itself, run at this crossing with
-   ``signoff sim signoff/desfuse.toml headroom --corner fast --at vdd=1.08``, stopped with a time
-   step too small at 3.03 us, where its calibration injection starts, and gave no value.
+   Not mended, and VBPC stays as it is. Besides the copy's cascode, the reference cascode xpc1 sits
+   104 mV below its saturation voltage at this crossing, so the copy falls steadily from the first
+   millivolt of the sweep (0.85% per 100 mV) rather than at a knee (scratch sweep of the bench's
+   headroom case).
+
+   One attempt put a 1 um by 1.3 um diode with less overdrive in series with 245 um of rppd (about
+   127 kohm), which gave the copy's cascode 52 mV back here. hr_dev_pct fell to 2.12%, and the 1%
+   point moved only to a 101 mV fall in the scratch sweep. It cost at slow: vsd_margin_mv 49.7
+   instead of 59.4, kick_margin_mv 26.4 instead of 41.6, vbias_settle_ns 457 instead of 308 (signoff
+   sim of blk_bias.sp) and a headroom of 324.4 instead of 326.1 mV (signoff sim of headroom.sp). At
+   slow_passives_fast, where the resistor is 18% lower, vsd_margin_mv fell from 62.4 to 26.5 and
+   kick_margin_mv from 44.6 to 5.2. All of these runs are of commit 0ec9628 with that change, which
+   was not kept.
+
+   A 0.3 um by 1.3 um diode with 81 um of rppd kept slow within 3 mV but moved the 1% point only to
+   96 mV (scratch sweep). A diode at the cascode's length in weak inversion cannot set the level: at
+   three times the cascode's density (0.25 um by 0.15 um) it leaves the unit 80 mV of source-drain
+   voltage at slow, below its 177 mV saturation voltage.
+
+   The headroom bench itself, run at this crossing with ``signoff sim signoff/desfuse.toml headroom
+   --corner fast --at vdd=1.08``, stopped with a time step too small at 3.03 us, where its
+   calibration injection starts, and gave no value (commit 2d9b50f).
 
 Row threshold transient stopped at slow, cold and 1.32 V
 --------------------------------------------------------

@@ -138,19 +138,19 @@ xkickc VBNC KICKB VDDA VDDA sg13_lv_pmos w=0.8u l=0.5u
 xkpc VBPC KON VSS VSS sg13_lv_nmos w=0.15u l=1u      ; about 10 uA: 0.3 um by 0.5 um took VBPC to 0.1 of final and cost 100 ns
 
 * reference detector
-* The booster copies source IREF/2 into DET against a sink unit array whose gate is the pin and whose
+* The booster copies source IREF/2 into DET against a wide sink whose gate is the pin and whose
 * source sits on a resistor. The sink can take only about the log of IREF, so DET rises once IREF/2
 * times the resistor outgrows the log of the density ratio, whatever VDDA is. The wide sink's own
-* threshold, lower than the pin units' at ss, holds the trip within 0.62 to 0.83 uA.
-xokp1 DET VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u   ; two booster units, IREF/2; a mirror unit spread the trip by 28% sigma
+* threshold, lower than the pin units' at ss, holds the trip within 0.61 to 0.84 uA.
+xokp1 DET VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u   ; two booster units, IREF/2; a mirror unit spread the trip by 24% sigma
 xokp2 DET VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u
 xokm DET IREF OKW VSS sg13_lv_nmos w=4u l=1u        ; eight units wide, 2 IREF undegenerated
 xokw OKW VSS VSS rppd w=0.5u l=405u                 ; 210 kohm, about 70 mV at the trip
 
 * hold DET low while the pin is open
-xokr NOREF VSS VDDA VDDA sg13_lv_pmos w=0.15u l=64u ; 25 to 70 nA, so the pin unit takes over from 0.3 uA of IREF
-xoks NOREF IREF VSS VSS sg13_lv_nmos w=0.5u l=1u
-xokn DET NOREF VSS VSS sg13_lv_nmos w=0.15u l=1u
+xokr NOREF VSS VDDA VDDA sg13_lv_pmos w=0.15u l=64u ; 60 to 115 nA, so the pin unit takes over below 0.3 uA of IREF
+xoks NOREF IREF VSS VSS sg13_lv_nmos w=0.5u l=1u     ; sink unit, IREF/4
+xokn DET NOREF VSS VSS sg13_lv_nmos w=0.15u l=1u     ; minimum, only leakage reaches DET with the pin open
 
 * restore the level
 xoki1p DETB DET VDDA VDDA sg13_lv_pmos w=0.3u l=1u
