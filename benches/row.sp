@@ -220,7 +220,7 @@ alter rforce_tmag_a0 1m
 * transient ones of tens of minutes, so the row powers up and is nulled in a transient instead,
 * with 1.2 us for the bias and the converter to settle and 0.6 us at each further tilt.
 alter vnull dc = 1
-tran 0.5n 2400n 0 2n
+tran 0.5n 2400n 0 1n
 let b = 1e6*(v(xrow0.xtile0.xcella.in2)-v(xrow0.xtile0.xcella.in1))
 meas tran m0 find b at=1195n
 meas tran z0 find b at=1795n
@@ -294,14 +294,14 @@ echo "threshold 7 $z7 $p7 $m7"
 * inject around the balancing currents in a run without mismatch: +J into cells 0 to 3 and -J
 * into cells 4 to 7, J = 0.75 I_lsb + I_dz with I_lsb the cell's own step toward the opposing
 * read. The opposing tilted read then sits 0.25 I_lsb inside the dead zone, so every bit must be
-* masked while every zero read decides. I_dz is 9 nA, the largest isolated dead zone of the
+* masked while every zero read decides. I_dz is 20 nA, the largest isolated dead zone of the
 * deadzone bench over tt, slow and fast.
 meas tran probe1 find v(probe1) at=100n
 meas tran probe2 find v(probe2) at=100n
 let probe_uv = 1e6*abs(probe1-probe2)
 let injected = probe_uv lt 1e-3
 echo "mismatch_probe_uv $&probe_uv"
-let idz = 9
+let idz = 20
 let j0 = injected*(z0 + 0.75*(m0-z0) + idz)
 let j1 = injected*(z1 + 0.75*(m1-z1) + idz)
 let j2 = injected*(z2 + 0.75*(m2-z2) + idz)

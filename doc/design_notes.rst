@@ -634,17 +634,43 @@ What failed
    The fresh-clone CI of commit e94f426 (M1 of 0.3 um by 0.3 um, source-only tilt path, 1.3 um
    input compensation) gave kept_wrong 1 at slow sample 1 and 2 at fast sample 1, and 0 in the
    other four row runs. Cell 5 at slow left its minus read undecided 30.6 nA beyond its DC
-   threshold, and cells 1 and 4 at fast their plus reads 51.5 and 61.0 nA beyond it, so bits that
-   the DC thresholds keep were masked.
+   threshold, and cells 1 and 4 at fast read 1 in plus reads that sat 51.5 and 61.0 nA on the 0
+   side of it, so bits that the DC thresholds keep were masked.
 
 Cause
-   Not found. The isolated dead zone is 8 nA at fast on this cell (deadzone bench), the threshold
-   run of a tile cell on the previous M1 gave 8.3 nA at every read position, and the mismatch-off
-   rows pass at every corner. The misses come with mismatch and with the tilted reads only, so a
-   mismatch-dependent transient of the tilt sources or of the short M1 is the lead.
+   The read of a cell with mismatch does not start from a balanced state. A rerun of the read
+   transient of fast sample 1 with the internal nodes saved (the run deck of that CI run, commit
+   df45bfd) showed cell 1's input nodes 84 mV apart on the 1 side 20 ns into its plus read,
+   coming back at 3 mV/ns and crossing only at 48 ns. Two things build that difference. The
+   booster outputs G1 and G2 were reset to VDDA, so each regulated cascode stays fully on until
+   its booster pulls G down, and the two boosters, driven by the rising drain voltage in weak
+   inversion, release their inputs 2 to 3 ns apart. And while the input nodes charge from VSS the
+   mirror currents and any injected or tilt current act at once, whereas the neuron devices draw
+   their share only after the regulation has started, so the start-up leaves a difference that
+   grows with the mirror-side part of a cell's offset and that the DC threshold never sees. The
+   input nodes have no DC path that would remove it, so a read must integrate it away.
+
+   A scratch deck of 16 cells with mismatch (seed 1), the bias block and the converter, nulled
+   at DC and then read at the DC threshold plus 10 to 45 nA, read wrong at 45 nA in 4 of 16 cells
+   at fast and 3 at slow. With the booster outputs reset to VSS it still read wrong at 45 nA at
+   slow, and with the read held for 200 ns every cell decided correctly at 15 nA, so the
+   difference is one of time. An ideal switch across the input nodes for the first 8 ns removed
+   every wrong read at slow, and so did the transistor equalizer below (no wrong read at 10 to
+   30 nA at slow and fast; one cell undecided up to 40 nA, whose follower pair splits 55 to 45 at
+   balanced inputs).
 
 Fix
-   Not done yet. The row stands in signoff/pending.
+   The booster outputs are reset to VSS, so no regulated cascode conducts before its booster
+   has started, and a transmission gate shorts IN1 to IN2 while the cell is off and for about
+   13 ns after ON at slow (10 ns at fast). Its release is timed in each cell by one tail unit
+   (0.5 uA from the reference) discharging about 10 fF, and two inverters give it sharp gates.
+   The first inverter is long so that the slow edge draws no crowbar current; with a minimum one
+   the header drop rose to 27.9 mV at fast. The equalizer costs integration time: the isolated
+   dead zone went from 8 nA to 15 nA at slow and 20 nA at tt and fast (deadzone bench, commit
+   37363be), still under 0.5 I_lsb, and the phase margin at tt rose to 51.0 deg from the gate's
+   capacitance (loop bench). The row at fast then gave kept_wrong 0 in both samples with 8 and 7
+   bits kept (signoff sim of the row bench at fast, two samples, commit 37363be before its
+   inverter change). This is the second attempt on the function row.
 
 Header, bias and tilt converter
 -------------------------------
