@@ -15,19 +15,28 @@ variance, and a scratch sensitivity run (not one of the benches) gives a thresho
 Read
 ----
 
-While ON is low the cell draws only leakage. Both input nodes, the common node, the level-shift node
-and the comparator outputs are held at VSS and both booster outputs at VDDA, so every read starts
-from the same state. When ON rises, the mirror cascode gates are switched from VDDA to VBPC and the
-tail, booster loads and level-shift source are switched on at their drains. The two input nodes
-charge together, the common-node loop settles in a few nanoseconds, and the difference of the two
-input currents is integrated on the input nodes until the two followers M2 steer the tail towards
-the winner. The tail has 9 units (4.5 uA), 1 uA of which feeds the level shift, so each follower
-carries 1.75 uA at balance. The winner's follower current, mirrored, beats a sink of 4 units
-(2 uA) and its comparator output O rises; the loser's stays low. A cell that is not decided leaves
-both outputs low. Because the sink sits only 0.25 uA above the balance share, a read decides at a
-small input difference. The deadzone bench reads an isolated cell with mismatch off every 100 ns
-and samples it 46 ns after ON; it decides beyond 8 nA at tt, 9 nA at slow and 6 nA at fast
-(``signoff sim signoff/desfuse.toml deadzone --corner CORNER``, or ``make deadzone CORNER=...``).
+While ON is low the cell draws only leakage. Both input nodes, the common node, the level-shift node,
+the comparator outputs and both booster outputs are held at VSS, and a transmission gate shorts the
+two input nodes, so every read starts from the same state. When ON rises, the mirror cascode gates
+are switched from VDDA to VBPC and the tail, booster loads and level-shift source are switched on at
+their drains. The input nodes charge together through the closed gate while the boosters and the
+common-node loop start. About 13 ns after ON at slow (10 ns at fast) the gate opens, and from then
+on the difference of the two input currents is integrated on the input nodes until the two
+followers M2 steer the tail towards the winner. The tail has 9 units (4.5 uA), 1 uA of which feeds
+the level shift, so each follower carries 1.75 uA at balance. The winner's follower current,
+mirrored, beats a sink of 4 units (2 uA) and its comparator output O rises; the loser's stays low.
+A cell that is not decided leaves both outputs low. Because the sink sits only 0.25 uA above the
+balance share, a read decides at a small input difference.
+
+The equalizer is what makes a read follow its DC threshold. Without it the start-up left the
+input nodes of a cell with mismatch up to 100 mV apart, because the mirror currents charge them
+before the neuron devices draw their share, and a read then had to integrate that difference away
+within the cycle (design notes, "Tilted reads undecided beyond the band with mismatch"). Its
+release is timed by one tail unit discharging about 10 fF, so it follows the reference rather
+than the supply. The deadzone bench reads an isolated cell with mismatch off every 100 ns and
+samples it 46 ns after ON; it decides beyond 20 nA at tt, 15 nA at slow and 20 nA at fast
+(``signoff sim signoff/desfuse.toml deadzone --corner CORNER``, or ``make deadzone CORNER=...``,
+commit 37363be), against 8, 9 and 6 nA before the equalizer.
 
 The restore stage buffers O1 and O2 separately and, while ON is high, pulls COLN low when neuron 1
 wins and COLP low when neuron 2 wins. The columns are pulled up on VDD in the header, so a column

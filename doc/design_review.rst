@@ -120,12 +120,12 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - F3
      - Reads stay undecided up to 30 to 60 nA while the tilt step is 40 to 58 nA and sigma 122 nA, so half of every row is masked.
      - blocker
-     - Mirror pair of 0.2 um by 0.2 um, a ninth tail unit (isolated dead zone 6 to 9 nA), tilt step 60 nA, and since the third unstable attempt an M1 of 0.3 um by 0.3 um. The offset bench's sigma is 328, 359 and 283 nA at tt, slow and fast (fresh-clone CI of commit e94f426, 64 draws), so I_lsb + I_dz is about 0.20 sigma at tt and 0.18 at slow (I_dz 8.3 nA from make thresholds) and about 0.26 at fast with the isolated dead zone. M1 now carries about 70% of the variance, against the aim of at least 60% in the mirror pair, because a short M1 is what made the threshold's drift a common scale (design notes).
+     - Mirror pair of 0.2 um by 0.2 um, a ninth tail unit, tilt step 60 nA, and since the third unstable attempt an M1 of 0.3 um by 0.3 um. With mismatch, reads still kept a start-up difference that their DC thresholds never see, so the input nodes are now equalized for the first 10 to 13 ns of a read and the booster outputs reset to VSS (design notes). That raised the isolated dead zone from 6 to 9 nA to 15 to 20 nA (deadzone bench, commit 37363be). With the offset bench's sigma of 328, 359 and 283 nA (fresh-clone CI of commit e94f426, on the cell before the equalizer), I_lsb + I_dz is about 0.24 sigma at tt, 0.21 at slow and 0.28 at fast, over the 0.2 target. M1 carries about 70% of the variance, against the aim of at least 60% in the mirror pair, because a short M1 is what made the threshold's drift a common scale (design notes).
      - deadzone bench at every corner; offset bench prints sigma_na; function rows; masked fraction waits for the model
    * - F4
      - The mismatch-off rows cannot fail, because with mismatch off the zero read never decides.
      - major
-     - The mismatch-off runs of the row bench inject +J into cells 0 to 3 and -J into cells 4 to 7 around each cell's balancing current, J = 0.75 I_lsb + I_dz, with I_lsb the cell's own step toward its opposing read and I_dz = 9 nA (the largest isolated dead zone of the deadzone bench). A pair of identical probe diodes tells a run without mismatch, where their voltages agree exactly. The bench samples the columns of the zero read and prints zero_decided.
+     - The mismatch-off runs of the row bench inject +J into cells 0 to 3 and -J into cells 4 to 7 around each cell's balancing current, J = 0.75 I_lsb + I_dz, with I_lsb the cell's own step toward its opposing read and I_dz = 20 nA (the largest isolated dead zone of the deadzone bench, 9 nA before the equalizer). A pair of identical probe diodes tells a run without mismatch, where their voltages agree exactly. The bench samples the columns of the zero read and prints zero_decided.
      - balanced rows (kept, kept7, both tilt orders) and balanced_zero_decided rows; signoff sim of the row bench at slow, mismatch off, commit ebf5846: 8 zero reads decided, 0 kept at TMAG = 1 and 7, J = 50.1 nA
    * - F5
      - The offset figure is the last bisection bracket on a symmetric schematic tile started from an operating point.
@@ -160,8 +160,8 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - A2
      - A read decides when the input difference reaches the follower offset, about 2.3 nA sigma, which DC never shows.
      - major
-     - The band of the prediction (0.5 I_lsb = 30 nA) holds the isolated dead zone (at most 9 nA) and the follower offset at 3 sigma.
-     - function rows; make thresholds at tt and slow (commit cc6efcf): every read position of a tile cell decides within 8.3 nA of its DC threshold, so the follower offset and the dead zone together stay under 0.15 I_lsb (doc/cell.rst)
+     - The band of the prediction (0.5 I_lsb = 30 nA) holds the isolated dead zone (at most 20 nA with the equalizer) and the follower offset at 3 sigma.
+     - function rows; make thresholds at tt and slow (commit cc6efcf, before the equalizer): every read position of a tile cell decides within 8.3 nA of its DC threshold (doc/cell.rst); the function rows with mismatch at every corner after the equalizer
    * - A3
      - An injection of 0.75 I_lsb in the mismatch-off runs passed a screen with history and failed a compliant design.
      - major
