@@ -126,7 +126,7 @@ xrvg VG ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * The input nodes integrate every current difference from the moment ON rises, and during
 * start-up the mirror pair charges them before the neuron devices draw their share, so without
 * it a read keeps a start-up difference that its DC threshold never sees.
-xeqp DLY ON VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+xeqp DLY ON VDDA VDDA sg13_lv_pmos w=0.15u l=1u         ; long, so the recharge at row off is spread over ns
 xeqn DLY ON EQS VSS sg13_lv_nmos w=0.15u l=0.13u
 xeqs EQS VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; one tail unit, 0.5 uA from the reference
 xeqc VSS DLY VSS VSS sg13_lv_nmos w=1u l=1u          ; about 10 fF, release 13 ns after ON at slow
