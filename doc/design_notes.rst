@@ -664,13 +664,16 @@ Fix
    has started, and a transmission gate shorts IN1 to IN2 while the cell is off and for about
    13 ns after ON at slow (10 ns at fast). Its release is timed in each cell by one tail unit
    (0.5 uA from the reference) discharging about 10 fF, and two inverters give it sharp gates.
-   The first inverter is long so that the slow edge draws no crowbar current; with a minimum one
-   the header drop rose to 27.9 mV at fast. The equalizer costs integration time: the isolated
-   dead zone went from 8 nA to 15 nA at slow and 20 nA at tt and fast (deadzone bench, commit
-   37363be), still under 0.5 I_lsb, and the phase margin at tt rose to 51.0 deg from the gate's
-   capacitance (loop bench). The row at fast then gave kept_wrong 0 in both samples with 8 and 7
-   bits kept (signoff sim of the row bench at fast, two samples, commit 37363be before its
-   inverter change). This is the second attempt on the function row.
+   The equalizer costs integration time: the isolated dead zone went from 8 nA to 15 nA at slow
+   and 20 nA at tt and fast (deadzone bench, commit 37363be), still under 0.5 I_lsb, and the
+   phase margin at tt rose to 51.0 deg from the gate's capacitance (loop bench). The row bench
+   then gave kept_wrong 0 in both mismatch samples at tt, slow and fast, and the injected
+   mismatch-off runs, now with I_dz = 20 nA, kept no bit and decided all eight zero reads
+   (signoff sim of the row bench with two samples, commit 89311c4 at tt and slow, e5352e9 at
+   fast). With minimum-size devices charging the delay node when a row turns off, the header
+   drop at fast rose to 26.9 and 27.8 mV in the two samples, so that precharge device is now
+   1 um long; the mismatch-off run at fast then gave 21.3 mV, against 23.1 mV before the
+   equalizer (commit 0221148). This is the second attempt on the function row.
 
 Header, bias and tilt converter
 -------------------------------
