@@ -30,6 +30,11 @@ TRACK_PITCH = 0.42
 CENTRE_GAP = 0.80       # between the two mirrored halves of a row
 SEGMENT_GAP = 3.0       # between the top row's NMOS and PMOS segments
 ISOLATION_GAP = 1.0     # either side of a tilt switch
+STRAP_PITCH = 0.41      # between parallel Metal2 or Metal4 straps
+WELL_GAP = 1.2          # between PMOS and NMOS diffusion in one row, with the NWell edge halfway
+TAP_SIZE = 0.78         # substrate tap among the NMOS of a row
+METAL3_SPACE = 0.21
+POLY_SPACE = 0.18
 
 # Tilt switches, whose gate straps switch with TP and TN during a read. The free space beside them
 # keeps those straps, and the tracks packed after them, away from the input nodes' straps.
@@ -37,27 +42,54 @@ TILT_SWITCHES = ("xtpst", "xtpdp")
 
 PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP ON TP TN COLPA COLNA COLPB COLNB".split()
 
-# Placement table: pairs from the row's ends towards its centre. The first name of a pair sits
-# in the left half, its partner at the mirrored place in the right half; cell A is outside cell B.
-TOP_NMOS = ["xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9",
-            "xst", "xmls", "xrvc", "xrvg", "xpcgn", "xoninvn"]
+# Placement table, from the row's ends towards its centre. The first name of a pair sits in the
+# left half, its partner at the mirrored place in the right half; cell A is outside cell B. A
+# cell's shared devices (TOP_NMOS, TOP_PMOS_COMMON, BOTTOM_COMMON) are cell A's on the left and
+# cell B's at the mirrored place on the right. The tail units sit at the bottom row's ends, where
+# that row is shorter than the top one.
+TOP_NMOS = ["xst", "xmls", "xrvc", "xrvg", "xpcgn", "xoninvn"]
 TOP_PMOS_COMMON = ["xoninvp", "xpcgp", "xpcup", "xslb"]
 TOP_PMOS_PAIRS = [("xtpnand1", "xtnnand1"), ("xtpnand2", "xtnnand2"), ("xtpinvp", "xtninvp"),
                   ("r:xi1p", "r:xi2p"), ("r:xb1p", "r:xb2p"),
                   ("xtpon1", "xtpon2"), ("xtps1", "xtps2"), ("xtpst1", "xtpst2"), ("xtpdp1", "xtpdp2"),
-                  ("xrg1", "xrg2"), ("xsb1", "xsb2"), ("xmb1", "xmb2"), ("xmlb1", "xmlb2"),
+                  ("xsb1", "xsb2"), ("xmb1", "xmb2"), ("xmlb1", "xmlb2"),
                   ("xmd1", "xmd2"), ("xmo1", "xmo2"), ("xmc1", "xmc2")]
 MIRROR_PAIR = ("xmp1", "xmp2")
+BOTTOM_COMMON = ["xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9"]
 BOTTOM_PAIRS = [("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
                 ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"),
                 ("xms1a", "xms2a"), ("xms1b", "xms2b"), ("xms1c2", "xms2c2"), ("xms1d", "xms2d"),
-                ("xms1c", "xms2c"), ("xro1", "xro2"), ("xrin1", "xrin2"), ("xm31", "xm32"),
+                ("xms1c", "xms2c"), ("xro1", "xro2"), ("xrg1", "xrg2"), ("xrin1", "xrin2"), ("xm31", "xm32"),
                 ("xm11", "xm12"), ("xm41", "xm42"), ("xm21", "xm22"), ("xcc1", "xcc2")]
+
+# Input equalizer of cell A, left of the PMOS segment's axis stack, from the outside inwards; cell B's
+# is its mirror image. The NMOS and a substrate tap sit in a notch of the NWell, next to the PMOS,
+# so that DLY and EQB, whose capacitance sets the release time, stay within a few um.
+EQUALIZER_NMOS = ["tap", "xeqs", "xeqn", "xeqc", "xeqjn", "xeqin"]
+EQUALIZER_PMOS = ["xeqp", "xeqip", "xeqjp"]
+
+# Devices that join the two input nodes sit on the centre line, one stack in the bottom row and
+# one in the PMOS segment, each as (cell, device) nearest the channel and (cell, device) beyond it.
+# Centred, every such device has its IN1 strip and strap at the mirror image of its IN2 ones.
+AXIS_BOTTOM = (("A", "xeqtn"), ("B", "xeqtn"))
+AXIS_PMOS = (("B", "xeqtp"), ("A", "xeqtp"))
 
 # Nets of the two neurons that are routed as mirror images
 MIRRORED_NETS = [("IN1", "IN2"), ("S1", "S2"), ("D1", "D2"), ("G1", "G2"), ("B1", "B2"), ("X1", "X2"),
                  ("K1", "K2"), ("O1", "O2"), ("TS1", "TS2"), ("TD1", "TD2"),
                  ("TPB", "TNB"), ("TPM", "TNM"), ("TPA", "TNA"), ("A1", "A2"), ("E1", "E2")]
+
+# Nets kept two tracks from the input tracks. The tilt drains hold the level of the last read, and
+# the equalizer's nets step at the start of every read.
+SWITCHING_NETS = ("TD1", "TD2", "EQ", "EQB", "DLY", "EQS")
+
+# The equalizer's nets get tracks above all others, stage by stage from the top row down, with a
+# free track between stages. Each fF on DLY delays the release by about 2 ns at slow and each on EQB
+# by about 0.5 ns, and a stage's own output beside its input slows it further. Above the input tracks,
+# EQ reaches them only through the transmission gates' own straps. Cell A's copy of a net and cell
+# B's are mirror images and share a track where they do not overlap.
+EQUALIZER_STAGES = (("DLY", "EQS"), ("EQB",), ("EQ",))
+EQUALIZER_NETS = tuple(name for stage in EQUALIZER_STAGES for name in stage)
 
 
 def log(text):
@@ -149,73 +181,194 @@ def square(cell, layer, x, y, size):
 UNITS = {}
 
 
+def geometry(device_cell):
+    """Diffusion box, source and drain strip centres and gate box of a single-finger PCell."""
+    activ = bounds(device_cell, ACTIV)
+    activ_box = (min(box[0][0] for box in activ), min(box[0][1] for box in activ),
+                 max(box[1][0] for box in activ), max(box[1][1] for box in activ))
+    strips = sorted(bounds(device_cell, METAL1), key=lambda box: box[0][0])
+    strip_x = (0.5 * (strips[0][0][0] + strips[0][1][0]), 0.5 * (strips[-1][0][0] + strips[-1][1][0]))
+    (gate_left, gate_bottom), (gate_right, gate_top) = bounds(device_cell, GATPOLY)[0]
+    return activ_box, strip_x, (gate_left, gate_bottom, gate_right, gate_top)
+
+
+def gate_pad(cell, gate, pad_y, dx=0.0, dy=0.0):
+    """Poly from the gate down to a contact at pad_y, for a PCell placed at (dx, dy)."""
+    gate_left, gate_bottom, gate_right, _ = gate
+    gate_x = 0.5 * (gate_left + gate_right) + dx
+    half = max(0.15, 0.5 * (gate_right - gate_left))
+    rectangle(cell, GATPOLY, gate_left + dx, pad_y, gate_right + dx, gate_bottom + dy + 0.01)
+    rectangle(cell, GATPOLY, gate_x - half, pad_y - 0.15, gate_x + half, pad_y + 0.15)
+    square(cell, CONT, gate_x, pad_y, 0.16)
+
+
+def via_stack(cell, x, y, stacked):
+    """Via1 at a terminal, and up to Metal3 where the strap is Metal4."""
+    square(cell, VIA1, x, y, VIA)
+    if stacked:
+        rectangle(cell, METAL2, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+        square(cell, VIA2, x, y, VIA)
+        rectangle(cell, METAL3, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+        square(cell, VIA3, x, y, VIA)
+
+
 def unit(model, w, l, stacked):
     """The device's cell, its terminal points (S, G, D) and its x extent, in its own frame."""
     key = (model, w, l, stacked)
     if key in UNITS:
         return UNITS[key]
     device_cell = pcell("pmos" if model.endswith("pmos") else "nmos", w=w, l=l, ng=1)
-    activ = bounds(device_cell, ACTIV)
-    activ_left, activ_bottom = min(box[0][0] for box in activ), min(box[0][1] for box in activ)
-    activ_right, activ_top = max(box[1][0] for box in activ), max(box[1][1] for box in activ)
-    strips = sorted(bounds(device_cell, METAL1), key=lambda box: box[0][0])
-    (gate_left, gate_bottom), (gate_right, _) = bounds(device_cell, GATPOLY)[0]
-    gate_x = 0.5 * (gate_left + gate_right)
+    (activ_left, activ_bottom, activ_right, activ_top), strip_x, gate = geometry(device_cell)
+    gate_x = 0.5 * (gate[0] + gate[2])
 
     cell = gdstk.Cell(f"unit_{device_cell.name}_{'stacked' if stacked else 'plain'}")
     cell.add(gdstk.Reference(device_cell))
 
     # Gate contact below the diffusion, Metal1 out to the gate column
-    half = max(0.15, 0.5 * (gate_right - gate_left))
     pad_y = activ_bottom + GATE_PAD_Y
-    rectangle(cell, GATPOLY, gate_left, pad_y, gate_right, gate_bottom + 0.01)
-    rectangle(cell, GATPOLY, gate_x - half, pad_y - 0.15, gate_x + half, pad_y + 0.15)
-    square(cell, CONT, gate_x, pad_y, 0.16)
+    gate_pad(cell, gate, pad_y)
     gate_column = activ_left - GATE_COLUMN
     rectangle(cell, METAL1, gate_column - 0.105, pad_y - 0.15, gate_x + 0.13, pad_y + 0.15)
     points = {"G": (gate_column, pad_y)}
 
     # Via on each source and drain strip, near the channel end
     via_y = activ_bottom + min(0.5 * (activ_top - activ_bottom), 0.2)
-    for terminal, ((strip_left, _), (strip_right, _)) in zip("SD", (strips[0], strips[-1])):
-        x = 0.5 * (strip_left + strip_right)
+    for terminal, x in zip("SD", strip_x):
         rectangle(cell, METAL1, x - 0.105, via_y - 0.22, x + 0.105, via_y + 0.22)
         points[terminal] = (x, via_y)
 
     # Via1 at every terminal, and up to Metal3 where the strap is Metal4
     for x, y in points.values():
-        square(cell, VIA1, x, y, VIA)
-        if stacked:
-            rectangle(cell, METAL2, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-            square(cell, VIA2, x, y, VIA)
-            rectangle(cell, METAL3, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-            square(cell, VIA3, x, y, VIA)
+        via_stack(cell, x, y, stacked)
     library.add(cell)
     UNITS[key] = (cell, points, (gate_column - (DEVICE_GAP - GATE_COLUMN), activ_right), activ_top - activ_bottom)
     return UNITS[key]
 
 
+def axis_unit(model, w, l, stacked):
+    """Two devices of one size centred on x = 0, one beyond the other, with every contact in mirrored
+    pairs. Terminals: the inner device's L, R and gate GL, GR, the outer device's OL, OR, OGL, OGR."""
+    key = ("axis", model, w, l, stacked)
+    if key in UNITS:
+        return UNITS[key]
+    device_cell = pcell("pmos" if model.endswith("pmos") else "nmos", w=w, l=l, ng=1)
+    (activ_left, activ_bottom, activ_right, activ_top), strip_x, gate = geometry(device_cell)
+    dx = -0.5 * (gate[0] + gate[2])
+    strip = 0.5 * (strip_x[1] - strip_x[0])
+    if abs(strip_x[0] + strip_x[1] + 2 * dx) > 0.005:
+        sys.exit(f"layout: {device_cell.name} is not symmetric about its gate")
+
+    # Columns from the centre outwards: inner strips, inner gate, outer strips, outer gate
+    gate_column = max(activ_right + dx, -(activ_left + dx)) + GATE_COLUMN
+    outer_column = gate_column + STRAP_PITCH
+    outer_gate_column = outer_column + STRAP_PITCH
+    pad_y = activ_bottom + GATE_PAD_Y
+    via_y = activ_bottom + min(0.5 * (activ_top - activ_bottom), 0.2)
+
+    # The outer device's gate pad clears the inner device's poly end
+    rise = math.ceil((gate[3] + POLY_SPACE - (pad_y - 0.15)) * 100 - 1e-6) / 100
+
+    cell = gdstk.Cell(f"axis_{device_cell.name}_{'stacked' if stacked else 'plain'}")
+    points = {}
+    for prefix, y, column in (("", 0.0, gate_column), ("O", rise, outer_gate_column)):
+        cell.add(gdstk.Reference(device_cell, (dx, y)))
+        gate_pad(cell, gate, pad_y + y, dx, y)
+        rectangle(cell, METAL1, -column - 0.105, pad_y + y - 0.15, column + 0.105, pad_y + y + 0.15)
+        points[prefix + "GL"], points[prefix + "GR"] = (-column, pad_y + y), (column, pad_y + y)
+        for side, sign in (("L", -1), ("R", 1)):
+            rectangle(cell, METAL1, sign * strip - 0.105, via_y + y - 0.22, sign * strip + 0.105, via_y + y + 0.22)
+            points[prefix + side] = (sign * strip, via_y + y)
+
+    # Jog the outer strips out past the inner gate columns
+    for side, sign in (("OL", -1), ("OR", 1)):
+        x, y = points[side]
+        rectangle(cell, METAL1, x, y - 0.105, sign * (outer_column + 0.145), y + 0.105)
+        points[side] = (sign * outer_column, y)
+    for x, y in points.values():
+        via_stack(cell, x, y, stacked)
+    library.add(cell)
+    reach = outer_gate_column + DEVICE_GAP - GATE_COLUMN
+    UNITS[key] = (cell, points, (-reach, reach), rise + activ_top - activ_bottom)
+    return UNITS[key]
+
+
+def axis_entry(stack):
+    """The row entry of an axis stack: its two devices and the net of every terminal."""
+    inner, outer = (device(side, name) for side, name in stack)
+    nets = {}
+    for prefix, entry in (("", inner), ("O", outer)):
+        if entry["model"] != inner["model"] or (entry["w"], entry["l"]) != (inner["w"], inner["l"]):
+            sys.exit(f"layout: {entry['name']} differs from {inner['name']} in its axis stack")
+        left, right = entry["nets"]["D"], entry["nets"]["S"]
+        if mirror_net(left) != right:
+            sys.exit(f"layout: {entry['name']} does not join a mirrored pair of nets")
+        if left.rpartition(".")[2] not in (first for first, _ in MIRRORED_NETS):
+            left, right = right, left
+        nets.update({prefix + "L": left, prefix + "R": right,
+                     prefix + "GL": entry["nets"]["G"], prefix + "GR": entry["nets"]["G"]})
+    return {"name": f"{inner['name']} {outer['name']}", "model": inner["model"], "w": inner["w"],
+            "l": inner["l"], "nets": nets, "axis": True, "devices": [inner["name"], outer["name"]]}
+
+
+def tap_unit(stacked):
+    """A substrate tap with one terminal (T) in its middle, in a unit's frame."""
+    key = ("tap", stacked)
+    if key in UNITS:
+        return UNITS[key]
+    tap = pcell("ptap1", w=TAP_SIZE, l=TAP_SIZE)
+    cell = gdstk.Cell(f"unit_{tap.name}_{'stacked' if stacked else 'plain'}")
+    cell.add(gdstk.Reference(tap))
+    points = {"T": (0.5 * TAP_SIZE, 0.5 * TAP_SIZE)}
+    via_stack(cell, *points["T"], stacked)
+    library.add(cell)
+    UNITS[key] = (cell, points, (-DEVICE_GAP, TAP_SIZE), TAP_SIZE)
+    return UNITS[key]
+
+
+def tap_entry():
+    return {"name": "tap", "model": "ptap1", "nets": {"T": "VSS"}, "island": True}
+
+
+def unit_of(entry, stacked):
+    if entry["model"] == "ptap1":
+        return tap_unit(stacked)
+    maker = axis_unit if entry.get("axis") else unit
+    return maker(entry["model"], entry["w"], entry["l"], stacked)
+
+
 # Rows
 
-def row_sequence(left, right):
-    """Left-half devices then the mirrored right half, each as (device, mirrored)."""
-    return [(entry, False) for entry in left] + [(entry, True) for entry in reversed(right)]
+def row_sequence(left, right, centre=None):
+    """Left-half devices, an axis stack if any, then the mirrored right half, each as (device, mirrored)."""
+    return ([(entry, False) for entry in left] + ([(centre, False)] if centre else [])
+            + [(entry, True) for entry in reversed(right)])
 
 
 def place_row(sequence, flip, stacked, start=None):
     """Placements and terminals of a row at y = 0, centred on x = 0 or from start."""
-    units = [unit(entry["model"], entry["w"], entry["l"], stacked) for entry, _ in sequence]
+    units = [unit_of(entry, stacked) for entry, _ in sequence]
     pads = [ISOLATION_GAP if entry["name"].split(".")[-1].startswith(TILT_SWITCHES) else 0.0
             for entry, _ in sequence]
     widths = [high - low + 2 * pad for (_, _, (low, high), _), pad in zip(units, pads)]
     mirrored_from = next((k for k, (_, mirrored) in enumerate(sequence) if mirrored), len(sequence))
-    total = sum(widths) + (CENTRE_GAP if 0 < mirrored_from < len(sequence) else 0)
+    if any(entry.get("axis") for entry, _ in sequence):
+        mirrored_from = len(sequence)
+    islands = [bool(entry.get("island")) for entry, _ in sequence]
+    if islands and (islands[0] or islands[-1]):
+        sys.exit("layout: an NWell notch must not reach the end of a row")
+    changes = [k for k in range(1, len(sequence)) if islands[k] != islands[k - 1]]
+    total = sum(widths) + (CENTRE_GAP if 0 < mirrored_from < len(sequence) else 0) + WELL_GAP * len(changes)
     left = -0.5 * total if start is None else start
     x = left
-    references, columns = [], []
+    references, columns, well_edges, runs = [], [], [], [[left, None]]
     for k, ((entry, mirrored), (cell, points, (low, high), _)) in enumerate(zip(sequence, units)):
         if k == mirrored_from and k > 0:
             x += CENTRE_GAP
+        if k in changes:
+            well_edges.append(x + 0.5 * WELL_GAP)
+            runs[-1][1] = x
+            x += WELL_GAP
+            runs.append([x, None])
         # x_reflection flips y; a half turn more flips x instead
         if mirrored:
             origin, rotation, reflect = x + pads[k] + high, math.pi, not flip
@@ -225,8 +378,11 @@ def place_row(sequence, flip, stacked, start=None):
         for terminal, (px, py) in points.items():
             columns.append((entry["nets"][terminal], origin + (-px if mirrored else px), -py if flip else py))
         x += widths[k]
+    runs[-1][1] = x
     return {"references": references, "columns": columns, "extent": (left, x),
-            "height": max(height for *_, height in units)}
+            "height": max(height for *_, height in units),
+            "island_height": max((height for (*_, height), island in zip(units, islands) if island), default=0.0),
+            "notches": list(zip(well_edges[0::2], well_edges[1::2])), "wells": runs[0::2]}
 
 
 def draw_row(row, y):
@@ -238,7 +394,8 @@ def draw_row(row, y):
 # Channel router
 
 def assign_tracks(columns):
-    """Metal3 tracks for the nets, by left edge; mirrored net pairs share one track."""
+    """Metal3 tracks for the nets, by left edge; mirrored net pairs share one track. The
+    equalizer's nets go on tracks of their own above the others."""
     spans, places = {}, {}
     for net, x in columns:
         low, high = spans.get(net, (x, x))
@@ -249,34 +406,68 @@ def assign_tracks(columns):
     for net in sorted(spans, key=lambda name: spans[name][0]):
         if net in seen:
             continue
-        # A pair shares a track only where its halves do not overlap (the tilt nets cross over)
+        # A pair shares a track only where its halves keep the Metal3 space (the tilt nets cross
+        # over, and the input nodes come within 0.6 um of each other at the axis stacks)
         partner = mirror_net(net)
         group = [net]
-        if partner in spans and partner not in seen and spans[net][1] + 1.0 < spans[partner][0]:
+        if (partner in spans and partner not in seen
+                and interval(*spans[net])[1] + METAL3_SPACE <= interval(*spans[partner])[0] + 1e-6):
             group.append(partner)
         seen.update(group)
         groups.append(group)
     # A net that is neither one of a pair nor mirror-symmetric itself gets a track as long right
     # of the centre line as left of it, so that both halves of a pair beside it see the same
     # neighbour
-    tracks, used = {}, []
-    for group in groups:
-        intervals = [(spans[net][0] - 0.15, max(spans[net][1] + 0.15, spans[net][0] + 0.6)) for net in group]
+    def widened(group):
+        intervals = [interval(*spans[net]) for net in group]
         if len(group) == 1 and group[0] not in symmetric:
             reach = max(abs(value) for value in intervals[0])
             intervals = [(-reach, reach)]
+        return intervals
+
+    def stage(group):
+        names = {net.rpartition(".")[2] for net in group if net.rpartition(".")[0]}
+        return next((k for k, members in enumerate(EQUALIZER_STAGES) if names & set(members)), None)
+
+    regular = [group for group in groups if stage(group) is None]
+    tracks, used = {}, []
+    for group in regular:
+        intervals = widened(group)
         index = next(k for k in range(len(used) + 3) if fits(used, k, intervals, group))
         while index >= len(used):
             used.append([])
         used[index].extend((low, high, net) for net, (low, high) in zip(group, intervals))
-        for net, (low, high) in zip(group, intervals):
+
+    # Pack each equalizer stage on tracks of its own from the top row down, then put them all
+    # above the rest, skipping tracks where an input track lies too close
+    zone = []
+    for number in range(len(EQUALIZER_STAGES)):
+        levels = []
+        for group in sorted((group for group in groups if stage(group) == number), key=lambda group: spans[group[0]][0]):
+            intervals = widened(group)
+            level = next(k for k in range(len(levels) + 1) if fits(levels, k, intervals, group))
+            if level == len(levels):
+                levels.append([])
+            levels[level].extend((low, high, net) for net, (low, high) in zip(group, intervals))
+        zone += ([[]] if zone and levels else []) + levels
+    skip = next(gap for gap in range(3) if all(fits(used, len(used) + gap + len(zone) - 1 - level, [(low, high)], [net])
+                                               for level, track in enumerate(zone) for low, high, net in track))
+    used += [[] for _ in range(skip)] + zone[::-1]
+
+    for index, track in enumerate(used):
+        for low, high, net in track:
             tracks[net] = (index, low, high)
     return tracks, len(used)
 
 
+def interval(low, high):
+    """The Metal3 extent of a track over terminals from low to high."""
+    return low - 0.15, max(high + 0.15, low + 0.6)
+
+
 def fits(used, index, intervals, group):
     """Whether the intervals fit on a track, two tracks clear of what an input node must not see."""
-    if index < len(used) and any(high + 0.21 > a and low < b + 0.21 for low, high in intervals
+    if index < len(used) and any(high + METAL3_SPACE > a and low < b + METAL3_SPACE for low, high in intervals
                                  for a, b, _ in used[index]):
         return False
     for k in range(max(index - 2, 0), min(index + 3, len(used))):
@@ -303,10 +494,10 @@ def owner(net):
 def disturbs(net, other):
     """Whether other must stay away from the input node net. A tilt drain holds the level of the
     last read, and the other bit's nets swing with its decision, so either would make the
-    threshold depend on the history."""
+    threshold depend on the history. The equalizer's nets step during every read."""
     if not is_input(net):
         return False
-    if other.rpartition(".")[2] in ("TD1", "TD2"):
+    if other.rpartition(".")[2] in SWITCHING_NETS:
         return True
     return owner(other) not in (None, owner(net))
 
@@ -316,6 +507,8 @@ def mirror_net(net):
     for first, second in MIRRORED_NETS:
         if prefix and name in (first, second):
             return f"{prefix}.{second if name == first else first}"
+    if prefix in ("xcella", "xcellb") and name in EQUALIZER_NETS:
+        return f"{'xcellb' if prefix == 'xcella' else 'xcella'}.{name}"
     pairs = {"OA1": "OA2", "OB1": "OB2", "COLNA": "COLPA", "COLNB": "COLPB"}
     pairs.update({value: key for key, value in pairs.items()})
     return pairs.get(net)
@@ -341,6 +534,29 @@ def tap_strip(kind, x0, x1, y, rail, ends, stacked):
     return points
 
 
+def check_placement(rows):
+    """Stop unless every device of the tile is placed exactly once, among devices of its own type."""
+    placed = []
+    for sequence, model in rows:
+        for entry, _ in sequence:
+            if entry["name"] == "tap":
+                continue
+            expected = "sg13_lv_nmos" if entry.get("island") else model
+            if entry["model"] != expected:
+                sys.exit(f"layout: {entry['name']} is {entry['model']}, placed among {expected}")
+            if entry["name"] != "dummy":
+                placed += entry.get("devices", [entry["name"]])
+    expected = [f"{instance}.{name}" for instance, (subcircuit, _) in INSTANCES.items()
+                for name in (RESTORE_DEVICES if subcircuit == "desfuse_restore" else CELL_DEVICES)]
+    missing = sorted(set(expected) - set(placed))
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    unknown = sorted(set(placed) - set(expected))
+    for problem, names in (("not placed", missing), ("placed twice", twice), ("not in the netlist", unknown)):
+        if names:
+            sys.exit(f"layout: {problem}: {' '.join(names)}")
+    return len(placed)
+
+
 def main():
     global library, top_cell
     PCELL_DIR.mkdir(parents=True, exist_ok=True)
@@ -358,24 +574,32 @@ def main():
         return left, right
 
     bottom_left, bottom_right = halves(BOTTOM_PAIRS)
-    bottom = row_sequence([dummy("sg13_lv_nmos", "VSS")] + bottom_left, [dummy("sg13_lv_nmos", "VSS")] + bottom_right)
+    def equalizer(side):
+        island = [dict(tap_entry() if name == "tap" else device(side, name), island=True) for name in EQUALIZER_NMOS]
+        return island + [device(side, name) for name in EQUALIZER_PMOS]
+
+    bottom_left = [dummy("sg13_lv_nmos", "VSS")] + [device("A", name) for name in BOTTOM_COMMON] + bottom_left
+    bottom_right = [dummy("sg13_lv_nmos", "VSS")] + [device("B", name) for name in BOTTOM_COMMON] + bottom_right
+    bottom = row_sequence(bottom_left, bottom_right, axis_entry(AXIS_BOTTOM))
     pmos_left, pmos_right = halves(TOP_PMOS_PAIRS)
     pmos_left = ([dummy("sg13_lv_pmos", "VDDA")] + [device("A", name) for name in TOP_PMOS_COMMON] + pmos_left
-                 + [device("A", MIRROR_PAIR[0]), device("B", MIRROR_PAIR[0])])
+                 + [device("A", MIRROR_PAIR[0]), device("B", MIRROR_PAIR[0])] + equalizer("A"))
     pmos_right = ([dummy("sg13_lv_pmos", "VDDA")] + [device("B", name) for name in TOP_PMOS_COMMON] + pmos_right
-                  + [device("A", MIRROR_PAIR[1]), device("B", MIRROR_PAIR[1])])
-    top_pmos = row_sequence(pmos_left, pmos_right)
+                  + [device("A", MIRROR_PAIR[1]), device("B", MIRROR_PAIR[1])] + equalizer("B"))
+    top_pmos = row_sequence(pmos_left, pmos_right, axis_entry(AXIS_PMOS))
+    nmos_a = [(device("A", name), False) for name in TOP_NMOS]
+    nmos_b = [(device("B", name), True) for name in reversed(TOP_NMOS)]
+    count = check_placement([(bottom + nmos_a + nmos_b, "sg13_lv_nmos"), (top_pmos, "sg13_lv_pmos")])
 
     # Place the rows along x; the bottom row is flipped so that its gates face the channel
     bottom_row = place_row(bottom, True, True)
     pmos_row = place_row(top_pmos, False, False)
-    nmos_a = [(device("A", name), False) for name in TOP_NMOS]
-    nmos_b = [(device("B", name), True) for name in reversed(TOP_NMOS)]
     width_a = sum(high - low for _, _, (low, high), _ in
                   (unit(e["model"], e["w"], e["l"], False) for e, _ in nmos_a))
     nmos_left = place_row(nmos_a, False, False, start=pmos_row["extent"][0] - SEGMENT_GAP - width_a)
     nmos_right = place_row(nmos_b, False, False, start=pmos_row["extent"][1] + SEGMENT_GAP)
-    log(f"{len(bottom)} devices in the bottom row, {len(top_pmos) + 2 * len(TOP_NMOS)} in the top row")
+    log(f"{count} devices placed, {len(bottom)} places in the bottom row and "
+        f"{len(top_pmos) + 2 * len(TOP_NMOS)} in the top row")
 
     # Tap strap columns: NWell taps in the gaps beside the PMOS segment, substrate taps at the ends
     pmos_low, pmos_high = pmos_row["extent"][0] - 1.8, pmos_row["extent"][1] + 1.8
@@ -402,9 +626,17 @@ def main():
     bottom_tap_y = -bottom_row["height"] - 1.6
     bottom_points += tap_strip("ptap1", bottom_low, bottom_high, bottom_tap_y, "VSS",
                                (bottom_low + 0.6, bottom_high - 0.6), True)
-    # One pSD over the PMOS segment, as the devices' own are closer than pSD.b
-    rectangle(top_cell, PSD, pmos_row["extent"][0], y_top - 0.31, pmos_row["extent"][1], y_top + pmos_row["height"] + 0.31)
-    rectangle(top_cell, NWELL, pmos_low - 0.4, y_top - 0.35, pmos_high + 0.4, tap_y + 1.4)
+    # One pSD over each run of PMOS, as the devices' own are closer than pSD.b
+    for low, high in pmos_row["wells"]:
+        rectangle(top_cell, PSD, low, y_top - 0.31, high, y_top + pmos_row["height"] + 0.31)
+
+    # One NWell over the segment and its tap strip, with a notch from below for each run of NMOS
+    well = gdstk.rectangle((pmos_low - 0.4, y_top - 0.35), (pmos_high + 0.4, tap_y + 1.4))
+    notches = [gdstk.rectangle((low, y_top - 1.0), (high, y_top + pmos_row["island_height"] + 0.6))
+               for low, high in pmos_row["notches"]]
+    for polygon in gdstk.boolean(well, notches, "not") if notches else [well]:
+        polygon.layer, polygon.datatype = NWELL
+        top_cell.add(polygon)
 
     # Straps down from the top row in Metal2, up from the bottom row in Metal4, tracks in Metal3
     def track_y(net):
