@@ -627,6 +627,55 @@ Fix
    Not done yet. signoff/desfuse.toml keeps the schematic tile, and the extracted tile is judged
    only in signoff/desfuse_tile.toml.
 
+Equalizer held closed through the offset sample
+-----------------------------------------------
+
+What failed
+   The first tile drawn for the cell with the input equalizer passed the offset row at 0.0003 at
+   tt and slow while its transmission gates were still closed at the sample. Every equalizer
+   device sat at the outer end of a segment, and in the extraction DLY carried 77 fF of wiring and
+   EQS, EQ and EQB 73 to 81 fF each. At tt DLY crossed 0.6 V 38.5 ns after ON, and EQ had not
+   fallen 50 ns after ON (``signoff sim signoff/desfuse_tile.toml offset`` at tt and slow on the
+   script before commit 826662d, and a scratch copy of the bench's deck at zero tilt).
+
+Cause
+   Each of these nets serves one cell's shared devices, so the router gave it a track across the
+   whole tile, and the release time is set by DLY's capacitance (xeqc, about 10 fF, discharged by
+   0.5 uA from xeqs). With IN1 and IN2 shorted at the sample, the bench balances at its resolution
+   whatever the layout, because it does not check that the equalizer has opened.
+
+Fix
+   The equalizer of each cell sits beside the PMOS stack of transmission gates, its NMOS in a
+   notch of the NWell with a substrate tap of its own, and its nets get tracks above all others.
+   DLY fell to 3.9 fF and EQB to 12.1 fF. A first version put DLY's track next to EQB's, which gave
+   DLY 1.6 fF to its own inverter's output, and a free track between them brought the release at
+   slow from 33.2 to 30.2 ns. The committed layout releases 30.8 ns after ON at tt and 32.8 ns at
+   slow (next entry).
+
+Equalizer released later than on the schematic
+----------------------------------------------
+
+What failed
+   On the extracted tile of commit 826662d the equalizer releases (EQ at half supply) 30.8 ns
+   after ON at tt and 32.8 ns at slow, against 16.5 ns and 15.6 ns for spice/desfuse_tile.spice.
+   Both figures are from scratch copies of the offset bench's deck, second read at zero tilt. The
+   offset bench samples 45 ns after ON, so the inputs integrate for about 13 ns after the release
+   instead of about 29 ns.
+
+Cause
+   Wiring on the equalizer's nets. Removing the coupling capacitors of DLY from the extracted
+   netlist brings the release at slow to 24.9 ns, those of EQB to 26.7 ns, and those of DLY, EQS,
+   EQB and EQ together to 21.4 ns. The rest comes from the bias fixture of the bench, which holds
+   VBN by a bare diode. The tail units kick VBN at turn-on, and xeqs, on VBN too, slows down. The
+   move of the tail units to the bottom row took 88 fF of wiring off VBN, and the release at tt
+   moved from 27.5 to 30.8 ns. With 1 pF added on VBN the schematic tile releases at 20.8 ns at tt
+   and the extracted tile at 32.5 ns.
+
+Fix
+   Not mended yet. A few fF on DLY are hard to avoid beside a 10 fF timing capacitor, so the
+   delay stage (xeqc or xeqs) needs sizing for the drawn wiring, after which ``make layout`` redraws
+   the tile. The offset bench should also check that EQ has fallen before its sample.
+
 Tilted reads undecided beyond the band with mismatch
 ----------------------------------------------------
 
