@@ -446,6 +446,13 @@ Fix
    a rate near 4%. The row is still missed, with 4.5% as its best figure, and the three attempts
    stand as recorded here.
 
+   On the cell with the input equalizer (commit f672a5d) the fresh-clone CI gave 4.0% at fast
+   (6, 4, 2 and 4%) and 2.0% at tt (2, 4, 0 and 2%). The equalizer does not move a DC threshold;
+   its ten devices a cell change the device list and so redraw the fixed mismatch samples, which
+   is what moved the figure. The row meets its limit on these samples, but with a population
+   estimate of 2.0% and about 1.4% of spread over four samples, another redraw can move it past
+   5% again.
+
 Common-node loop margin thin after the short M1
 -----------------------------------------------
 
@@ -627,6 +634,57 @@ Fix
    Not done yet. signoff/desfuse.toml keeps the schematic tile, and the extracted tile is judged
    only in signoff/desfuse_tile.toml.
 
+Tilted reads undecided beyond the band with mismatch
+----------------------------------------------------
+
+What failed
+   The fresh-clone CI of commit e94f426 (M1 of 0.3 um by 0.3 um, source-only tilt path, 1.3 um
+   input compensation) gave kept_wrong 1 at slow sample 1 and 2 at fast sample 1, and 0 in the
+   other four row runs. Cell 5 at slow left its minus read undecided 30.6 nA beyond its DC
+   threshold, and cells 1 and 4 at fast read 1 in plus reads that sat 51.5 and 61.0 nA on the 0
+   side of it, so bits that the DC thresholds keep were masked.
+
+Cause
+   The read of a cell with mismatch does not start from a balanced state. A rerun of the read
+   transient of fast sample 1 with the internal nodes saved (the run deck of that CI run, commit
+   df45bfd) showed cell 1's input nodes 84 mV apart on the 1 side 20 ns into its plus read,
+   coming back at 3 mV/ns and crossing only at 48 ns. Two things build that difference. The
+   booster outputs G1 and G2 were reset to VDDA, so each regulated cascode stays fully on until
+   its booster pulls G down, and the two boosters, driven by the rising drain voltage in weak
+   inversion, release their inputs 2 to 3 ns apart. And while the input nodes charge from VSS the
+   mirror currents and any injected or tilt current act at once, whereas the neuron devices draw
+   their share only after the regulation has started, so the start-up leaves a difference that
+   grows with the mirror-side part of a cell's offset and that the DC threshold never sees. The
+   input nodes have no DC path that would remove it, so a read must integrate it away.
+
+   A scratch deck of 16 cells with mismatch (seed 1), the bias block and the converter, nulled
+   at DC and then read at the DC threshold plus 10 to 45 nA, read wrong at 45 nA in 4 of 16 cells
+   at fast and 3 at slow. With the booster outputs reset to VSS it still read wrong at 45 nA at
+   slow, and with the read held for 200 ns every cell decided correctly at 15 nA, so the
+   difference is one of time. An ideal switch across the input nodes for the first 8 ns removed
+   every wrong read at slow, and so did the transistor equalizer below (no wrong read at 10 to
+   30 nA at slow and fast; one cell undecided up to 40 nA, whose follower pair splits 55 to 45 at
+   balanced inputs).
+
+Fix
+   The booster outputs are reset to VSS, so no regulated cascode conducts before its booster
+   has started, and a transmission gate shorts IN1 to IN2 while the cell is off and for about
+   13 ns after ON at slow (10 ns at fast). Its release is timed in each cell by one tail unit
+   (0.5 uA from the reference) discharging about 10 fF, and two inverters give it sharp gates.
+   The equalizer costs integration time: the isolated dead zone went from 8 nA to 15 nA at slow
+   and 20 nA at tt and fast (deadzone bench, commit 37363be), still under 0.5 I_lsb, and the
+   phase margin at tt rose to 51.0 deg from the gate's capacitance (loop bench). The row bench
+   then gave kept_wrong 0 in both mismatch samples at tt, slow and fast, and the injected
+   mismatch-off runs, now with I_dz = 20 nA, kept no bit and decided all eight zero reads
+   (signoff sim of the row bench with two samples, commit 89311c4 at tt and slow, e5352e9 at
+   fast). With minimum-size devices charging the delay node when a row turns off, the header
+   drop at fast rose to 26.9 and 27.8 mV in the two samples, so that precharge device is now
+   1 um long; the mismatch-off run at fast then gave 21.3 mV, against 23.1 mV before the
+   equalizer (commit 0221148). With the first inverter back at minimum size, which drives the
+   12 fF of EQB wiring in the drawn tile, the row at fast gave kept_wrong 0 in both samples and a
+   header drop of 20.8 and 21.8 mV (commit f1bc22a). This is the second attempt on the function
+   row, and the first that meets it.
+
 Equalizer held closed through the offset sample
 -----------------------------------------------
 
@@ -675,54 +733,8 @@ Fix
    Not mended yet. A few fF on DLY are hard to avoid beside a 10 fF timing capacitor, so the
    delay stage (xeqc or xeqs) needs sizing for the drawn wiring, after which ``make layout`` redraws
    the tile. The offset bench should also check that EQ has fallen before its sample.
-
-Tilted reads undecided beyond the band with mismatch
-----------------------------------------------------
-
-What failed
-   The fresh-clone CI of commit e94f426 (M1 of 0.3 um by 0.3 um, source-only tilt path, 1.3 um
-   input compensation) gave kept_wrong 1 at slow sample 1 and 2 at fast sample 1, and 0 in the
-   other four row runs. Cell 5 at slow left its minus read undecided 30.6 nA beyond its DC
-   threshold, and cells 1 and 4 at fast read 1 in plus reads that sat 51.5 and 61.0 nA on the 0
-   side of it, so bits that the DC thresholds keep were masked.
-
-Cause
-   The read of a cell with mismatch does not start from a balanced state. A rerun of the read
-   transient of fast sample 1 with the internal nodes saved (the run deck of that CI run, commit
-   df45bfd) showed cell 1's input nodes 84 mV apart on the 1 side 20 ns into its plus read,
-   coming back at 3 mV/ns and crossing only at 48 ns. Two things build that difference. The
-   booster outputs G1 and G2 were reset to VDDA, so each regulated cascode stays fully on until
-   its booster pulls G down, and the two boosters, driven by the rising drain voltage in weak
-   inversion, release their inputs 2 to 3 ns apart. And while the input nodes charge from VSS the
-   mirror currents and any injected or tilt current act at once, whereas the neuron devices draw
-   their share only after the regulation has started, so the start-up leaves a difference that
-   grows with the mirror-side part of a cell's offset and that the DC threshold never sees. The
-   input nodes have no DC path that would remove it, so a read must integrate it away.
-
-   A scratch deck of 16 cells with mismatch (seed 1), the bias block and the converter, nulled
-   at DC and then read at the DC threshold plus 10 to 45 nA, read wrong at 45 nA in 4 of 16 cells
-   at fast and 3 at slow. With the booster outputs reset to VSS it still read wrong at 45 nA at
-   slow, and with the read held for 200 ns every cell decided correctly at 15 nA, so the
-   difference is one of time. An ideal switch across the input nodes for the first 8 ns removed
-   every wrong read at slow, and so did the transistor equalizer below (no wrong read at 10 to
-   30 nA at slow and fast; one cell undecided up to 40 nA, whose follower pair splits 55 to 45 at
-   balanced inputs).
-
-Fix
-   The booster outputs are reset to VSS, so no regulated cascode conducts before its booster
-   has started, and a transmission gate shorts IN1 to IN2 while the cell is off and for about
-   13 ns after ON at slow (10 ns at fast). Its release is timed in each cell by one tail unit
-   (0.5 uA from the reference) discharging about 10 fF, and two inverters give it sharp gates.
-   The equalizer costs integration time: the isolated dead zone went from 8 nA to 15 nA at slow
-   and 20 nA at tt and fast (deadzone bench, commit 37363be), still under 0.5 I_lsb, and the
-   phase margin at tt rose to 51.0 deg from the gate's capacitance (loop bench). The row bench
-   then gave kept_wrong 0 in both mismatch samples at tt, slow and fast, and the injected
-   mismatch-off runs, now with I_dz = 20 nA, kept no bit and decided all eight zero reads
-   (signoff sim of the row bench with two samples, commit 89311c4 at tt and slow, e5352e9 at
-   fast). With minimum-size devices charging the delay node when a row turns off, the header
-   drop at fast rose to 26.9 and 27.8 mV in the two samples, so that precharge device is now
-   1 um long; the mismatch-off run at fast then gave 21.3 mV, against 23.1 mV before the
-   equalizer (commit 0221148). This is the second attempt on the function row.
+   The long first inverter that drove EQB in that layout is minimum size again (commit f1bc22a),
+   and the release on the extraction has not been measured since.
 
 Header, bias and tilt converter
 -------------------------------

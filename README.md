@@ -10,7 +10,8 @@ Each cell is a Sekerkiran regulated-cascode two-neuron winner-take-all fed by a 
 PMOS mirror pair (A Low Bit Instability CMOS PUF Based on Current Mirrors and WTA Cells, Sections 2
 and 3). Mirror and input-device mismatch picks the winner. The cell's common node is level-shifted
 so that the neuron stack fits a 1.08 V supply, and every bias derives from a 2 uA reference that the
-host sources while EN is high.
+host sources while EN is high. The two input nodes of a cell are shorted while it is off and for
+the first 10 to 13 ns of a read, so every read starts balanced and follows its cell's DC threshold.
 
 ```
  VDD ─┬──────────────────────────────────────────────────────────────────────┐
