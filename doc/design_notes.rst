@@ -680,10 +680,13 @@ Fix
    fast). With minimum-size devices charging the delay node when a row turns off, the header
    drop at fast rose to 26.9 and 27.8 mV in the two samples, so that precharge device is now
    1 um long; the mismatch-off run at fast then gave 21.3 mV, against 23.1 mV before the
-   equalizer (commit 0221148). With the first inverter back at minimum size, which drives the
-   12 fF of EQB wiring in the drawn tile, the row at fast gave kept_wrong 0 in both samples and a
-   header drop of 20.8 and 21.8 mV (commit f1bc22a). This is the second attempt on the function
-   row, and the first that meets it.
+   equalizer (commit 0221148). With the first inverter at minimum size, to drive the 12 fF of
+   EQB wiring in the drawn tile, the row at fast gave kept_wrong 0 in both samples and a header
+   drop of 20.8 and 21.8 mV (commit f1bc22a), but in the fresh-clone CI of commit f672a5d the
+   read transient of slow sample 2 stopped with a time step too small at 738.8 ns, 12.8 ns into a
+   read, where that inverter switches on the slow DLY edge. The first inverter is 1 um long again
+   (commit 0e6c188). This is the second attempt on the function row; every row run with
+   mismatch that finished on the equalized cell gave kept_wrong 0.
 
 Equalizer held closed through the offset sample
 -----------------------------------------------
@@ -733,8 +736,8 @@ Fix
    Not mended yet. A few fF on DLY are hard to avoid beside a 10 fF timing capacitor, so the
    delay stage (xeqc or xeqs) needs sizing for the drawn wiring, after which ``make layout`` redraws
    the tile. The offset bench should also check that EQ has fallen before its sample.
-   The long first inverter that drove EQB in that layout is minimum size again (commit f1bc22a),
-   and the release on the extraction has not been measured since.
+   A minimum-size first inverter (commit f1bc22a) stalled a slow read transient (entry above), so
+   EQB is still driven by the long one and the late release on the extraction stands.
 
 Header, bias and tilt converter
 -------------------------------
