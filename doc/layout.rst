@@ -191,6 +191,11 @@ Status
      - scratch copies of the offset bench's deck at zero tilt on the extraction of commit 826662d
        and on spice/desfuse_tile.spice
 
+With the 1 um long delay-node precharge and a minimum-size first inverter (commit f1bc22a), ``make
+tile`` gave SIGNOFF PASS with an area of 6437 um2, an offset of 0.0063 sigma at its worst corner
+and the planted fault caught at 0.511. The present cell has both of those devices 1 um long, and
+its tile has run only in the CI run of commit 0e6c188.
+
 The offset depends on the prior read (2.2 nA after a plus read and 6.3 nA after a minus read at
 tt, -2.4 and 12.0 nA at slow, 0.5 and 4.8 nA at fast). The first tile, before the equalizer,
 balanced within 0.1 nA after either read. The inputs now integrate for only about 13 ns between

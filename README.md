@@ -37,36 +37,38 @@ extraction.
 
 The runs behind the figures:
 
-- C: `bash .ci/run` in a fresh clone of commit e94f426 with an empty HOME (2280 s on 8 cores). Its
-  main sign-off run ended `SIGNOFF FAIL` on the function row (not then in the pending list), so
-  make stopped before the tile's configuration.
-- T: `signoff run signoff/desfuse_tile.toml -j 3` on the circuits and layout of commit e94f426,
-  with the offset bench's threshold range still at 1.5 uA: DRC, LVS and extraction passed, and the
-  offset row gave 0.0007 at tt and 0.0003 at fast. Its slow run stopped at a draw beyond that
-  range (1.61 uA), and `signoff sim signoff/desfuse_tile.toml offset --corner slow` on commit
-  e94f426 (range 3 uA) gave 0.0002. The planted routing fault, run by hand as the same bench at
-  tt on a patched copy, gave 0.387.
+- D: `bash .ci/run` in a fresh clone of commit f672a5d with an empty HOME, stopped by hand after
+  53 minutes, inside the main sign-off run. It showed that the unstable row now met its limit, so
+  the pending row that listed it would have failed the run. Its circuits differ from the present
+  ones only in the equalizer's first inverter, whose minimum size there stalled the read
+  transient of slow sample 2 (design notes); the slow figures below are from sample 1 alone.
+- R: `signoff sim` of the row bench with two mismatch samples on the equalized cell (commit
+  89311c4 at tt and slow, f1bc22a at fast).
+- T2: `make tile` (`signoff run signoff/desfuse_tile.toml`) on commit f1bc22a, `SIGNOFF PASS`.
+- C: `bash .ci/run` in a fresh clone of commit e94f426, on the cell before the equalizer.
+- E: `bash .ci/run` in a fresh clone of commit 0e6c188, the present circuits, started at the
+  end of this work; its figures are not in this table.
 
 | Row | Limit | Worst | Margin | Corner | Run | Status |
 |---|---|---|---|---|---|---|
-| Masked row 0: kept bits that differ from the DC prediction of their cells, typical | at most 0 | 0 | 0 | tt, both samples | C | met on the schematic |
-| Masked row 0: kept bits that differ from the DC prediction of their cells | at most 0 | 2 | -2 | fast sample 1 (slow sample 1 gave 1) | C | missed on the schematic (signoff/pending) |
-| Enable to masked row valid | at most 1000 ns | 765.6 ns | 234 ns | fast sample 2 | C | met on the schematic |
-| Start-up energy per key bit, enable to row 0 valid | at most 25 pJ | 11.52 pJ | 13.5 pJ | tt sample 2 | C | met on the schematic |
-| Standby current, enable low, IREF on | at most 500 nA | 42.7 nA | 457 nA | fast | C | met on the schematic |
-| Systematic offset over the threshold sigma | at most 0.1 | 0.0003 | 0.0997 | every corner | C | met on the schematic (sigma 328, 359 and 283 nA at tt, slow and fast) |
-| Header drop in the decision window of each read | at most 30 mV | 22.7 mV | 7.3 mV | fast sample 2 | C | met on the schematic |
-| Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 6.5% | -1.5% | fast | C | missed on the schematic after three attempts (tt 4.0%, slow 2.0%) |
-| Phase margin of every feedback loop | at least 45 deg | 49.14 deg | 4.14 deg | tt | C | met on the schematic |
-| Headroom of the header, mirror and neuron stack | at least 100 mV | 326.2 mV | 226 mV | slow | C | met on the schematic |
-| Mismatch off, +J and -J injected: bits kept at TMAG 1 and 7, both tilt orders | at most 0 | 0 | 0 | tt, slow, fast | C | met on the schematic |
-| Mismatch off, +J and -J injected: zero reads that decide, both tilt orders | at least 8 | 8 | 0 | tt, slow, fast | C | met on the schematic |
-| Tile: DRC, LVS, extraction | clean | clean, 182 devices, 5829 um2 | | | T | passed |
-| Tile: systematic offset over sigma, extracted tile alone | at most 0.1 | 0.0007 | 0.0993 | tt | T | met on the extraction (sigma 409, 452 and 340 nA at tt, slow and fast) |
+| Masked row 0: kept bits that differ from the DC prediction of their cells, typical | at most 0 | 0 | 0 | tt, both samples | D | met on the schematic |
+| Masked row 0: kept bits that differ from the DC prediction of their cells | at most 0 | 0 | 0 | every corner, both samples | R (D: 0 in the five samples that finished) | met on the schematic |
+| Enable to masked row valid | at most 1000 ns | 765.4 ns | 234.6 ns | tt sample 2 | D | met on the schematic |
+| Start-up energy per key bit, enable to row 0 valid | at most 25 pJ | 11.55 pJ | 13.45 pJ | tt sample 2 | D | met on the schematic (17.06 pJ at fast) |
+| Standby current, enable low, IREF on | at most 500 nA | 42.7 nA | 457 nA | fast | C | met on the schematic before the equalizer; not remeasured |
+| Systematic offset over the threshold sigma | at most 0.1 | 0.0003 | 0.0997 | tt and fast | D | met on the schematic (sigma 363, 397 and 312 nA at tt, slow and fast) |
+| Header drop in the decision window of each read | at most 30 mV | 21.8 mV | 8.2 mV | fast sample 2 | D | met on the schematic |
+| Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 4.0% | 1.0% | fast | D | met on the schematic (tt 2.0%; slow 4 and 2% in the two samples that finished) |
+| Phase margin of every feedback loop | at least 45 deg | 51.02 deg | 6.02 deg | tt | D | met on the schematic cell; the drawn wiring is not in the loop bench (signoff/pending) |
+| Headroom of the header, mirror and neuron stack | at least 100 mV | 326.1 mV | 226 mV | slow | D | met on the schematic |
+| Mismatch off, +J and -J injected (I_dz 20 nA): bits kept at TMAG 1 and 7 | at most 0 | 0 | 0 | tt, slow, fast, plus first | R | met on the schematic |
+| Mismatch off, +J and -J injected: zero reads that decide | at least 8 | 8 | 0 | tt, slow, fast, plus first | R | met on the schematic |
+| Tile: DRC, LVS, extraction | clean | clean, 6437 um2 | | | T2 | passed |
+| Tile: systematic offset over sigma, extracted tile alone | at most 0.1 | 0.0063 | 0.0937 | worst corner | T2 | met on the extraction; planted routing fault caught at 0.511 |
 | Model, sequencer-around-model and OpenROAD rows, stretch rows | | | | | | not measured: not built yet |
 
-The row bench also prints the largest VBPC excursion of the first read: 9.4 to 10.9 mV over the
-samples of run C.
+The row bench also prints the largest VBPC excursion of the first read: 9.5 to 21.3 mV over the
+mismatch samples of run D, the largest in fast sample 2.
 
 ## Quick start
 
