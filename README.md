@@ -47,17 +47,18 @@ The runs behind the figures:
 - T2: `make tile` (`signoff run signoff/desfuse_tile.toml`) on commit f1bc22a, `SIGNOFF PASS`.
 - C: `bash .ci/run` in a fresh clone of commit e94f426, on the cell before the equalizer.
 - E: `bash .ci/run` in a fresh clone of commit 0e6c188, the present circuits, started at the
-  end of this work; its figures are not in this table.
+  end of this work. The row figures marked E are from its six mismatch samples (run folder
+  build/signoff/desfuse/spec/row), read while the rest of the run was still going.
 
 | Row | Limit | Worst | Margin | Corner | Run | Status |
 |---|---|---|---|---|---|---|
-| Masked row 0: kept bits that differ from the DC prediction of their cells, typical | at most 0 | 0 | 0 | tt, both samples | D | met on the schematic |
-| Masked row 0: kept bits that differ from the DC prediction of their cells | at most 0 | 0 | 0 | every corner, both samples | R (D: 0 in the five samples that finished) | met on the schematic |
-| Enable to masked row valid | at most 1000 ns | 765.4 ns | 234.6 ns | tt sample 2 | D | met on the schematic |
-| Start-up energy per key bit, enable to row 0 valid | at most 25 pJ | 11.55 pJ | 13.45 pJ | tt sample 2 | D | met on the schematic (17.06 pJ at fast) |
+| Masked row 0: kept bits that differ from the DC prediction of their cells, typical | at most 0 | 0 | 0 | tt, both samples | E | met on the schematic |
+| Masked row 0: kept bits that differ from the DC prediction of their cells | at most 0 | 0 | 0 | every corner, both samples | E (also R) | met on the schematic |
+| Enable to masked row valid | at most 1000 ns | 765.5 ns | 234.5 ns | slow sample 2 | E | met on the schematic |
+| Start-up energy per key bit, enable to row 0 valid | at most 25 pJ | 11.30 pJ | 13.70 pJ | tt sample 2 | E | met on the schematic (16.25 pJ at fast) |
 | Standby current, enable low, IREF on | at most 500 nA | 42.7 nA | 457 nA | fast | C | met on the schematic before the equalizer; not remeasured |
 | Systematic offset over the threshold sigma | at most 0.1 | 0.0003 | 0.0997 | tt and fast | D | met on the schematic (sigma 363, 397 and 312 nA at tt, slow and fast) |
-| Header drop in the decision window of each read | at most 30 mV | 21.8 mV | 8.2 mV | fast sample 2 | D | met on the schematic |
+| Header drop in the decision window of each read | at most 30 mV | 21.7 mV | 8.3 mV | fast sample 2 | E | met on the schematic |
 | Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 4.0% | 1.0% | fast | D | met on the schematic (tt 2.0%; slow 4 and 2% in the two samples that finished) |
 | Phase margin of every feedback loop | at least 45 deg | 51.02 deg | 6.02 deg | tt | D | met on the schematic cell; the drawn wiring is not in the loop bench (signoff/pending) |
 | Headroom of the header, mirror and neuron stack | at least 100 mV | 326.1 mV | 226 mV | slow | D | met on the schematic |
@@ -67,8 +68,8 @@ The runs behind the figures:
 | Tile: systematic offset over sigma, extracted tile alone | at most 0.1 | 0.0063 | 0.0937 | worst corner | T2 | met on the extraction; planted routing fault caught at 0.511 |
 | Model, sequencer-around-model and OpenROAD rows, stretch rows | | | | | | not measured: not built yet |
 
-The row bench also prints the largest VBPC excursion of the first read: 9.5 to 21.3 mV over the
-mismatch samples of run D, the largest in fast sample 2.
+The row bench also prints the largest VBPC excursion of the first read: 9.5 to 11.0 mV over the
+mismatch samples of run E (21.3 mV in fast sample 2 of run D, with the minimum-size inverter).
 
 ## Quick start
 
