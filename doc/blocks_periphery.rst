@@ -27,8 +27,8 @@ Copy the kit's ``.spiceinit`` next to the deck and set ``PDK=ihp-sg13g2`` before
 ``ngspice -b``. ``blk_bias.sp`` also needs ``spice/desfuse_cell.spice`` for its kick case. One
 run on one thread takes about 35 s for ``blk_header.sp``, 105 to 120 s for ``blk_bias.sp`` and
 47 to 63 s for ``blk_tiltdac.sp``. The tables of the bias generator and the converter come from one
-such run of each bench at each corner with the blocks as they are now committed; the header's
-table comes from the first cut's runs, and the header has not changed since.
+such run of each bench at each corner with the blocks as they are now committed. The header's
+table comes from signoff sim of ``blk_header.sp`` at each corner on the 240 um, 45 pF header.
 
 The corners are tt (27 C, 1.2 V), slow (ss, wcs resistors, -20 C, 1.08 V) and fast (ff, bcs
 resistors, 105 C, 1.32 V).
@@ -36,20 +36,22 @@ resistors, 105 C, 1.32 V).
 desfuse_header
 --------------
 
-The header is six PMOS devices of 20 um by 0.5 um from VDD to VDDA. Their common gate is driven
+The header is twelve PMOS devices of 20 um by 0.5 um from VDD to VDDA. Their common gate is driven
 from PWR_ON by a kit ``sg13g2_inv_1`` on VDD, so the switch conducts while PWR_ON is high. A length
 of 0.5 um gives the best ratio of on-current at slow to off-current at fast among the swept lengths
-(3.8 uA/um at 36 mV and 0.98 V against 0.56 nA/um at 1.32 V and 105 C). With 120 um the switch is
-about three times wider than the 30 mV drop needs, which leaves room for the dynamic part of the
-drop and for the headroom budget at VDD = 0.98 V.
+(3.8 uA/um at 36 mV and 0.98 V against 0.56 nA/um at 1.32 V and 105 C). With 240 um the DC drop is
+about 4 mV, which leaves the 30 mV budget to the dynamic part of the drop and the headroom budget at
+VDD = 0.98 V.
 
-VDDA is decoupled by twelve NMOS capacitors of 20 um by 5 um (15 pF at 12.7 fF/um2). When a row of
-eight cells turns on it takes about 200 fC in 2 ns, and the decap holds the peak at 5 to 6 mV above
-the DC drop. The gate inverter also drives sixteen column pull-ups (PMOS 0.5 um by 2 um on VDD) and
-seventeen clamps (NMOS 0.3 um by 0.13 um). While PWR_ON is low the pull-ups are off and the clamps
-hold COLP[7:0], COLN[7:0] and BIAS_OK at VSS.
+VDDA is decoupled by 36 NMOS capacitors of 20 um by 5 um (45 pF at 12.7 fF/um2). The drawn tiles
+carry about three times the switched charge of the schematic cells, and a row turning off takes
+about 1.4 pC back from VDDA within 2 ns. With 120 um and 15 pF the extracted row left a 40 to 50 mV
+dip (doc/design_notes.rst, "Header drop with the extracted tile"). The larger decap adds about 5 pJ a
+bit to the wake-up energy at tt. The gate inverter also drives sixteen column pull-ups (PMOS 0.5 um
+by 2 um on VDD) and seventeen clamps (NMOS 0.3 um by 0.13 um). While PWR_ON is low the pull-ups are
+off and the clamps hold COLP[7:0], COLN[7:0] and BIAS_OK at VSS.
 
-.. list-table:: desfuse_header, ``benches/blk_header.sp``
+.. list-table:: desfuse_header, ``benches/blk_header.sp``, signoff sim at each corner, 240 um and 45 pF
    :header-rows: 1
 
    * - Figure
@@ -59,34 +61,34 @@ hold COLP[7:0], COLN[7:0] and BIAS_OK at VSS.
      - fast
    * - drop_mv
      - DC drop at 110 uA
-     - 7.5
-     - 8.0
-     - 7.7
+     - 3.8
+     - 4.0
+     - 4.2
    * - drop_low_mv
      - DC drop at 110 uA, VDD 0.1 V below the corner
-     - 8.3
-     - 9.4
-     - 8.1
+     - 4.2
+     - 4.7
+     - 4.3
    * - drop_peak_mv
      - 100 uA plus 200 fC in 2 ns, peak
-     - 12.2
-     - 13.0
-     - 12.3
+     - 5.7
+     - 6.0
+     - 6.1
    * - wake_ns
      - PWR_ON to VDDA within 10 mV of final, 100 uA load
-     - 8.5
-     - 9.9
-     - 8.3
+     - 13.5
+     - 15.9
+     - 13.0
    * - leak_na
      - header current into VDDA, PWR_ON low
-     - 0.30
-     - 0.02
-     - 37
+     - 0.60
+     - 0.04
+     - 74
    * - i_vdd_na
      - VDD current of the block, PWR_ON low
-     - 0.44
-     - 0.03
-     - 43
+     - 0.74
+     - 0.05
+     - 80
    * - pullup_ua_min, pullup_ua_max
      - pull-up current into a column at 0 V
      - 8.3

@@ -3,9 +3,9 @@
 + COLN0 COLN1 COLN2 COLN3 COLN4 COLN5 COLN6 COLN7 BIAS_OK VSS
 
 * gate drive
-xinv GATE PWR_ON VDD VSS sg13g2_inv_1                ; 0.6 pF of switch gate falls in 4 ns at ss
+xinv GATE PWR_ON VDD VSS sg13g2_inv_1                ; drives 1.2 pF of switch gate, VDDA settles in 16 ns at ss
 
-* header switch, 120 um at L = 0.5 um
+* header switch, 240 um at L = 0.5 um
 * L = 0.5 um gives the best on-current at ss per off-current at ff among the swept lengths:
 * 3.8 uA/um at 36 mV and 0.98 V against 0.56 nA/um at 1.32 V and 105 C (0.68 nA/um in gmid_ff.csv).
 xsw0 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
@@ -14,10 +14,17 @@ xsw2 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
 xsw3 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
 xsw4 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
 xsw5 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
+xsw6 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
+xsw7 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
+xsw8 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
+xsw9 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
+xsw10 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
+xsw11 VDDA GATE VDD VDD sg13_lv_pmos w=20u l=0.5u
 
-* supply decoupling, 15 pF
-* Keep the decap at this size. A row switching on takes 200 fC in 2 ns, and more capacitance
-* only adds to the wake-up charge that the energy row counts.
+* supply decoupling, 45 pF
+* The drawn tiles' wiring triples the charge that a row takes back from VDDA when it turns off,
+* about 1.4 pC within 2 ns, so 15 pF left a 40 to 50 mV dip. The larger decap costs about
+* 5 pJ a bit of wake-up energy at tt.
 xdc0 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u      ; 12.7 fF/um2 in inversion
 xdc1 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
 xdc2 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
@@ -30,6 +37,30 @@ xdc8 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
 xdc9 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
 xdc10 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
 xdc11 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc12 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc13 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc14 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc15 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc16 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc17 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc18 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc19 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc20 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc21 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc22 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc23 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc24 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc25 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc26 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc27 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc28 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc29 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc30 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc31 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc32 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc33 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc34 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
+xdc35 VSS VDDA VSS VSS sg13_lv_nmos w=20u l=5u
 
 * column pull-ups, 6 to 10 uA into 0 V
 xpucolp0 COLP0 GATE VDD VDD sg13_lv_pmos w=0.5u l=2u   ; 60 fF to 90% of VDD in 12 ns at ss
