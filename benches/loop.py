@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 CELL = "desfuse_cell"
+TILE = "desfuse_tile"
 BROKEN_CELL = "desfuse_cell_loop"
 KIT_DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 KIT_PINS = ("d", "g", "s", "b")
@@ -72,6 +73,56 @@ def read_subckt(text, name):
                     return ports, lines[start + 1:end]
             raise SimulationError(f"subcircuit {name} has no .ends")
     raise SimulationError(f"subcircuit {name} not found in the netlist")
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(word):
+    word = word.lower()
+    for suffix, scale in SUFFIXES.items():
+        if word.endswith(suffix) and not word.endswith("meg"):
+            return float(word[:-1]) * scale
+    return float(word)
+
+
+def wiring_loads(text, ports):
+    """Each cell net's wiring capacitance in the drawn tile, the larger of its two cells. The
+    tile's instance lines name the nets that the cells' outputs become, and every other cell net
+    is called <instance>_<net> in the extracted netlist. A schematic tile has no capacitors."""
+    _, tile = read_subckt(text, TILE)
+    total = {}
+    for line in tile:
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC":
+            value = spice_number(words[3])
+            for net in {words[1].lower(), words[2].lower()}:
+                total[net] = total.get(net, 0.0) + value
+    if not total:
+        return {}, set()
+
+    # Cell port nets as the schematic tile names them
+    schematic = Path(__file__).resolve().parent.parent / "spice" / f"{TILE}.spice"
+    _, instances = read_subckt(schematic.read_text(), TILE)
+    loads, counts = {}, {}
+    for line in instances:
+        words = line.split()
+        if not words or words[-1].lower() != CELL:
+            continue
+        instance, nets = words[0].lower(), words[1:-1]
+        for port, net in zip(ports, nets):
+            if port not in ("O1", "O2"):
+                continue
+            loads[port] = max(loads.get(port, 0.0), total.get(net.lower(), 0.0))
+        prefix = instance + "_"
+        for net, value in total.items():
+            if net.startswith(prefix):
+                name = net[len(prefix):].upper()
+                loads[name] = max(loads.get(name, 0.0), value)
+                counts[name] = counts.get(name, 0) + 1
+    cells = sum(1 for line in instances if line.split() and line.split()[-1].lower() == CELL)
+    complete = {name for name, count in counts.items() if count == cells}
+    return loads, complete
 
 
 def kit_devices(body):
@@ -364,11 +415,29 @@ def main():
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}")
 
     # Find the loops
-    ports, body = read_subckt(Path(netlist).read_text(errors="replace"), CELL)
+    text = Path(netlist).read_text(errors="replace")
+    ports, body = read_subckt(text, CELL)
     if len(ports) != 13:
         raise SimulationError(f"{CELL} has {len(ports)} ports, expected 13")
+
+    # Add the drawn tile's wiring of each cell net as a capacitor to ground
+    loads, complete = wiring_loads(text, ports)
     devices = kit_devices(body)
     nets = find_cell_nets(ports, devices)
+    if loads:
+        loop_nets = [nets.common] + [net for neuron in nets.neurons
+                                     for net in (neuron.input, neuron.booster_output, neuron.follower_drain)]
+        missing = [net for net in loop_nets if net.upper() not in complete]
+        if missing:
+            raise SimulationError(f"the extracted {TILE} names no wiring of {', '.join(missing)}; "
+                                  "each cell net needs its label in the layout")
+        largest = sorted(loads.items(), key=lambda item: -item[1])[:6]
+        progress("wiring from the extracted tile, largest " +
+                 ", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in largest))
+        body = body + [f"cwire_{net.lower()} {net} {ports[1]} {value:.4g}" for net, value in sorted(loads.items())]
+    else:
+        progress("the tile in the netlist carries no wiring capacitance, so the schematic cell alone is judged")
+    print(f"wiring_ff = {sum(loads.values()) * 1e15:.1f}")
     probe = nets.neurons[0].input
     progress(f"common node {nets.common}, inputs {nets.neurons[0].input} {nets.neurons[1].input}, "
              f"booster outputs {nets.neurons[0].booster_output} {nets.neurons[1].booster_output}")
