@@ -43,7 +43,6 @@ xm12 D2 VG VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 
 * common-node level shift, 1 uA diode
 xmls VG VG VC VSS sg13_lv_nmos w=4u l=0.5u          ; W/L 8 at 1 uA, 0.30 V at ss, -20 C
-xcb VG VC cap_cmim w=8u l=8u                        ; carries VG with VC above the diode's pole, drawn over the cell
 xmlb1 L1 VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u
 xmlb2 L1 VBST VDDA VDDA sg13_lv_pmos w=0.5u l=1u
 xslb VG ONB L1 VDDA sg13_lv_pmos w=0.3u l=0.13u
