@@ -25,6 +25,7 @@ ON_DELAY = 10e-9
 ON_EDGE = 1e-9
 READ_TIME = 50e-9
 SAMPLE_AFTER_ON = 45e-9
+EQUALIZER_MARGIN = 10e-9
 TRAN_STEP = 0.01e-9
 TRAN_MAX_STEP = 0.2e-9
 
@@ -409,6 +410,8 @@ def balancing_tilt(run_dir, header, netlist, prior, alone=False):
     session = Session(run_dir, deck_name)
     session.command(f"alterparam prior={prior}")
     stop = ON_DELAY + 2 * READ_TIME + SAMPLE_AFTER_ON
+    equalizer_probe = probes[0][:-len("in1")] + "eq"
+    releases = []
 
     def sampled_difference(tilt):
         session.command(f"alterparam tilt={tilt:.6e}")
@@ -417,6 +420,17 @@ def balancing_tilt(run_dir, header, netlist, prior, alone=False):
         session.command(f"let difference = v({probes[0]}) - v({probes[1]})")
         difference = session.value("difference[length(difference) - 1]")
         progress(f"after {name}: tilt {tilt * 1e9:+.3f} nA, difference {difference * 1e3:+.3f} mV at the sample")
+
+        # The input equalizer must have let go of the inputs well before the sample
+        session.command(f"let equalizer = v({equalizer_probe}) / v(vdda)")
+        if session.value(f"equalizer[length(equalizer) - 1]") > 0.5:
+            raise SimulationError(f"after {name}: the equalizer still holds cell A's inputs together at the sample")
+        session.command(f"meas tran equalizer_fall when equalizer=0.5 fall=last")
+        release = session.value("equalizer_fall") - (ON_DELAY + 2 * READ_TIME)
+        if release > SAMPLE_AFTER_ON - EQUALIZER_MARGIN:
+            raise SimulationError(f"after {name}: the equalizer let go {release * 1e9:.1f} ns after ON, less than "
+                                  f"{EQUALIZER_MARGIN * 1e9:.0f} ns before the sample")
+        releases.append(release)
         return difference
 
     try:
@@ -426,7 +440,8 @@ def balancing_tilt(run_dir, header, netlist, prior, alone=False):
         raise SimulationError(f"balancing tilt after {name}: {error}") from None
     finally:
         session.close()
-    progress(f"balancing tilt after {name} {tilt * 1e9:+.2f} nA after {evaluations} transients")
+    progress(f"balancing tilt after {name} {tilt * 1e9:+.2f} nA after {evaluations} transients, "
+             f"equalizer let go {min(releases) * 1e9:.1f} to {max(releases) * 1e9:.1f} ns after ON")
     return tilt
 
 
