@@ -42,31 +42,26 @@ TILT_SWITCHES = ("xtpst", "xtpdp")
 
 PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP ON TP TN COLPA COLNA COLPB COLNB".split()
 
-# Placement table, from the row's ends towards its centre. The first name of a pair sits in the
-# left half, its partner at the mirrored place in the right half; cell A is outside cell B. A
-# cell's shared devices (TOP_NMOS, TOP_PMOS_COMMON, BOTTOM_COMMON) are cell A's on the left and
-# cell B's at the mirrored place on the right. The tail units sit at the bottom row's ends, where
-# that row is shorter than the top one.
-TOP_NMOS = ["xst", "xmls", "xrvc", "xrvg", "xpcgn", "xoninvn"]
-TOP_PMOS_COMMON = ["xoninvp", "xpcgp", "xpcup", "xslb"]
-TOP_PMOS_PAIRS = [("xtpnand1", "xtnnand1"), ("xtpnand2", "xtnnand2"), ("xtpinvp", "xtninvp"),
-                  ("r:xi1p", "r:xi2p"), ("r:xb1p", "r:xb2p"),
-                  ("xtpon1", "xtpon2"), ("xtps1", "xtps2"), ("xtpst1", "xtpst2"), ("xtpdp1", "xtpdp2"),
-                  ("xsb1", "xsb2"), ("xmb1", "xmb2"), ("xmlb1", "xmlb2"),
-                  ("xmd1", "xmd2"), ("xmo1", "xmo2"), ("xmc1", "xmc2")]
-MIRROR_PAIR = ("xmp1", "xmp2")
-BOTTOM_COMMON = ["xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9"]
-BOTTOM_PAIRS = [("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
-                ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"),
-                ("xms1a", "xms2a"), ("xms1b", "xms2b"), ("xms1c2", "xms2c2"), ("xms1d", "xms2d"),
-                ("xms1c", "xms2c"), ("xro1", "xro2"), ("xrg1", "xrg2"), ("xrin1", "xrin2"), ("xm31", "xm32"),
-                ("xm11", "xm12"), ("xm41", "xm42"), ("xm21", "xm22"), ("xcc1", "xcc2")]
-
-# Input equalizer of cell A, left of the PMOS segment's axis stack, from the outside inwards; cell B's
-# is its mirror image. The NMOS and a substrate tap sit in a notch of the NWell, next to the PMOS,
-# so that DLY and EQB, whose capacitance sets the release time, stay within a few um.
-EQUALIZER_NMOS = ["tap", "xeqs", "xeqn", "xeqc", "xeqjn", "xeqin"]
-EQUALIZER_PMOS = ["xeqp", "xeqip", "xeqjp"]
+# Placement tables, from the row's ends towards its centre. The first name of a pair sits in the
+# left half, its partner at the mirrored place in the right half; cell A is outside cell B. A single
+# name puts cell A's device in the left half and cell B's at the mirrored place. A list is a run of
+# such NMOS in a notch of the PMOS segment's NWell, with its own substrate tap. The cascode-gate
+# switches and the level-shift switch sit near the centre, which keeps PC and L1 short, because
+# PC's whole wiring charge moves into VBPC when a row turns on.
+TOP_NMOS = ["xst", "xmls", "xrvc", "xrvg", "xoninvn"]
+TOP_PMOS = ["dummy", "xoninvp",
+            ("xtpnand1", "xtnnand1"), ("xtpnand2", "xtnnand2"), ("xtpinvp", "xtninvp"),
+            ("r:xi1p", "r:xi2p"), ("r:xb1p", "r:xb2p"),
+            ("xtpon1", "xtpon2"), ("xtps1", "xtps2"), ("xtpst1", "xtpst2"), ("xtpdp1", "xtpdp2"),
+            ("xsb1", "xsb2"), ("xmb1", "xmb2"), ("xmlb1", "xmlb2"), "xslb",
+            ("xmd1", "xmd2"), ("xmo1", "xmo2"), "xpcgp", "xpcup", ("xmc1", "xmc2"), ("xmp1", "xmp2"),
+            ["tap", "xeqs", "xeqkn", "xeqn", "xeqc", "xeqjn", "xeqin"], "xeqp", "xeqip", "xeqjp", "xeqkp"]
+BOTTOM = ["dummy", "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9",
+          ("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
+          ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"),
+          ("xms1a", "xms2a"), ("xms1b", "xms2b"), ("xms1c2", "xms2c2"), ("xms1d", "xms2d"),
+          ("xms1c", "xms2c"), "xpcgn", ("xro1", "xro2"), ("xrg1", "xrg2"), ("xrin1", "xrin2"),
+          ("xm31", "xm32"), ("xm11", "xm12"), ("xm41", "xm42"), ("xm21", "xm22"), ("xcc1", "xcc2")]
 
 # Devices that join the two input nodes sit on the centre line, one stack in the bottom row and
 # one in the PMOS segment, each as (cell, device) nearest the channel and (cell, device) beyond it.
@@ -79,17 +74,11 @@ MIRRORED_NETS = [("IN1", "IN2"), ("S1", "S2"), ("D1", "D2"), ("G1", "G2"), ("B1"
                  ("K1", "K2"), ("O1", "O2"), ("TS1", "TS2"), ("TD1", "TD2"),
                  ("TPB", "TNB"), ("TPM", "TNM"), ("TPA", "TNA"), ("A1", "A2"), ("E1", "E2")]
 
-# Nets kept two tracks from the input tracks. The tilt drains hold the level of the last read, and
-# the equalizer's nets step at the start of every read.
-SWITCHING_NETS = ("TD1", "TD2", "EQ", "EQB", "DLY", "EQS")
-
-# The equalizer's nets get tracks above all others, stage by stage from the top row down, with a
-# free track between stages. Each fF on DLY delays the release by about 2 ns at slow and each on EQB
-# by about 0.5 ns, and a stage's own output beside its input slows it further. Above the input tracks,
-# EQ reaches them only through the transmission gates' own straps. Cell A's copy of a net and cell
-# B's are mirror images and share a track where they do not overlap.
-EQUALIZER_STAGES = (("DLY", "EQS"), ("EQB",), ("EQ",))
-EQUALIZER_NETS = tuple(name for stage in EQUALIZER_STAGES for name in stage)
+# The equalizer's nets, its inverter chain from input to output, and the local nets packed nearest
+# their row. Each fF on DLY delays the release by about 2 ns at slow.
+EQUALIZER_NETS = ("DLY", "EQS", "EQN", "EQ", "EQB")
+EQUALIZER_CHAIN = ("DLY", "EQN", "EQ", "EQB")
+FIRST_NETS = ("DLY", "EQS", "EQN")
 
 
 def log(text):
@@ -394,13 +383,15 @@ def draw_row(row, y):
 # Channel router
 
 def assign_tracks(columns):
-    """Metal3 tracks for the nets, by left edge; mirrored net pairs share one track. The
-    equalizer's nets go on tracks of their own above the others."""
-    spans, places = {}, {}
-    for net, x in columns:
+    """Metal3 tracks for the nets. Nets with more terminals in the bottom row are packed by left
+    edge up from the bottom of the channel, the others down from its top, and mirrored nets share
+    a track where their halves do not meet."""
+    spans, places, pull = {}, {}, {}
+    for net, x, side in columns:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
         places.setdefault(net, []).append(x)
+        pull[net] = pull.get(net, 0) + (1 if side == "bottom" else -1)
     symmetric = {net for net, xs in places.items() if all(min(abs(x + y) for y in xs) < 0.01 for x in xs)}
     groups, seen = [], set()
     for net in sorted(spans, key=lambda name: spans[name][0]):
@@ -415,48 +406,42 @@ def assign_tracks(columns):
             group.append(partner)
         seen.update(group)
         groups.append(group)
-    # A net that is neither one of a pair nor mirror-symmetric itself gets a track as long right
-    # of the centre line as left of it, so that both halves of a pair beside it see the same
-    # neighbour
-    def widened(group):
+
+    # A net alone on its track that is not mirror-symmetric itself gets its mirror image added
+    # where the neuron pairs run, so that both halves of a pair see the same neighbour
+    paired = max(abs(x) for net, xs in places.items() if is_pair(net) for x in xs)
+    stacks = ([], [])
+    for group in groups:
         intervals = [interval(*spans[net]) for net in group]
         if len(group) == 1 and group[0] not in symmetric:
-            reach = max(abs(value) for value in intervals[0])
-            intervals = [(-reach, reach)]
-        return intervals
+            low, high = intervals[0]
+            image_low, image_high = max(-high, -paired - 0.15), min(-low, paired + 0.15)
+            if image_low < image_high:
+                intervals = [(min(low, image_low), max(high, image_high))]
+        weight = sum(pull[net] for net in group)
+        first = any(base(net) in FIRST_NETS for net in group)
+        stacks[0 if weight >= 0 else 1].append((not first, -abs(weight), group, intervals))
 
-    def stage(group):
-        names = {net.rpartition(".")[2] for net in group if net.rpartition(".")[0]}
-        return next((k for k, members in enumerate(EQUALIZER_STAGES) if names & set(members)), None)
+    # Pack each side, the equalizer's local nets and then the nets with the most terminals on that
+    # side nearest to it
+    sides = []
+    for stack in stacks:
+        used = []
+        for *_, group, intervals in sorted(stack, key=lambda item: item[:2]):
+            index = next(k for k in range(len(used) + 3) if fits(used, k, intervals, group))
+            while index >= len(used):
+                used.append([])
+            used[index].extend((low, high, net) for net, (low, high) in zip(group, intervals))
+        sides.append(used)
 
-    regular = [group for group in groups if stage(group) is None]
-    tracks, used = {}, []
-    for group in regular:
-        intervals = widened(group)
-        index = next(k for k in range(len(used) + 3) if fits(used, k, intervals, group))
-        while index >= len(used):
-            used.append([])
-        used[index].extend((low, high, net) for net, (low, high) in zip(group, intervals))
-
-    # Pack each equalizer stage on tracks of its own from the top row down, then put them all
-    # above the rest, skipping tracks where an input track lies too close
-    zone = []
-    for number in range(len(EQUALIZER_STAGES)):
-        levels = []
-        for group in sorted((group for group in groups if stage(group) == number), key=lambda group: spans[group[0]][0]):
-            intervals = widened(group)
-            level = next(k for k in range(len(levels) + 1) if fits(levels, k, intervals, group))
-            if level == len(levels):
-                levels.append([])
-            levels[level].extend((low, high, net) for net, (low, high) in zip(group, intervals))
-        zone += ([[]] if zone and levels else []) + levels
-    skip = next(gap for gap in range(3) if all(fits(used, len(used) + gap + len(zone) - 1 - level, [(low, high)], [net])
-                                               for level, track in enumerate(zone) for low, high, net in track))
-    used += [[] for _ in range(skip)] + zone[::-1]
-
-    for index, track in enumerate(used):
-        for low, high, net in track:
-            tracks[net] = (index, low, high)
+    # Join the sides with as few free tracks between them as the spacing rules allow
+    bottom, top = sides
+    for gap in range(4):
+        used = bottom + [[] for _ in range(gap)] + top[::-1]
+        if all(fits(used[:k] + [[]] + used[k + 1:], k, [(low, high)], [net])
+               for k, track in enumerate(used) for low, high, net in track):
+            break
+    tracks = {net: (index, low, high) for index, track in enumerate(used) for low, high, net in track}
     return tracks, len(used)
 
 
@@ -466,20 +451,35 @@ def interval(low, high):
 
 
 def fits(used, index, intervals, group):
-    """Whether the intervals fit on a track, two tracks clear of what an input node must not see."""
+    """Whether the intervals fit on a track, as far from the other tracks' nets as they must be."""
     if index < len(used) and any(high + METAL3_SPACE > a and low < b + METAL3_SPACE for low, high in intervals
                                  for a, b, _ in used[index]):
         return False
     for k in range(max(index - 2, 0), min(index + 3, len(used))):
         for a, b, other in used[k] if k != index else ():
             for net, (low, high) in zip(group, intervals):
-                if high + 1.0 > a and low < b + 1.0 and (disturbs(net, other) or disturbs(other, net)):
+                if high + 1.0 > a and low < b + 1.0 and abs(k - index) < clearance(net, other):
                     return False
     return True
 
 
+BIAS_LINES = ("VBP", "VBPC", "VBN", "VBNC", "VBST", "VTP")
+QUIET = ("VSS", "VDDA") + BIAS_LINES
+TILT_NETS = ("TP", "TN", "TPB", "TNB", "TPA", "TNA", "TPM", "TNM", "TD1", "TD2")
+OUTPUTS = ("O1", "O2", "OA1", "OA2", "OB1", "OB2")
+
+
+def base(net):
+    return net.rpartition(".")[2]
+
+
 def is_input(net):
-    return net.rpartition(".")[2] in ("IN1", "IN2")
+    return base(net) in ("IN1", "IN2")
+
+
+def is_pair(net):
+    """Whether the net is one of a mirrored pair of a neuron, or of the tile's output ports."""
+    return (bool(net.rpartition(".")[0]) and any(base(net) in pair for pair in MIRRORED_NETS)) or net in TILE_PAIRS
 
 
 def owner(net):
@@ -491,27 +491,51 @@ def owner(net):
             "OB1": "b", "OB2": "b", "COLPB": "b", "COLNB": "b"}.get(net)
 
 
-def disturbs(net, other):
-    """Whether other must stay away from the input node net. A tilt drain holds the level of the
-    last read, and the other bit's nets swing with its decision, so either would make the
-    threshold depend on the history. The equalizer's nets step during every read."""
-    if not is_input(net):
-        return False
-    if other.rpartition(".")[2] in SWITCHING_NETS:
-        return True
-    return owner(other) not in (None, owner(net))
+def clearance(net, other):
+    """Least track distance between two nets: 1 lets them be neighbours."""
+    return max(one_way(net, other), one_way(other, net))
+
+
+def one_way(net, other):
+    # A tilt net kicks the input in a tilted read, a tilt drain holds the level of the last read,
+    # the equalizer's nets step in every read and the other bit's nets swing with its decision,
+    # so each would make the threshold depend on the history
+    if is_input(net) and (base(other) in TILT_NETS + EQUALIZER_NETS or owner(other) not in (None, owner(net))):
+        return 3
+
+    # A switching neighbour kicks a bias line in every tile of the row at once
+    if net in BIAS_LINES and other not in QUIET:
+        return 2
+
+    # The comparator slews its output with at most 1.5 uA, so its track keeps its wiring low
+    if base(net) in OUTPUTS and other not in QUIET and mirror_net(net) != other:
+        return 2
+
+    # ON and ONB swing against each other, which doubles the charge between them
+    if net == "ON" and base(other) == "ONB":
+        return 2
+
+    # An equalizer stage's output beside its own input would slow the stage by its gain
+    chain = [EQUALIZER_CHAIN.index(base(name)) if base(name) in EQUALIZER_CHAIN else None for name in (net, other)]
+    if owner(net) == owner(other) and None not in chain and abs(chain[0] - chain[1]) == 1:
+        return 2
+    return 1
 
 
 def mirror_net(net):
+    """The net at the mirrored place: a neuron's partner, the other output port of the bit, or
+    the other cell's copy of a net of the cell's shared devices."""
     prefix, _, name = net.rpartition(".")
     for first, second in MIRRORED_NETS:
         if prefix and name in (first, second):
             return f"{prefix}.{second if name == first else first}"
-    if prefix in ("xcella", "xcellb") and name in EQUALIZER_NETS:
+    if prefix in ("xcella", "xcellb"):
         return f"{'xcellb' if prefix == 'xcella' else 'xcella'}.{name}"
-    pairs = {"OA1": "OA2", "OB1": "OB2", "COLNA": "COLPA", "COLNB": "COLPB"}
-    pairs.update({value: key for key, value in pairs.items()})
-    return pairs.get(net)
+    return TILE_PAIRS.get(net)
+
+
+TILE_PAIRS = {"OA1": "OA2", "OB1": "OB2", "COLNA": "COLPA", "COLNB": "COLPB"}
+TILE_PAIRS.update({value: key for key, value in TILE_PAIRS.items()})
 
 
 # Taps
@@ -564,29 +588,28 @@ def main():
     library = gdstk.Library("desfuse", unit=1e-6, precision=1e-9)
     top_cell = library.new_cell("desfuse_tile")
 
-    # Row sequences from the placement table, cell A outside cell B
-    def halves(table):
+    # Row sequences from the placement tables, cell A outside cell B
+    def halves(table, model, rail):
         left, right = [], []
-        for first, second in table:
-            for side in "AB":
-                left.append(device(side, first))
-                right.append(device(side, second))
+        for entry in table:
+            if entry == "dummy":
+                left.append(dummy(model, rail))
+                right.append(dummy(model, rail))
+            elif isinstance(entry, str):
+                left.append(device("A", entry))
+                right.append(device("B", entry))
+            elif isinstance(entry, list):
+                for side, half in zip("AB", (left, right)):
+                    half += [dict(tap_entry() if name == "tap" else device(side, name), island=True) for name in entry]
+            else:
+                first, second = entry
+                for side in "AB":
+                    left.append(device(side, first))
+                    right.append(device(side, second))
         return left, right
 
-    bottom_left, bottom_right = halves(BOTTOM_PAIRS)
-    def equalizer(side):
-        island = [dict(tap_entry() if name == "tap" else device(side, name), island=True) for name in EQUALIZER_NMOS]
-        return island + [device(side, name) for name in EQUALIZER_PMOS]
-
-    bottom_left = [dummy("sg13_lv_nmos", "VSS")] + [device("A", name) for name in BOTTOM_COMMON] + bottom_left
-    bottom_right = [dummy("sg13_lv_nmos", "VSS")] + [device("B", name) for name in BOTTOM_COMMON] + bottom_right
-    bottom = row_sequence(bottom_left, bottom_right, axis_entry(AXIS_BOTTOM))
-    pmos_left, pmos_right = halves(TOP_PMOS_PAIRS)
-    pmos_left = ([dummy("sg13_lv_pmos", "VDDA")] + [device("A", name) for name in TOP_PMOS_COMMON] + pmos_left
-                 + [device("A", MIRROR_PAIR[0]), device("B", MIRROR_PAIR[0])] + equalizer("A"))
-    pmos_right = ([dummy("sg13_lv_pmos", "VDDA")] + [device("B", name) for name in TOP_PMOS_COMMON] + pmos_right
-                  + [device("A", MIRROR_PAIR[1]), device("B", MIRROR_PAIR[1])] + equalizer("B"))
-    top_pmos = row_sequence(pmos_left, pmos_right, axis_entry(AXIS_PMOS))
+    bottom = row_sequence(*halves(BOTTOM, "sg13_lv_nmos", "VSS"), axis_entry(AXIS_BOTTOM))
+    top_pmos = row_sequence(*halves(TOP_PMOS, "sg13_lv_pmos", "VDDA"), axis_entry(AXIS_PMOS))
     nmos_a = [(device("A", name), False) for name in TOP_NMOS]
     nmos_b = [(device("B", name), True) for name in reversed(TOP_NMOS)]
     count = check_placement([(bottom + nmos_a + nmos_b, "sg13_lv_nmos"), (top_pmos, "sg13_lv_pmos")])
@@ -606,11 +629,13 @@ def main():
     nwell_straps = (pmos_low + 0.6, pmos_high - 0.6)
     top_nmos_low, top_nmos_high = nmos_left["extent"][0] - 1.5, nmos_right["extent"][1] + 1.5
     bottom_low, bottom_high = bottom_row["extent"][0] - 1.5, bottom_row["extent"][1] + 1.5
-    tap_columns = [("VDDA", x) for x in nwell_straps] + [("VSS", top_nmos_low + 0.6), ("VSS", top_nmos_high - 0.6),
-                                                         ("VSS", bottom_low + 0.6), ("VSS", bottom_high - 0.6)]
+    tap_columns = ([("VDDA", x, "top") for x in nwell_straps]
+                   + [("VSS", top_nmos_low + 0.6, "top"), ("VSS", top_nmos_high - 0.6, "top"),
+                      ("VSS", bottom_low + 0.6, "bottom"), ("VSS", bottom_high - 0.6, "bottom")])
 
     # Size the channel, then draw the rows above and below it
-    columns = [(net, x) for row in (bottom_row, pmos_row, nmos_left, nmos_right) for net, x, _ in row["columns"]]
+    columns = [(net, x, "bottom" if row is bottom_row else "top")
+               for row in (bottom_row, pmos_row, nmos_left, nmos_right) for net, x, _ in row["columns"]]
     tracks, count = assign_tracks(columns + tap_columns)
     channel_low = 1.25
     y_top = channel_low + TRACK_PITCH * (count - 1) + 1.0
