@@ -19,6 +19,7 @@ KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "python3")
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
 VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 PSD, NWELL = (14, 0), (31, 0)
+METAL2_PIN, METAL2_TEXT = (10, 2), (10, 25)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 # Rule-derived pitches, in um
@@ -48,20 +49,20 @@ PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP ON TP TN COLPA COLNA COLPB COLNB".s
 # such NMOS in a notch of the PMOS segment's NWell, with its own substrate tap. The cascode-gate
 # switches and the level-shift switch sit near the centre, which keeps PC and L1 short, because
 # PC's whole wiring charge moves into VBPC when a row turns on.
-TOP_NMOS = ["xst", "xmls", "xrvc", "xrvg", "xoninvn"]
+TOP_NMOS = []
 TOP_PMOS = ["dummy", "xoninvp",
             ("xtpnand1", "xtnnand1"), ("xtpnand2", "xtnnand2"), ("xtpinvp", "xtninvp"),
-            ("r:xi1p", "r:xi2p"), ("r:xb1p", "r:xb2p"),
-            ("xtpon1", "xtpon2"), ("xtps1", "xtps2"), ("xtpst1", "xtpst2"), ("xtpdp1", "xtpdp2"),
-            ("xsb1", "xsb2"), ("xmb1", "xmb2"), ("xmlb1", "xmlb2"), "xslb",
-            ("xmd1", "xmd2"), ("xmo1", "xmo2"), "xpcgp", "xpcup", ("xmc1", "xmc2"), ("xmp1", "xmp2"),
-            ["tap", "xeqs", "xeqkn", "xeqn", "xeqc", "xeqjn", "xeqin"], "xeqp", "xeqip", "xeqjp", "xeqkp"]
-BOTTOM = ["dummy", "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9",
-          ("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
-          ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"),
+            "xeqp", "xeqip", "xeqjp", ["~xeqjn", "~xeqin", "xeqn", "xeqc", "~xeqs", "tap", "xeqkn"], "~xeqkp",
+            ("r:xi1p", "r:xi2p"), ("r:xb1p", "r:xb2p"), ("xsb1", "xsb2"), ("xmb1", "xmb2"), ("xmlb1", "xmlb2"),
+            ("xtps1", "xtps2"), ("xtpon1", "xtpon2"), ("xtpdp1", "xtpdp2"), ("xtpst1", "xtpst2"),
+            ("xmp1", "xmp2"), "xpcgp", "xpcup", ("xmc1", "xmc2"), ("xmd1", "xmd2"), ("xmo1", "xmo2"),
+            ["tap", "xst", ("xm21", "xm22"), "xrvc", "xrvg", "xmls", ("xm11", "xm12")], "xslb"]
+BOTTOM = ["dummy", ("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
+          ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"), "xoninvn",
           ("xms1a", "xms2a"), ("xms1b", "xms2b"), ("xms1c2", "xms2c2"), ("xms1d", "xms2d"),
-          ("xms1c", "xms2c"), "xpcgn", ("xro1", "xro2"), ("xrg1", "xrg2"), ("xrin1", "xrin2"),
-          ("xm31", "xm32"), ("xm11", "xm12"), ("xm41", "xm42"), ("xm21", "xm22"), ("xcc1", "xcc2")]
+          ("xms1c", "xms2c"), ("xro1", "xro2"), "xpcgn",
+          "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9",
+          ("xrg1", "xrg2"), ("xm31", "xm32"), ("xrin1", "xrin2"), ("xm41", "xm42"), ("xcc1", "xcc2")]
 
 # Devices that join the two input nodes sit on the centre line, one stack in the bottom row and
 # one in the PMOS segment, each as (cell, device) nearest the channel and (cell, device) beyond it.
@@ -185,9 +186,12 @@ def gate_pad(cell, gate, pad_y, dx=0.0, dy=0.0):
     """Poly from the gate down to a contact at pad_y, for a PCell placed at (dx, dy)."""
     gate_left, gate_bottom, gate_right, _ = gate
     gate_x = 0.5 * (gate_left + gate_right) + dx
-    half = max(0.15, 0.5 * (gate_right - gate_left))
-    rectangle(cell, GATPOLY, gate_left + dx, pad_y, gate_right + dx, gate_bottom + dy + 0.01)
-    rectangle(cell, GATPOLY, gate_x - half, pad_y - 0.15, gate_x + half, pad_y + 0.15)
+
+    # A long gate reaches its contact through a neck of the pad's width, which keeps the poly
+    # over the field, and the gate net's capacitance, small
+    neck = min(0.15, 0.5 * (gate_right - gate_left))
+    rectangle(cell, GATPOLY, gate_x - neck, pad_y, gate_x + neck, gate_bottom + dy + 0.01)
+    rectangle(cell, GATPOLY, gate_x - 0.15, pad_y - 0.15, gate_x + 0.15, pad_y + 0.15)
     square(cell, CONT, gate_x, pad_y, 0.16)
 
 
@@ -213,11 +217,16 @@ def unit(model, w, l, stacked):
     cell = gdstk.Cell(f"unit_{device_cell.name}_{'stacked' if stacked else 'plain'}")
     cell.add(gdstk.Reference(device_cell))
 
-    # Gate contact below the diffusion, Metal1 out to the gate column
+    # Gate contact below the diffusion, Metal1 out to the gate column. A gate long enough to keep
+    # the strap pitch from both strips takes its strap at the contact, without the Metal1 run.
     pad_y = activ_bottom + GATE_PAD_Y
     gate_pad(cell, gate, pad_y)
-    gate_column = activ_left - GATE_COLUMN
-    rectangle(cell, METAL1, gate_column - 0.105, pad_y - 0.15, gate_x + 0.13, pad_y + 0.15)
+    if min(gate_x - strip_x[0], strip_x[1] - gate_x) >= STRAP_PITCH:
+        gate_column = gate_x
+        rectangle(cell, METAL1, gate_x - 0.155, pad_y - 0.15, gate_x + 0.155, pad_y + 0.15)
+    else:
+        gate_column = activ_left - GATE_COLUMN
+        rectangle(cell, METAL1, gate_column - 0.105, pad_y - 0.15, gate_x + 0.13, pad_y + 0.15)
     points = {"G": (gate_column, pad_y)}
 
     # Via on each source and drain strip, near the channel end
@@ -230,7 +239,7 @@ def unit(model, w, l, stacked):
     for x, y in points.values():
         via_stack(cell, x, y, stacked)
     library.add(cell)
-    UNITS[key] = (cell, points, (gate_column - (DEVICE_GAP - GATE_COLUMN), activ_right), activ_top - activ_bottom)
+    UNITS[key] = (cell, points, (activ_left - DEVICE_GAP, activ_right), activ_top - activ_bottom)
     return UNITS[key]
 
 
@@ -346,7 +355,15 @@ def place_row(sequence, flip, stacked, start=None):
     if islands and (islands[0] or islands[-1]):
         sys.exit("layout: an NWell notch must not reach the end of a row")
     changes = [k for k in range(1, len(sequence)) if islands[k] != islands[k - 1]]
-    total = sum(widths) + (CENTRE_GAP if 0 < mirrored_from < len(sequence) else 0) + WELL_GAP * len(changes)
+
+    # A device turned against its neighbour brings two diffusions face to face, so they get the
+    # device gap between them
+    turned = [mirrored != entry.get("turn", False) for entry, mirrored in sequence]
+    plain = [not entry.get("axis") and not pad for (entry, _), pad in zip(sequence, pads)]
+    extra = [DEVICE_GAP if 0 < k != mirrored_from and k not in changes and plain[k - 1] and plain[k]
+             and not turned[k - 1] and turned[k] else 0.0 for k in range(len(sequence))]
+    total = (sum(widths) + sum(extra) + (CENTRE_GAP if 0 < mirrored_from < len(sequence) else 0)
+             + WELL_GAP * len(changes))
     left = -0.5 * total if start is None else start
     x = left
     references, columns, well_edges, runs = [], [], [], [[left, None]]
@@ -358,18 +375,20 @@ def place_row(sequence, flip, stacked, start=None):
             runs[-1][1] = x
             x += WELL_GAP
             runs.append([x, None])
+        x += extra[k]
+
         # x_reflection flips y; a half turn more flips x instead
-        if mirrored:
+        if turned[k]:
             origin, rotation, reflect = x + pads[k] + high, math.pi, not flip
         else:
             origin, rotation, reflect = x + pads[k] - low, 0.0, flip
         references.append((cell, origin, rotation, reflect))
         for terminal, (px, py) in points.items():
-            columns.append((entry["nets"][terminal], origin + (-px if mirrored else px), -py if flip else py))
+            columns.append((entry["nets"][terminal], origin + (-px if turned[k] else px), -py if flip else py))
         x += widths[k]
     runs[-1][1] = x
     return {"references": references, "columns": columns, "extent": (left, x),
-            "height": max(height for *_, height in units),
+            "height": max((height for *_, height in units), default=0.0),
             "island_height": max((height for (*_, height), island in zip(units, islands) if island), default=0.0),
             "notches": list(zip(well_edges[0::2], well_edges[1::2])), "wells": runs[0::2]}
 
@@ -382,10 +401,10 @@ def draw_row(row, y):
 
 # Channel router
 
-def assign_tracks(columns):
-    """Metal3 tracks for the nets. Nets with more terminals in the bottom row are packed by left
-    edge up from the bottom of the channel, the others down from its top, and mirrored nets share
-    a track where their halves do not meet."""
+def track_groups(columns, paired):
+    """The nets in groups that share a track, each with its Metal3 intervals, its count of
+    terminals and its pull toward the bottom row. Mirrored nets share a track where their halves
+    do not meet."""
     spans, places, pull = {}, {}, {}
     for net, x, side in columns:
         low, high = spans.get(net, (x, x))
@@ -405,37 +424,48 @@ def assign_tracks(columns):
                 and interval(*spans[net])[1] + METAL3_SPACE <= interval(*spans[partner])[0] + 1e-6):
             group.append(partner)
         seen.update(group)
-        groups.append(group)
 
-    # A net alone on its track that is not mirror-symmetric itself gets its mirror image added
-    # where the neuron pairs run, so that both halves of a pair see the same neighbour
-    paired = max(abs(x) for net, xs in places.items() if is_pair(net) for x in xs)
-    stacks = ([], [])
-    for group in groups:
+        # A net alone on its track that is not mirror-symmetric itself gets its mirror image added
+        # where the neuron pairs run, so that both halves of a pair see the same neighbour
         intervals = [interval(*spans[net]) for net in group]
-        if len(group) == 1 and group[0] not in symmetric:
+        if len(group) == 1 and net not in symmetric:
             low, high = intervals[0]
             image_low, image_high = max(-high, -paired - 0.15), min(-low, paired + 0.15)
             if image_low < image_high:
                 intervals = [(min(low, image_low), max(high, image_high))]
-        weight = sum(pull[net] for net in group)
-        first = any(base(net) in FIRST_NETS for net in group)
-        stacks[0 if weight >= 0 else 1].append((not first, -abs(weight), group, intervals))
+        count = sum(len(places[name]) for name in group)
+        groups.append((group, intervals, count, sum(pull[name] for name in group)))
+    return groups
 
-    # Pack each side, the equalizer's local nets and then the nets with the most terminals on that
-    # side nearest to it
-    sides = []
-    for stack in stacks:
-        used = []
-        for *_, group, intervals in sorted(stack, key=lambda item: item[:2]):
-            index = next(k for k in range(len(used) + 3) if fits(used, k, intervals, group))
-            while index >= len(used):
-                used.append([])
-            used[index].extend((low, high, net) for net, (low, high) in zip(group, intervals))
-        sides.append(used)
+
+def pack(items):
+    """First-fit packing of (group, intervals) items in the order given; track 0 comes first."""
+    used = []
+    for group, intervals in items:
+        index = next(k for k in range(len(used) + 3) if fits(used, k, intervals, group))
+        while index >= len(used):
+            used.append([])
+        used[index].extend((low, high, net) for net, (low, high) in zip(group, intervals))
+    return used
+
+
+def priority(group, count):
+    """Packing order: the equalizer's local nets first, then the nets with most terminals."""
+    return (not any(base(net) in FIRST_NETS for net in group), -count)
+
+
+def assign_tracks(columns, paired):
+    """Metal3 tracks in the channel. Nets with more terminals in the bottom row are packed by left
+    edge up from the bottom of the channel, the others down from its top."""
+    stacks = ([], [])
+    for group, intervals, _, weight in track_groups(columns, paired):
+        stacks[0 if weight >= 0 else 1].append((priority(group, abs(weight)), group, intervals))
+
+    # Pack each side, the nets with the most terminals on that side nearest to it
+    bottom, top = (pack((group, intervals) for _, group, intervals in sorted(stack, key=lambda item: item[0]))
+                   for stack in stacks)
 
     # Join the sides with as few free tracks between them as the spacing rules allow
-    bottom, top = sides
     for gap in range(4):
         used = bottom + [[] for _ in range(gap)] + top[::-1]
         if all(fits(used[:k] + [[]] + used[k + 1:], k, [(low, high)], [net])
@@ -443,6 +473,14 @@ def assign_tracks(columns):
             break
     tracks = {net: (index, low, high) for index, track in enumerate(used) for low, high, net in track}
     return tracks, len(used)
+
+
+def assign_levels(columns, paired):
+    """Metal3 levels over a row for the nets that have all their terminals in it, level 0 nearest
+    the terminals."""
+    items = sorted(track_groups(columns, paired), key=lambda item: priority(item[0], item[2]))
+    used = pack((group, intervals) for group, intervals, *_ in items)
+    return {net: (index, low, high) for index, level in enumerate(used) for low, high, net in level}, len(used)
 
 
 def interval(low, high):
@@ -467,6 +505,7 @@ BIAS_LINES = ("VBP", "VBPC", "VBN", "VBNC", "VBST", "VTP")
 QUIET = ("VSS", "VDDA") + BIAS_LINES
 TILT_NETS = ("TP", "TN", "TPB", "TNB", "TPA", "TNA", "TPM", "TNM", "TD1", "TD2")
 OUTPUTS = ("O1", "O2", "OA1", "OA2", "OB1", "OB2")
+SPACED_NETS = ("VC", "VG", "T", "PC")
 
 
 def base(net):
@@ -511,6 +550,10 @@ def one_way(net, other):
     if base(net) in OUTPUTS and other not in QUIET and mirror_net(net) != other:
         return 2
 
+    # The common-node loop's nodes and the cascode gate keep a free track on either side
+    if base(net) in SPACED_NETS:
+        return 2
+
     # ON and ONB swing against each other, which doubles the charge between them
     if net == "ON" and base(other) == "ONB":
         return 2
@@ -518,6 +561,10 @@ def one_way(net, other):
     # An equalizer stage's output beside its own input would slow the stage by its gain
     chain = [EQUALIZER_CHAIN.index(base(name)) if base(name) in EQUALIZER_CHAIN else None for name in (net, other)]
     if owner(net) == owner(other) and None not in chain and abs(chain[0] - chain[1]) == 1:
+        return 2
+
+    # The delay node sees nothing but free space beside it
+    if base(net) == "DLY" and owner(net) == owner(other):
         return 2
     return 1
 
@@ -595,12 +642,17 @@ def main():
             if entry == "dummy":
                 left.append(dummy(model, rail))
                 right.append(dummy(model, rail))
-            elif isinstance(entry, str):
-                left.append(device("A", entry))
-                right.append(device("B", entry))
+            elif isinstance(entry, str) and entry != "tap":
+                turn = entry.startswith("~")
+                left.append(dict(device("A", entry.lstrip("~")), turn=turn))
+                right.append(dict(device("B", entry.lstrip("~")), turn=turn))
             elif isinstance(entry, list):
-                for side, half in zip("AB", (left, right)):
-                    half += [dict(tap_entry() if name == "tap" else device(side, name), island=True) for name in entry]
+                island_left, island_right = halves(entry, model, rail)
+                left += [dict(item, island=True) for item in island_left]
+                right += [dict(item, island=True) for item in island_right]
+            elif entry == "tap":
+                left.append(tap_entry())
+                right.append(tap_entry())
             else:
                 first, second = entry
                 for side in "AB":
@@ -621,36 +673,77 @@ def main():
                   (unit(e["model"], e["w"], e["l"], False) for e, _ in nmos_a))
     nmos_left = place_row(nmos_a, False, False, start=pmos_row["extent"][0] - SEGMENT_GAP - width_a)
     nmos_right = place_row(nmos_b, False, False, start=pmos_row["extent"][1] + SEGMENT_GAP)
+    top_rows = [pmos_row] + ([nmos_left, nmos_right] if TOP_NMOS else [])
     log(f"{count} devices placed, {len(bottom)} places in the bottom row and "
         f"{len(top_pmos) + 2 * len(TOP_NMOS)} in the top row")
 
-    # Tap strap columns: NWell taps in the gaps beside the PMOS segment, substrate taps at the ends
+    # Tap strips: the NWell's along the PMOS segment, substrate ones along the NMOS segments' ends
+    # and under the bottom row
     pmos_low, pmos_high = pmos_row["extent"][0] - 1.8, pmos_row["extent"][1] + 1.8
-    nwell_straps = (pmos_low + 0.6, pmos_high - 0.6)
     top_nmos_low, top_nmos_high = nmos_left["extent"][0] - 1.5, nmos_right["extent"][1] + 1.5
     bottom_low, bottom_high = bottom_row["extent"][0] - 1.5, bottom_row["extent"][1] + 1.5
-    tap_columns = ([("VDDA", x, "top") for x in nwell_straps]
-                   + [("VSS", top_nmos_low + 0.6, "top"), ("VSS", top_nmos_high - 0.6, "top"),
-                      ("VSS", bottom_low + 0.6, "bottom"), ("VSS", bottom_high - 0.6, "bottom")])
+    tap_columns = [("VSS", top_nmos_low + 0.6, "top"), ("VSS", top_nmos_high - 0.6, "top")] if TOP_NMOS else []
+
+    # Rail terminals: the PMOS segment's VDDA goes up to the NWell tap strip and the bottom row's
+    # VSS down to the substrate tap strip, out of the channel. The bottom VSS terminals nearest
+    # the ends of the top row's VSS terminals also go up, to join the two.
+    def on_rail(net, row):
+        return (row is pmos_row and net == "VDDA") or (row is bottom_row and net == "VSS")
+
+    top_vss = [x for row in top_rows for net, x, _ in row["columns"] if net == "VSS"] + [x for _, x, _ in tap_columns]
+    bottom_vss = [x for net, x, _ in bottom_row["columns"] if net == "VSS"]
+    links = {min(bottom_vss, key=lambda x: abs(x - end)) for end in (min(top_vss), max(top_vss))} if top_vss else set()
 
     # Size the channel, then draw the rows above and below it
     columns = [(net, x, "bottom" if row is bottom_row else "top")
-               for row in (bottom_row, pmos_row, nmos_left, nmos_right) for net, x, _ in row["columns"]]
-    tracks, count = assign_tracks(columns + tap_columns)
+               for row in [bottom_row] + top_rows for net, x, _ in row["columns"]
+               if not on_rail(net, row) or (row is bottom_row and x in links)] + tap_columns
+    paired = max(abs(x) for net, x, _ in columns if is_pair(net))
+
+    # A net with every terminal in one row runs over that row, the others in the channel
+    sides = {}
+    for net, _, side in columns:
+        sides.setdefault(net, set()).add(side)
+    local = {net: side.pop() for net, side in sides.items() if len(side) == 1 and net not in ("VDDA", "VSS")}
+    tracks, count = assign_tracks([column for column in columns if column[0] not in local], paired)
+    levels = {side: assign_levels([column for column in columns if local.get(column[0]) == side], paired)
+              for side in ("top", "bottom")}
     channel_low = 1.25
     y_top = channel_low + TRACK_PITCH * (count - 1) + 1.0
-    bottom_points = draw_row(bottom_row, 0.0)
-    top_points = draw_row(pmos_row, y_top) + draw_row(nmos_left, y_top) + draw_row(nmos_right, y_top)
-    log(f"{len(tracks)} nets on {count} tracks")
+    bottom_points, top_points, rail_points = [], [], []
+    for row, y, points in [(bottom_row, 0.0, bottom_points)] + [(row, y_top, top_points) for row in top_rows]:
+        for net, x, y_point in draw_row(row, y):
+            if on_rail(net, row):
+                rail_points.append((net, x, y_point))
+            if not on_rail(net, row) or (row is bottom_row and x in links):
+                points.append((net, x, y_point))
+    log(f"{len(tracks)} nets on {count} tracks, {len(local)} over the rows on "
+        f"{levels['top'][1]} levels above and {levels['bottom'][1]} below")
+
+    # Level heights: from the top row's gate contacts up, and below the bottom row's Metal3 pads
+    level_start = {"top": y_top - 0.25, "bottom": min(y for _, _, y in bottom_points) - 0.36 - METAL3_SPACE - 0.1}
+
+    def level_y(net):
+        side = local[net]
+        return level_start[side] + (1 if side == "top" else -1) * TRACK_PITCH * levels[side][0][net][0]
+
+    # List the tracks from the bottom of the channel up, and the levels, for the designers
+    listing = ROOT / "build" / "layout" / "tracks.txt"
+    with listing.open("w") as out:
+        for net, (index, low, high) in sorted(tracks.items(), key=lambda item: (item[1][0], item[1][1])):
+            out.write(f"{index:3d} {low:9.2f} {high:9.2f} {net}\n")
+        for side in ("top", "bottom"):
+            for net, (index, low, high) in sorted(levels[side][0].items(), key=lambda item: (item[1][0], item[1][1])):
+                out.write(f"{side[0]}{index:2d} {low:9.2f} {high:9.2f} {net}\n")
 
     # Taps and the NWell
-    tap_y = y_top + max(pmos_row["height"], nmos_left["height"]) + 0.6
-    top_points += tap_strip("ntap1", pmos_low, pmos_high, tap_y, "VDDA", nwell_straps, False)
-    top_points += tap_strip("ptap1", top_nmos_low, nmos_left["extent"][1], tap_y, "VSS", (top_nmos_low + 0.6,), False)
-    top_points += tap_strip("ptap1", nmos_right["extent"][0], top_nmos_high, tap_y, "VSS", (top_nmos_high - 0.6,), False)
+    tap_y = y_top + max(row["height"] for row in top_rows) + 0.6
+    tap_strip("ntap1", pmos_low, pmos_high, tap_y, "VDDA", (), False)
+    if TOP_NMOS:
+        top_points += tap_strip("ptap1", top_nmos_low, nmos_left["extent"][1], tap_y, "VSS", (top_nmos_low + 0.6,), False)
+        top_points += tap_strip("ptap1", nmos_right["extent"][0], top_nmos_high, tap_y, "VSS", (top_nmos_high - 0.6,), False)
     bottom_tap_y = -bottom_row["height"] - 1.6
-    bottom_points += tap_strip("ptap1", bottom_low, bottom_high, bottom_tap_y, "VSS",
-                               (bottom_low + 0.6, bottom_high - 0.6), True)
+    tap_strip("ptap1", bottom_low, bottom_high, bottom_tap_y, "VSS", (), True)
     # One pSD over each run of PMOS, as the devices' own are closer than pSD.b
     for low, high in pmos_row["wells"]:
         rectangle(top_cell, PSD, low, y_top - 0.31, high, y_top + pmos_row["height"] + 0.31)
@@ -663,25 +756,52 @@ def main():
         polygon.layer, polygon.datatype = NWELL
         top_cell.add(polygon)
 
+    # Rail straps in Metal2, to the middle of the tap strips
+    for net, x, y in rail_points:
+        strip_y = tap_y + 0.5 if net == "VDDA" else bottom_tap_y + 0.5
+        rectangle(top_cell, METAL2, x - 0.1, y - 0.145 if net == "VDDA" else y + 0.145, x + 0.1, strip_y)
+        if net == "VSS" and x not in links:
+            rectangle(top_cell, METAL4, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+        square(top_cell, VIA1, x, strip_y, VIA)
+        rectangle(top_cell, METAL2, x - 0.1, strip_y - 0.145, x + 0.1, strip_y + 0.145)
+    for port in ("VDDA", "VSS"):
+        x, y = min((x, y) for net, x, y in rail_points if net == port)
+        strip_y = tap_y + 0.5 if port == "VDDA" else bottom_tap_y + 0.5
+        rectangle(top_cell, METAL2_PIN, x - 0.1, strip_y - 0.145, x + 0.1, strip_y + 0.145)
+        top_cell.add(gdstk.Label(port, (x, strip_y), layer=METAL2_TEXT[0], texttype=METAL2_TEXT[1]))
+
     # Straps down from the top row in Metal2, up from the bottom row in Metal4, tracks in Metal3
     def track_y(net):
         return channel_low + TRACK_PITCH * tracks[net][0]
 
     for net, x, y in top_points:
-        rectangle(top_cell, METAL2, x - 0.1, y + 0.145, x + 0.1, track_y(net) - 0.145)
-        square(top_cell, VIA2, x, track_y(net), VIA)
+        if net in local:
+            low, high = min(y, level_y(net)) - 0.145, max(y, level_y(net)) + 0.145
+            rectangle(top_cell, METAL2, x - 0.1, low, x + 0.1, max(high, low + 0.72))
+            square(top_cell, VIA2, x, level_y(net), VIA)
+        else:
+            rectangle(top_cell, METAL2, x - 0.1, y + 0.145, x + 0.1, track_y(net) - 0.145)
+            square(top_cell, VIA2, x, track_y(net), VIA)
+
+    # Stubs down from the bottom row's terminals to levels under it in Metal4
     for net, x, y in bottom_points:
-        rectangle(top_cell, METAL4, x - 0.1, y - 0.145, x + 0.1, track_y(net) + 0.145)
-        square(top_cell, VIA3, x, track_y(net), VIA)
-    for net, (index, low, high) in tracks.items():
-        y = track_y(net)
+        if net in local:
+            low, high = min(y, level_y(net)) - 0.145, max(y, level_y(net)) + 0.145
+            rectangle(top_cell, METAL4, x - 0.1, min(low, high - 0.72), x + 0.1, high)
+            square(top_cell, VIA3, x, level_y(net), VIA)
+        else:
+            rectangle(top_cell, METAL4, x - 0.1, y - 0.145, x + 0.1, track_y(net) + 0.145)
+            square(top_cell, VIA3, x, track_y(net), VIA)
+    runs = [(net, track_y(net), low, high) for net, (_, low, high) in tracks.items()]
+    runs += [(net, level_y(net), low, high) for side in levels.values() for net, (_, low, high) in side[0].items()]
+    for net, y, low, high in runs:
         rectangle(top_cell, METAL3, low, y - 0.1, high, y + 0.1)
-        if net in PORTS:
+        if net in PORTS and net not in ("VDDA", "VSS"):
             rectangle(top_cell, METAL3_PIN, low, y - 0.1, low + 0.4, y + 0.1)
             top_cell.add(gdstk.Label(net, (low + 0.2, y), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
     # Write the tile
-    missing = [port for port in PORTS if port not in tracks]
+    missing = [port for port in PORTS if port not in tracks and port not in local and port not in ("VDDA", "VSS")]
     if missing:
         sys.exit(f"layout: ports without a track: {' '.join(missing)}")
     library.write_gds(str(OUTPUT))
