@@ -29,7 +29,6 @@ DEVICE_GAP = 0.65       # diffusion to diffusion along a row
 GATE_PAD_Y = -0.45      # poly contact centre, below the diffusion
 TRACK_PITCH = 0.42
 CENTRE_GAP = 0.80       # between the two mirrored halves of a row
-SEGMENT_GAP = 3.0       # between the top row's NMOS and PMOS segments
 ISOLATION_GAP = 1.0     # either side of a tilt switch
 STRAP_PITCH = 0.41      # between parallel Metal2 or Metal4 straps
 WELL_GAP = 1.2          # between PMOS and NMOS diffusion in one row, with the NWell edge halfway
@@ -44,25 +43,31 @@ TILT_SWITCHES = ("xtpst", "xtpdp")
 PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP ON TP TN COLPA COLNA COLPB COLNB".split()
 
 # Placement tables, from the row's ends towards its centre. The first name of a pair sits in the
-# left half, its partner at the mirrored place in the right half; cell A is outside cell B. A single
-# name puts cell A's device in the left half and cell B's at the mirrored place. A list is a run of
-# such NMOS in a notch of the PMOS segment's NWell, with its own substrate tap. The cascode-gate
-# switches and the level-shift switch sit near the centre, which keeps PC and L1 short, because
-# PC's whole wiring charge moves into VBPC when a row turns on.
-TOP_NMOS = []
+# left half, its partner at the mirrored place in the right half; cell A is outside cell B, or a
+# third entry names the one cell placed there. A single name puts cell A's device in the left half
+# and cell B's at the mirrored place, and a leading ~ turns it, gate side towards the centre. A list
+# is a run of NMOS in a notch of the top row's NWell, with its own substrate tap.
+#
+# The common-node devices, the followers and M1 sit in a notch at the centre, so that VC, VG and X1
+# run over the top row, and the level-shift loads and switch beside it keep L1 short. The input
+# devices of cell A and of cell B are grouped, so the two bits' input straps meet only once.
 TOP_PMOS = ["dummy", "xoninvp",
             ("xtpnand1", "xtnnand1"), ("xtpnand2", "xtnnand2"), ("xtpinvp", "xtninvp"),
             "xeqp", "xeqip", "xeqjp", ["~xeqjn", "~xeqin", "xeqn", "xeqc", "~xeqs", "tap", "xeqkn"], "~xeqkp",
-            ("r:xi1p", "r:xi2p"), ("r:xb1p", "r:xb2p"), ("xsb1", "xsb2"), ("xmb1", "xmb2"), ("xmlb1", "xmlb2"),
+            ("r:xi1p", "r:xi2p"), ("r:xb1p", "r:xb2p"), ("xsb1", "xsb2"), ("xmb1", "xmb2"),
             ("xtps1", "xtps2"), ("xtpon1", "xtpon2"), ("xtpdp1", "xtpdp2"), ("xtpst1", "xtpst2"),
             ("xmp1", "xmp2"), "xpcgp", "xpcup", ("xmc1", "xmc2"), ("xmd1", "xmd2"), ("xmo1", "xmo2"),
-            ["tap", "xst", ("xm21", "xm22"), "xrvc", "xrvg", "xmls", ("xm11", "xm12")], "xslb"]
+            ["tap", "xst", ("xm21", "xm22", "A"), "xrvc", ("xm21", "xm22", "B"), "xrvg", "xmls",
+             ("xm11", "xm12")],
+            ("xmlb1", "xmlb2"), "xslb"]
 BOTTOM = ["dummy", ("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
           ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"), "xoninvn",
           ("xms1a", "xms2a"), ("xms1b", "xms2b"), ("xms1c2", "xms2c2"), ("xms1d", "xms2d"),
           ("xms1c", "xms2c"), ("xro1", "xro2"), "xpcgn",
           "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9",
-          ("xrg1", "xrg2"), ("xm31", "xm32"), ("xrin1", "xrin2"), ("xm41", "xm42"), ("xcc1", "xcc2")]
+          ("xrg1", "xrg2", "A"), ("xm31", "xm32", "A"), ("xrin1", "xrin2", "A"), ("xm41", "xm42", "A"),
+          ("xcc1", "xcc2", "A"), ("xrg1", "xrg2", "B"), ("xm31", "xm32", "B"), ("xrin1", "xrin2", "B"),
+          ("xm41", "xm42", "B"), ("xcc1", "xcc2", "B")]
 
 # Devices that join the two input nodes sit on the centre line, one stack in the bottom row and
 # one in the PMOS segment, each as (cell, device) nearest the channel and (cell, device) beyond it.
@@ -450,8 +455,11 @@ def pack(items):
 
 
 def priority(group, count):
-    """Packing order: the equalizer's local nets first, then the nets with most terminals."""
-    return (not any(base(net) in FIRST_NETS for net in group), -count)
+    """Packing order, nearest the terminals first: the equalizer's local nets, the spaced nets,
+    the others by count of terminals, and last the rails and bias lines."""
+    names = {base(net) for net in group}
+    rank = 0 if names & set(FIRST_NETS) else 1 if names & set(SPACED_NETS) else 3 if names <= set(QUIET) else 2
+    return (rank, -count)
 
 
 def assign_tracks(columns, paired):
@@ -505,7 +513,7 @@ BIAS_LINES = ("VBP", "VBPC", "VBN", "VBNC", "VBST", "VTP")
 QUIET = ("VSS", "VDDA") + BIAS_LINES
 TILT_NETS = ("TP", "TN", "TPB", "TNB", "TPA", "TNA", "TPM", "TNM", "TD1", "TD2")
 OUTPUTS = ("O1", "O2", "OA1", "OA2", "OB1", "OB2")
-SPACED_NETS = ("VC", "VG", "T", "PC")
+SPACED_NETS = ("VC", "VG", "T", "PC")     # the common-node loop's nodes and the cascode gate
 
 
 def base(net):
@@ -542,6 +550,10 @@ def one_way(net, other):
     if is_input(net) and (base(other) in TILT_NETS + EQUALIZER_NETS or owner(other) not in (None, owner(net))):
         return 3
 
+    # A pair's nets beside the other bit's pair carry that bit's decision into this bit's balance
+    if is_pair(net) and is_pair(other) and owner(net) != owner(other):
+        return 2
+
     # A switching neighbour kicks a bias line in every tile of the row at once
     if net in BIAS_LINES and other not in QUIET:
         return 2
@@ -556,6 +568,10 @@ def one_way(net, other):
 
     # ON and ONB swing against each other, which doubles the charge between them
     if net == "ON" and base(other) == "ONB":
+        return 2
+
+    # The equalizers of the two cells switch together, and their long nets would double their load
+    if base(net) in ("EQ", "EQB") and base(other) in ("EQ", "EQB") and owner(net) != owner(other):
         return 2
 
     # An equalizer stage's output beside its own input would slow the stage by its gain
@@ -587,22 +603,12 @@ TILE_PAIRS.update({value: key for key, value in TILE_PAIRS.items()})
 
 # Taps
 
-def tap_strip(kind, x0, x1, y, rail, ends, stacked):
-    """A 1 um tap strip from x0 to x1 with its bottom at y, and the rail's strap points."""
+def tap_strip(kind, x0, x1, y):
+    """A 1 um tap strip from x0 to x1 with its bottom at y."""
     length = round(x1 - x0, 1)
     tap = pcell(kind, w=1.0, l=length)
     # Turn the PCell so its length runs along the row
     top_cell.add(gdstk.Reference(tap, (x0 + length, y), rotation=0.5 * math.pi))
-    points = []
-    for x in ends:
-        square(top_cell, VIA1, x, y + 0.5, VIA)
-        if stacked:
-            rectangle(top_cell, METAL2, x - 0.1, y + 0.14, x + 0.1, y + 0.86)
-            square(top_cell, VIA2, x, y + 0.5, VIA)
-            rectangle(top_cell, METAL3, x - 0.1, y + 0.14, x + 0.1, y + 0.86)
-            square(top_cell, VIA3, x, y + 0.5, VIA)
-        points.append((rail, x, y + 0.5))
-    return points
 
 
 def check_placement(rows):
@@ -654,35 +660,25 @@ def main():
                 left.append(tap_entry())
                 right.append(tap_entry())
             else:
-                first, second = entry
-                for side in "AB":
+                first, second, *sides = entry
+                for side in sides or "AB":
                     left.append(device(side, first))
                     right.append(device(side, second))
         return left, right
 
     bottom = row_sequence(*halves(BOTTOM, "sg13_lv_nmos", "VSS"), axis_entry(AXIS_BOTTOM))
     top_pmos = row_sequence(*halves(TOP_PMOS, "sg13_lv_pmos", "VDDA"), axis_entry(AXIS_PMOS))
-    nmos_a = [(device("A", name), False) for name in TOP_NMOS]
-    nmos_b = [(device("B", name), True) for name in reversed(TOP_NMOS)]
-    count = check_placement([(bottom + nmos_a + nmos_b, "sg13_lv_nmos"), (top_pmos, "sg13_lv_pmos")])
+    count = check_placement([(bottom, "sg13_lv_nmos"), (top_pmos, "sg13_lv_pmos")])
 
     # Place the rows along x; the bottom row is flipped so that its gates face the channel
     bottom_row = place_row(bottom, True, True)
     pmos_row = place_row(top_pmos, False, False)
-    width_a = sum(high - low for _, _, (low, high), _ in
-                  (unit(e["model"], e["w"], e["l"], False) for e, _ in nmos_a))
-    nmos_left = place_row(nmos_a, False, False, start=pmos_row["extent"][0] - SEGMENT_GAP - width_a)
-    nmos_right = place_row(nmos_b, False, False, start=pmos_row["extent"][1] + SEGMENT_GAP)
-    top_rows = [pmos_row] + ([nmos_left, nmos_right] if TOP_NMOS else [])
     log(f"{count} devices placed, {len(bottom)} places in the bottom row and "
-        f"{len(top_pmos) + 2 * len(TOP_NMOS)} in the top row")
+        f"{len(top_pmos)} in the top row")
 
-    # Tap strips: the NWell's along the PMOS segment, substrate ones along the NMOS segments' ends
-    # and under the bottom row
-    pmos_low, pmos_high = pmos_row["extent"][0] - 1.8, pmos_row["extent"][1] + 1.8
-    top_nmos_low, top_nmos_high = nmos_left["extent"][0] - 1.5, nmos_right["extent"][1] + 1.5
+    # Tap strips: the NWell's along the top row and the substrate's under the bottom row
+    pmos_low, pmos_high = pmos_row["extent"][0] - 0.6, pmos_row["extent"][1] + 0.6
     bottom_low, bottom_high = bottom_row["extent"][0] - 1.5, bottom_row["extent"][1] + 1.5
-    tap_columns = [("VSS", top_nmos_low + 0.6, "top"), ("VSS", top_nmos_high - 0.6, "top")] if TOP_NMOS else []
 
     # Rail terminals: the PMOS segment's VDDA goes up to the NWell tap strip and the bottom row's
     # VSS down to the substrate tap strip, out of the channel. The bottom VSS terminals nearest
@@ -690,14 +686,14 @@ def main():
     def on_rail(net, row):
         return (row is pmos_row and net == "VDDA") or (row is bottom_row and net == "VSS")
 
-    top_vss = [x for row in top_rows for net, x, _ in row["columns"] if net == "VSS"] + [x for _, x, _ in tap_columns]
+    top_vss = [x for net, x, _ in pmos_row["columns"] if net == "VSS"]
     bottom_vss = [x for net, x, _ in bottom_row["columns"] if net == "VSS"]
     links = {min(bottom_vss, key=lambda x: abs(x - end)) for end in (min(top_vss), max(top_vss))} if top_vss else set()
 
     # Size the channel, then draw the rows above and below it
     columns = [(net, x, "bottom" if row is bottom_row else "top")
-               for row in [bottom_row] + top_rows for net, x, _ in row["columns"]
-               if not on_rail(net, row) or (row is bottom_row and x in links)] + tap_columns
+               for row in (bottom_row, pmos_row) for net, x, _ in row["columns"]
+               if not on_rail(net, row) or (row is bottom_row and x in links)]
     paired = max(abs(x) for net, x, _ in columns if is_pair(net))
 
     # A net with every terminal in one row runs over that row, the others in the channel
@@ -711,7 +707,7 @@ def main():
     channel_low = 1.25
     y_top = channel_low + TRACK_PITCH * (count - 1) + 1.0
     bottom_points, top_points, rail_points = [], [], []
-    for row, y, points in [(bottom_row, 0.0, bottom_points)] + [(row, y_top, top_points) for row in top_rows]:
+    for row, y, points in ((bottom_row, 0.0, bottom_points), (pmos_row, y_top, top_points)):
         for net, x, y_point in draw_row(row, y):
             if on_rail(net, row):
                 rail_points.append((net, x, y_point))
@@ -720,8 +716,9 @@ def main():
     log(f"{len(tracks)} nets on {count} tracks, {len(local)} over the rows on "
         f"{levels['top'][1]} levels above and {levels['bottom'][1]} below")
 
-    # Level heights: from the top row's gate contacts up, and below the bottom row's Metal3 pads
-    level_start = {"top": y_top - 0.25, "bottom": min(y for _, _, y in bottom_points) - 0.36 - METAL3_SPACE - 0.1}
+    # Level heights: from the top row's source and drain vias up, clear of the channel's last
+    # track, and below the bottom row's Metal3 pads
+    level_start = {"top": y_top + 0.2, "bottom": min(y for _, _, y in bottom_points) - 0.36 - METAL3_SPACE - 0.1}
 
     def level_y(net):
         side = local[net]
@@ -737,13 +734,10 @@ def main():
                 out.write(f"{side[0]}{index:2d} {low:9.2f} {high:9.2f} {net}\n")
 
     # Taps and the NWell
-    tap_y = y_top + max(row["height"] for row in top_rows) + 0.6
-    tap_strip("ntap1", pmos_low, pmos_high, tap_y, "VDDA", (), False)
-    if TOP_NMOS:
-        top_points += tap_strip("ptap1", top_nmos_low, nmos_left["extent"][1], tap_y, "VSS", (top_nmos_low + 0.6,), False)
-        top_points += tap_strip("ptap1", nmos_right["extent"][0], top_nmos_high, tap_y, "VSS", (top_nmos_high - 0.6,), False)
+    tap_y = y_top + pmos_row["height"] + 0.6
+    tap_strip("ntap1", pmos_low, pmos_high, tap_y)
     bottom_tap_y = -bottom_row["height"] - 1.6
-    tap_strip("ptap1", bottom_low, bottom_high, bottom_tap_y, "VSS", (), True)
+    tap_strip("ptap1", bottom_low, bottom_high, bottom_tap_y)
     # One pSD over each run of PMOS, as the devices' own are closer than pSD.b
     for low, high in pmos_row["wells"]:
         rectangle(top_cell, PSD, low, y_top - 0.31, high, y_top + pmos_row["height"] + 0.31)
@@ -770,7 +764,7 @@ def main():
         rectangle(top_cell, METAL2_PIN, x - 0.1, strip_y - 0.145, x + 0.1, strip_y + 0.145)
         top_cell.add(gdstk.Label(port, (x, strip_y), layer=METAL2_TEXT[0], texttype=METAL2_TEXT[1]))
 
-    # Straps down from the top row in Metal2, up from the bottom row in Metal4, tracks in Metal3
+    # Straps from the top row in Metal2, down to a track in the channel or up to a level
     def track_y(net):
         return channel_low + TRACK_PITCH * tracks[net][0]
 
@@ -783,7 +777,7 @@ def main():
             rectangle(top_cell, METAL2, x - 0.1, y + 0.145, x + 0.1, track_y(net) - 0.145)
             square(top_cell, VIA2, x, track_y(net), VIA)
 
-    # Stubs down from the bottom row's terminals to levels under it in Metal4
+    # Straps from the bottom row in Metal4, up to a track or down to a level; runs in Metal3
     for net, x, y in bottom_points:
         if net in local:
             low, high = min(y, level_y(net)) - 0.145, max(y, level_y(net)) + 0.145
