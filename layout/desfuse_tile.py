@@ -586,15 +586,15 @@ def one_way(net, other):
 
 
 def mirror_net(net):
-    """The net at the mirrored place: a neuron's partner, the other output port of the bit, or
-    the other cell's copy of a net of the cell's shared devices."""
+    """The net at the mirrored place: a neuron's partner, the other output port of the bit, the
+    other tilt port, or the other cell's copy of a net of the cell's shared devices."""
     prefix, _, name = net.rpartition(".")
     for first, second in MIRRORED_NETS:
         if prefix and name in (first, second):
             return f"{prefix}.{second if name == first else first}"
     if prefix in ("xcella", "xcellb"):
         return f"{'xcellb' if prefix == 'xcella' else 'xcella'}.{name}"
-    return TILE_PAIRS.get(net)
+    return TILE_PAIRS.get(net, {"TP": "TN", "TN": "TP"}.get(net))
 
 
 TILE_PAIRS = {"OA1": "OA2", "OB1": "OB2", "COLNA": "COLPA", "COLNB": "COLPB"}
