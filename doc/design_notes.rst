@@ -621,18 +621,167 @@ What failed
    the extracted tile, the mismatch-off run at tt left the zero reads of cells 1, 3, 5 and 7 (every
    cell B) undecided with 53 nA injected (balanced_zero_decided 4 against at least 8), and the
    first read kicked VBPC by 97 mV (9.4 mV with the schematic tile). signoff sim of the row bench at
-   tt, mismatch off, on the tree of commit 11c0b19 with the tile entry and flat probe names.
+   tt, mismatch off, on the tree of commit 11c0b19 with the tile entry and flat probe names. The
+   same run, repeated on commit c3fa903, gave the same figures and a header drop of 41.0 mV.
 
 Cause
-   Not found. The tile's own offset bench, whose bias fixture holds every bias line on an ideal
-   source, meets its row at every corner, so the fault lies in what the row adds: four tiles on
-   the real bias lines and the other row's reads. Two leads are the 7.5 fF that the full-width L1
-   track of cell B puts on each of its inputs and the coupling of the VBPC track to ON, PC and the
-   tilt nets across the 219 um of each tile.
+   The channel router gave every net of a cell's shared devices a track across the whole tile,
+   because those devices sat at the tile's ends and the one-sided tracks were mirrored out to the
+   other end. It packed all tracks at the least Metal3 spacing in the order of their left edges,
+   so long tracks of unrelated nets ran side by side. The extracted tile carried 1607 fF of wiring.
+   Three loads made the failure:
+
+   - The comparator outputs carried 34 to 35 fF (10.8 fF from OA1 to OB1 on the next track and
+     11.2 fF from OB1 to cell B's ONB). The comparator slews its output with at most 1.5 uA, so
+     cell B's winning output reached 0.43 V at the end of a 48 ns read, below the restore stage's
+     threshold, and both of its columns stayed high.
+   - The input nodes carried 23 to 27 fF (7.5 fF of it from cell B's L1), and PC settled from VDDA
+     to VBPC over about 8 ns instead of 1 ns. The inputs of a read reached their operating level
+     about 15 ns later than on the schematic tile, so less of the read was left to decide in.
+   - PC carried 90 fF in cell A and 74 fF in cell B, and cell A's ONB and PC tracks lay on either
+     side of VBPC's (36 and 37 fF). PC moves from VDDA to VBPC whenever a row turns on, so each
+     tile drew 66 fC from VBPC at the turn-on edge against 3.3 fC for the schematic tile.
+
+   A scratch deck of the tile alone, with the offset bench's bias fixture and 53 nA into IN1 of
+   both cells at tt, showed the same failure as the row. The schematic tile's outputs reached
+   1.12 V, the extracted tile's 0.75 V (cell A) and 0.43 V (cell B). With the capacitors of the
+   output and sink nodes removed from the extracted netlist they reached 1.13 and 1.09 V, and with
+   those of the input nodes removed 1.09 and 1.12 V. The extracted netlist has the schematic's port
+   order and the nets xcella_in1 to xcellb_in2. The row bench's nulling loop acts on them, since
+   its DC thresholds match those of the schematic tile (zero tilt within 0.1 pA, plus and minus
+   tilt 58.7 to 58.9 nA at tt).
 
 Fix
-   Not done yet. signoff/desfuse.toml keeps the schematic tile, and the extracted tile is judged
-   only in signoff/desfuse_tile.toml.
+   The cascode-gate switches and the level-shift switch of each cell sit near the centre, and the
+   router packs the tracks from the row that holds most of a net's terminals, keeps the bias lines
+   and the comparator outputs a free track away from switching nets, and keeps ON and ONB apart
+   (doc/layout.rst). A one-sided track is mirrored only where the pairs run. The tile's wiring fell
+   to 947 fF (commit ad3b6b9):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - First tile (fF)
+        - Commit ad3b6b9 (fF)
+      * - IN1 of cell A and of cell B
+        - 23.1 and 27.0
+        - 17.1 and 16.4
+      * - OA1 and OB1
+        - 33.7 and 35.0
+        - 18.4 and 21.1
+      * - PC of cell A and of cell B
+        - 90.1 and 73.5
+        - 24.7 and 26.9
+      * - VBPC
+        - 84.2
+        - 19.8
+      * - ON
+        - 160.8
+        - 86.6
+
+   The tile meets its own sign-off (``signoff run signoff/desfuse_tile.toml -j 2``, commit
+   ad3b6b9, doc/layout.rst), though its offset rose to 4.8 nA after a plus read and -2.8 nA after
+   a minus read at tt (0.0123 sigma, 0.0007 on the first tile). With this tile listed in
+   signoff/desfuse.toml and the flat probe names in the row bench (commit 7abf728), the
+   mismatch-off rows pass at every corner (signoff sim of the row bench, and of row_minus_first at
+   tt):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - balanced_masked, tmag7
+        - balanced_zero_decided
+        - vbpc_kick_mv
+        - header_drop_mv
+      * - tt
+        - 0, 0
+        - 8
+        - 52.0
+        - 36.7
+      * - tt, minus first
+        - 0, 0
+        - 8
+        - 52.0
+        - 38.2
+      * - slow
+        - 0, 0
+        - 8
+        - 55.6
+        - 24.8
+      * - fast
+        - 0, 0
+        - 8
+        - 43.8
+        - 52.5
+
+   With mismatch the same tile misses the function rows. At tt with two samples (signoff sim of
+   the row bench with ``--samples 2``, commit 7abf728) kept_wrong is 2 and 5, against 0 and 0 on
+   the schematic tile (run C of the README). TMAG = 1 rows of cells 125 to 235 nA from balance and
+   TMAG = 7 rows of cells 460 to 750 nA from balance come out masked, and the zero read of a cell
+   235 nA from balance stayed undecided. The header drop was 34.9 and 35.1 mV in the two samples.
+   The routing with a free track on either side of VC and VG (entry "Common-node loop margin with
+   the tile's wiring") gave kept_wrong 5 and 6 in the same run (scratch copy of commit ad3b6b9
+   with that rule). The extraction draws its mismatch per extracted device, so these samples are
+   not the schematic tile's, and the cause is not found. The common-node loop is the lead: in the
+   tile-alone deck a 1 uA injection into IN1 left cell B's common node ringing at about 55 MHz with
+   255 mV peak to peak through the rest of the read, where the schematic tile's stays flat.
+
+   signoff/desfuse.toml keeps the schematic tile (commit bae0b75), and the extracted tile is judged
+   only in signoff/desfuse_tile.toml. The VBPC kick is still five times the schematic tile's. PC's
+   remaining 25 fF and the gates and straps of the cascode-gate switches draw 21 fC a tile at the
+   turn-on edge.
+
+Header drop with the extracted tile
+-----------------------------------
+
+What failed
+   With the extracted tile the row bench's header drop is 36.7 mV at tt, 24.8 mV at slow and
+   52.5 mV at fast, mismatch off (commit 7abf728), against at most 30 mV. The schematic tile gave
+   16.1 mV at tt (signoff sim of the row bench on commit c3fa903).
+
+Cause
+   The drop peaks 2 ns after each row switch, when one row turns off and the other on. The
+   turning-off row recharges ONB, PC, the tilt gating nets and the restore nodes from VDDA, and
+   their wiring roughly triples that charge (349 fC a tile at the turn-off edge against 107 fC for
+   the schematic tile, tile-alone scratch deck at tt). The header's 15 pF cannot hold VDDA against
+   it. A scratch deck of the header, two rows of four tiles and the bias fixture at tt, with a
+   plus read after a row switch, reproduces the figure: 14.9 mV with the schematic tile, 39.8 mV
+   with the extracted tile of commit ad3b6b9, 29.4 mV with its wiring halved and 24.2 mV with a
+   third of it. The wiring that the switched nets need cannot shrink that far by routing. The same
+   deck with 30 pF and 60 pF on VDDA in place of 15 pF gave 29.1 and 20.7 mV.
+
+Fix
+   Not done. The drop needs more charge on VDDA than the header holds now, or a slower recharge of
+   the turning-off row. The header's comment keeps its decoupling at 15 pF for the wake-up energy,
+   which was 10.8 pJ a bit at tt and 17.0 pJ at fast with the extracted tile (limit 25 pJ at tt).
+
+Common-node loop margin with the tile's wiring
+----------------------------------------------
+
+What failed
+   The loop bench judges the schematic cell (49.14 deg at tt). With each cell net's wiring from
+   the extracted tile of commit ad3b6b9 added to the schematic cell as a capacitor to VSS, the
+   same bench gave 15.9 deg at tt (scratch copy of the project, signoff sim of the loop bench).
+   VC and VG carry 77 and 78 fF in that tile.
+
+Cause
+   VC and VG run from the tail switch and the level shift at the tile's ends to the followers and
+   M1 at its centre. Each adds a pole near the 60 MHz crossover. With only VC's wiring added the
+   scratch bench gave 26.5 deg, with only VG's 17.1 deg, with both -0.8 deg, and with only the
+   inputs' 69.8 deg. The first drawn tile had even more on both nets.
+
+Fix
+   Not done. A free track on either side of VC and VG, with those tracks packed first, gave
+   32.0 deg and the zero reads still decided in the tile-alone deck (0.84 V on cell B's output).
+   Two free tracks gave 36.0 deg and 0.70 V. Moving the
+   tail units, the tail switch, the level shift and the resets to the bottom row near the centre as
+   well brought VC and VG to 12 to 19 fF and the estimate to 43.8 deg, but the inputs and outputs
+   grew to 24 and 26 fF and cell B's output reached only 0.76 V in the same deck. With the local
+   inverter moved too it gave 47.4 deg and the reads at 53 nA no longer decided. The loop needs
+   VC, VG and T under about 12 fF each together with inputs and outputs no larger than now, or a
+   cell whose compensation allows the wiring.
 
 Tilted reads undecided beyond the band with mismatch
 ----------------------------------------------------
@@ -738,6 +887,157 @@ Fix
    the tile. The offset bench should also check that EQ has fallen before its sample.
    A minimum-size first inverter (commit f1bc22a) stalled a slow read transient (entry above), so
    EQB is still driven by the long one and the late release on the extraction stands.
+   The three-inverter equalizer (commit fe376a7) leaves the long first inverter with one gate to
+   drive, and on the tile of commit cf0075e (DLY 3.3 fF, EQN 1.9 fF) the gates release 22.6 ns
+   after ON at tt, 22.0 ns at slow and 25.2 ns at fast, against 17.4, 16.4 and 19.6 ns for
+   spice/desfuse_tile.spice (scratch copies of the offset bench's deck, second read at zero tilt).
+
+Merged router's tile over the wiring targets
+--------------------------------------------
+
+What failed
+   The first tile with the router of commit ad3b6b9 and the three-inverter equalizer (commit
+   9009272) was clean in DRC and LVS but carried 77 and 99 fF of wiring on VC of cells A and B, 57
+   fF on VG, 30 and 37 fF on the inputs, 42 and 46 fF on PC, 5.5 fF on DLY and 5.0 fF on EQN
+   (``signoff extract signoff/desfuse_tile.toml desfuse_tile`` and layout/wiring.py). The loop and
+   the reads need VC, VG and T under about 12 fF, the inputs under 27 fF, PC under 25 fF and DLY
+   and EQN under about 2 fF.
+
+Cause
+   The tail switch, the level shift and the resets of VC and VG sat in the top row's NMOS
+   segments at the tile's ends, so VC and VG ran from there to the followers and M1 at the centre,
+   and both cells' copies, widened to their mirror images, lay side by side across the whole tile
+   (38.6 fF from VC of cell A to VC of cell B). Every one of the 101 nets had a channel track, so
+   the channel held 53 tracks and every strap that crossed it was about 22 um long. The equalizer
+   beside the transmission gates pushed the mirror pairs and the tilt switches 22 um outwards.
+
+Fix
+   Nets with every terminal in one row run over that row, the rails go to the tap strips, and the
+   tail switch, the followers, the resets of VC and VG, the level shift and M1 sit in an NWell
+   notch at the centre of the top row, with the equalizer at the row's outer end (commit c92cff2,
+   doc/layout.rst). The channel fell to 35 tracks and the tile to 231.87 um by 27.40 um. VC
+   carried 6.9 and 8.0 fF, VG 5.7 and 6.8 fF, T 10.7 fF, the inputs 20.3 and 20.2 fF and PC 15.0
+   and 19.1 fF. In the run ``signoff run signoff/desfuse_tile.toml -j 2`` on that commit, DRC,
+   LVS and extraction passed and the offset was 11.04 nA at tt, 11.04 nA at slow and 10.64 nA at
+   fast (0.0323, 0.0295 and 0.0370 sigma).
+
+Rail and level straps under the Metal rules
+-------------------------------------------
+
+What failed
+   With the rails strapped to the tap strips, DRC found 62 Metal2 and 88 Metal4 endcaps short of
+   their vias (M2.c1, M4.c1). With the nets over the rows, it found two Metal2 straps under the
+   0.144 um2 least area (M2.d) (``signoff run signoff/desfuse_tile.toml --only drc,lvs`` on
+   scratch versions of the script before commit c92cff2).
+
+Cause
+   The top row's rail straps started at the via's centre, and the bottom row's via stacks kept
+   their Via3 at every VSS terminal, with no Metal4 over it once the strap left for the ptap strip.
+   A level just above a terminal left its strap shorter than 0.72 um.
+
+Fix
+   Rail straps start 0.145 um past the via, each bottom VSS terminal keeps a 0.72 um Metal4 pad,
+   and every strap to a level is at least 0.72 um long.
+
+Free tracks beside the common-node nets in the channel
+------------------------------------------------------
+
+What failed
+   With VC, VG, T and PC still in the channel, a free track on either side of each brought VC from
+   19.2 and 20.4 fF to 16.7 and 17.6 fF and VG from 18.9 and 16.2 fF to 14.1 and 12.3 fF, still
+   over 12 fF, while the channel grew from 32 to 44 tracks and the inputs from 16.7 and 18.5 fF to
+   19.1 and 21.0 fF (scratch version of the script before commit c92cff2).
+
+Cause
+   VC and VG cross the channel from the common-node devices to the followers and M1, so most of
+   their wiring is in straps that run beside the straps of the same devices' other terminals (VC
+   beside VG, T and X1), not in the tracks. The free tracks also left gaps that the densest part of
+   the channel could not fill, and every crossing strap grew with the channel.
+
+Fix
+   The followers and M1 moved into the top row's centre notch with the common-node devices, so VC,
+   VG and X1 run over the row (commit c92cff2). The free tracks stay for VC, VG, T and PC, where
+   they now cost no track.
+
+Levels beside the channel and beside each other
+-----------------------------------------------
+
+What failed
+   On scratch versions of the script after commit c92cff2, DLY carried 0.93 fF to TPB, L1 of cell
+   A 55 fF (26 fF of it to EQB of cell B) and EQB of cell A 44 fF (34 fF of it to EQB of cell B).
+
+Cause
+   The top row's lowest level lay 0.75 um above the channel's last track, so DLY's level coupled to
+   the track below it. The level-shift loads sat 60 um out, and L1 and both cells' EQB ran over the
+   whole row on neighbouring levels.
+
+Fix
+   The lowest level is 1.2 um above the channel's last track, the level-shift loads sit beside
+   their switch at the centre, and EQ and EQB of the two cells keep a free level or track between
+   them (commit b231b16). L1 fell to 7.7 and 4.5 fF and EQB to 23 and 26 fF.
+
+Offset from the other bit's boosters
+------------------------------------
+
+What failed
+   The tile of commit c92cff2 balanced at 11.04 nA after either prior read at tt, where the tile of
+   commit 826662d needed 2.2 to 6.3 nA (``signoff run signoff/desfuse_tile.toml -j 2``).
+
+Cause
+   Pair nets of the two bits lay on neighbouring tracks: 13.3 fF from G1 of cell A to G1 of cell B
+   (and from G2 to G2), 2.3 fF from X1 to X1 and 2.0 fF from TD1 to TD1. In the bench cell B
+   decides the same way in every read, and its boosters' swing reaches cell A's balance.
+
+Fix
+   A pair's nets keep a free track or level from the other bit's pairs (commit b231b16). G1 to G1
+   of the other cell fell to 3.8 fF and X1 to X1 to 0.8 fF (commit cf0075e). The zero-tilt
+   difference at the sample fell from -3.09 mV to -0.30 mV at tt (scratch copy of the offset
+   bench's deck on a scratch version of the script that had this rule and the moves of the entry
+   above, so the couplings are the likely cause and not a proven one). The tile of commit cf0075e
+   balances at 0.68 nA at tt and at 0.29 and 0.49 nA at slow (``signoff run
+   signoff/desfuse_tile.toml -j 2``).
+
+Delay node over its target
+--------------------------
+
+What failed
+   DLY carries 3.31 fF of wiring in each cell (commit cf0075e), against about 2 fF.
+
+Cause
+   Four of its five terminals are on 1 um long devices (xeqp, xeqc, xeqip, xeqin), which are
+   2.4 um wide each, so its level is 12.4 um long even with the turned devices of doc/layout.rst.
+   The level's fringe to the substrate is about 0.065 fF/um, and the Metal1, Metal2 and poly at its
+   five terminals add about 1.2 fF. A gate strap at the contact of each long gate (0.27 fF less)
+   and a gate neck of the contact's width (no change) were tried. Orders with two notches gave a
+   9 um level on paper and 12 um as drawn, for 12.5 um more tile width.
+
+Fix
+   Not mended. DLY sets the release time with xeqc's 10 fF, so its 3.3 fF delay the release by
+   about a third.
+
+Planted routing fault not caught
+--------------------------------
+
+What failed
+   The planted fault input_routed_longer (cell A's IN1 track 60 um longer towards the tile's left
+   end) no longer fails the offset row. On the tile of commit cf0075e it moved the offset from
+   0.68 to 4.79 nA at tt, from 0.49 to 4.98 nA at slow and from 2.05 to 15.53 nA at fast (0.0119,
+   0.0114 and 0.0455 sigma, limit 0.1), so the faults check failed (``signoff run
+   signoff/desfuse_tile.toml -j 2``, run folder build/signoff/desfuse_tile).
+
+Cause
+   IN1 gains 7.3 fF, 6.3 fF of it to VBN and VSS, because the router keeps the tilt nets, the
+   equalizer's nets and the other bit's nets three tracks from an input track, the longer part
+   included. The equalizer holds IN1 and IN2 together until 22 to 25 ns after ON, and by then their
+   common level has settled, so a capacitance on one input alone moves the balance little. With an
+   ideal 20 fF from IN1 of cell A to VSS the tile balanced at about 60 nA at fast, and with the same
+   60 um drawn after routing, without the router's spacing, at 13.5 nA (scratch copies of the
+   offset bench's deck on the extraction). The row catches about 10 fF or more of imbalance at
+   fast, or a smaller one on a net that switches after the release.
+
+Fix
+   Not mended. The fault keeps its meaning, and on this tile it is not a slip that the offset row
+   can see. A fault that the row catches needs a larger imbalance or one beside a switching net.
 
 Header, bias and tilt converter
 -------------------------------

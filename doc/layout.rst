@@ -3,136 +3,230 @@ Tile layout
 
 desfuse_tile holds two bits (cells A and B, each a desfuse_cell with its desfuse_restore) in one
 strip of two device rows around a routing channel. Every device is a single-finger IHP PCell at the
-schematic's W and L, so the drawn tile has the 202 devices of spice/desfuse_tile.spice, four
-shorted dummies and two substrate taps among the devices. The script reads every size from the
+schematic's W and L, so the drawn tile has the 206 devices of spice/desfuse_tile.spice, four
+shorted dummies and four substrate taps among the devices. The script reads every size from the
 netlists, so a resized device needs only ``make layout`` again. It stops if a device of the
 netlists is not placed, is placed twice, or is placed among devices of the other type.
 
 .. image:: desfuse_tile_layout.png
 
-The picture is drawn by ``make doc/desfuse_tile_layout.png`` from the layout of commit 826662d.
+The picture is drawn by ``make doc/desfuse_tile_layout.png`` from the layout of commit cf0075e.
 
 Placement
 ---------
 
 The layout is mirror-symmetric about its vertical centre line. Every device pair of a cell
 (neuron 1 and neuron 2, or the TP and TN halves of the tilt gating and of the tilt path) has its
-first device in the left half and its partner at the mirrored place in the right half. Within a
-half the pairs of the two cells alternate (A, B, A, B from the outside in), so each pair of both
-cells is in common centroid about the centre line. A cell's shared devices are cell A's in the
-left half and cell B's at the mirrored place in the right half.
+first device in the left half and its partner at the mirrored place in the right half, so each
+pair is in common centroid about the centre line. A device that a cell has only once is placed as
+cell A's in the left half and cell B's at the mirrored place in the right half. Within a half the
+pairs of the two cells usually alternate (A outside B). The input devices of the bottom row and
+the followers are grouped by cell instead, so that the input straps of cell A meet those of cell B
+only once in each half.
+
+The top row is one PMOS segment under one NWell, with a 1 um ntap1 strip on VDDA along its top.
+NMOS that belong in the top row sit in notches of the NWell, each with its own 0.78 um substrate
+tap. The bottom row is NMOS, with a 1 um ptap1 strip on VSS under it.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Contents, from the outer ends to the centre
-   * - Top, NMOS segments
-     - the shared NMOS of cell A (left) and of cell B (right): tail switch, level shift, resets of
-       the common nodes, cascode-gate switch, local inverter
-   * - Top, PMOS segment
-     - dummy, the shared PMOS of one cell, the tilt gating, the restore PMOS, the tilt sources and
-       switches, the booster and level-shift loads, the comparator PMOS, the mirror cascodes, the
-       mirror pair as A.xmp1 B.xmp1 | B.xmp2 A.xmp2, the input equalizer of each cell and at the
-       centre the stack of both cells' PMOS transmission gates
+   * - Top
+     - dummy, the local inverter's PMOS, the tilt gating, the input equalizer (its NMOS in a
+       notch), the restore PMOS, the booster switches and loads, the tilt sources and switches,
+       the mirror pair, the cascode-gate switches, the mirror cascodes, the comparator PMOS, a
+       notch with the tail switch, the followers, the resets of VC and VG, the level shift and
+       M1, then the level-shift loads and switch, and at the centre the stack of both cells' PMOS
+       transmission gates
    * - Bottom
-     - dummy, the nine tail units of one cell, the restore NMOS, the tilt gating NMOS, the
-       comparator sinks, the resets, M3, M1, M4, M2, the input capacitors and at the centre the
-       stack of both cells' NMOS transmission gates
+     - dummy, the restore NMOS, the tilt gating NMOS, the local inverter's NMOS, the comparator
+       sinks, the output resets, the cascode-gate switch, the nine tail units, then for cell A and
+       for cell B in turn the booster reset, M3, the input reset, M4 and the input capacitor, and
+       at the centre the stack of both cells' NMOS transmission gates
 
-The tail units sit at the ends of the bottom row, which is shorter than the top row, so they add
-nothing to the tile's width. The dummies (PMOS of the mirror pair's size at the ends of the PMOS
-segment, NMOS of M1's size at the ends of the bottom row) have gate, source and drain on their
-rail, so LVS drops them. The PMOS segment sits in one NWell with a 1 um ntap1 strip on VDDA along
-its top. 1 um ptap1 strips on VSS run along the top NMOS segments and under the bottom row.
+The notch at the centre keeps every terminal of VC, VG and the follower drains (X1, X2) in the top
+row, near the centre line, so these nets run over the row and not across the channel. The tail
+units sit in the bottom row just outside the input devices, so T crosses the channel once, at the
+tail switch. The cascode-gate switches sit next to the mirror cascodes, which keeps PC short,
+because PC's whole wiring charge moves into VBPC when a row turns on.
 
-Each neuron has its own PMOS tilt source, row switch, steering switch and dump (xtps, xtpon,
-xtpst, xtpdp), so the tilt path is a mirrored pair like the rest. The tilt switches (xtpst and
-xtpdp) have 1 um of free space on either side, because their gates switch with TP and TN during a
-read. Without the free space the tile is 16 um narrower and IN1 and IN2 still balance, but the
-tracks pack differently. Cell B's outputs then run beside its own input tracks (5.5 fF from OB1
-onto IN1 against 0.07 fF), and TN beside those of cell A (6.5 fF onto each input against 2.4 fF).
-These figures are from ``signoff extract signoff/desfuse_tile.toml desfuse_tile`` at commit
-d1cd0e4, once as drawn and once with TILT_SWITCHES emptied.
+The dummies (PMOS of the mirror pair's size at the ends of the top row, NMOS of M1's size at the
+ends of the bottom row) have gate, source and drain on their rail, so LVS drops them. The tilt
+switches (xtpst and xtpdp) have 1 um of free space on either side, because their gates switch with
+TP and TN during a read (doc/design_notes.rst).
 
 Input equalizer
 ---------------
 
 The transmission gate of each cell (xeqtn and xeqtp) joins IN1 and IN2, so it is placed on the
-centre line, where its IN1 strip is the mirror image of its IN2 strip. Two such places exist, one
-in each row, and each holds a stack of two gates of one type. In the bottom row cell A's xeqtn is
-next to the channel and cell B's beyond it. In the PMOS segment cell B's xeqtp is next to the
-channel and cell A's beyond it. Each gate contact has a strap on both sides, and the outer gate's
-strips are jogged out past the inner gate's straps, so every strap of a stack has its mirror
-image.
+centre line, where its IN1 strip is the mirror image of its IN2 strip. Each row holds a stack of
+two gates of one type. In the bottom row cell A's xeqtn is next to the channel and cell B's beyond
+it. In the top row cell B's xeqtp is next to the channel and cell A's beyond it. Each gate contact
+has a strap on both sides, and the outer gate's strips are jogged out past the inner gate's
+straps, so every strap of a stack has its mirror image.
 
-The rest of each cell's equalizer (the delay stage xeqp, xeqn, xeqs and xeqc, and the inverters
-xeqip, xeqin, xeqjp and xeqjn) sits beside the PMOS stack, cell A's on the left and cell B's at the
-mirrored place. Its PMOS are next to the stack. Its NMOS are next to them in a notch of the NWell,
-with their own 0.78 um substrate tap, because the nearest ptap strip is more than 20 um away
-(LU.b). An NWell edge lies halfway across the 1.2 um between PMOS and NMOS diffusion.
-
-DLY and EQB stay short in this way, which matters because their capacitance sets the release time.
-With every equalizer device at the segment ends, DLY carried 77 fF of wiring against the 10 fF of
-xeqc, and the gates had not opened by the end of the read (doc/design_notes.rst).
+The rest of each cell's equalizer sits near the outer end of the top row, cell A's on the left.
+From the outside in, the PMOS xeqp, xeqip and xeqjp are followed by a notch with xeqjn, xeqin,
+xeqn, xeqc, xeqs, a tap and xeqkn, and by xeqkp. xeqjn, xeqin and xeqs are turned with their gates
+towards the centre. The long first inverter (xeqip, xeqin) is thus next to the inverter it drives
+(xeqjp, xeqjn), and DLY and EQN stay within about 12 and 5 um. EQ and EQB run from the short
+inverters to the transmission gates on the centre line.
 
 Routing
 -------
 
-Each device gets a gate contact on the channel side, and a via on each source and drain strip.
-Each terminal then runs straight to the channel on its own column. The top row uses Metal2
-straps and the bottom row Metal4 straps, so the straps of the two rows never meet. Each net has one
-horizontal Metal3 track in the channel. Tracks are packed by left edge, with these rules:
+Each device gets a gate contact on the channel side of its diffusion, and a via on each source
+and drain strip. A gate long enough to keep the strap pitch from both strips (0.5 um and more) has
+its strap at the contact, the others beside the diffusion. Every terminal then runs straight up or
+down on its own column.
 
-- The two nets of a mirrored pair (IN1 and IN2, S1 and S2, D1 and D2, O1 and O2, ...) share a track
-  and are laid as mirror images, with the same layers and lengths. This includes the tilt nets
-  (TPB with TNB, TPA with TNA, TS1 with TS2, TD1 with TD2). A pair whose halves come closer than
-  the Metal3 space is routed as two nets. IN1 and IN2 end 0.21 um apart at the centre line.
-- A net that is neither one of a pair nor mirror-symmetric itself (the nets of the shared devices,
-  such as L1, VC and PC) gets a track that reaches as far right of the centre line as left of it,
-  so both halves of a pair see the same neighbour beside them.
-- No tilt drain (TD1, TD2), no net of the equalizer (DLY, EQS, EQB, EQ) and no net of the other
-  bit runs within two tracks of an input node's track. A tilt drain holds the level of the last
-  read, the equalizer's nets step in every read, and the other bit's nets swing with its decision.
-- The equalizer's nets get tracks above all others, from the top row down: DLY and EQS, a free
-  track, EQB, a free track, EQ. DLY and EQB stay next to the devices that drive them, and EQ reaches
-  the input tracks only through the transmission gates' own straps. The free tracks keep each
-  stage's output away from its input, where the inverter's gain would multiply the coupling. Cell
-  A's DLY and EQS and cell B's are mirror images and share a track.
-- Every port is labelled on its Metal3 track in the top cell.
+- The top row's PMOS terminals on VDDA go up in Metal2 to the ntap strip, and the bottom row's
+  terminals on VSS go down in Metal2 to the ptap strip. The two bottom VSS terminals nearest the
+  ends of the top row's VSS terminals also reach the channel, which joins the notches' VSS to the
+  ptap strip. VDDA and VSS are labelled on Metal2 at the tap strips.
+- A net whose terminals all lie in one row runs over that row on a Metal3 level: above the top
+  row's vias, with Metal2 straps up to it, or under the bottom row's Metal3 pads, with Metal4
+  straps down to it. Levels are 0.42 um apart. The lowest level of the top row is 1.2 um above the
+  channel's last track.
+- Every other net has one horizontal Metal3 track in the channel, reached by Metal2 straps down
+  from the top row and Metal4 straps up from the bottom row. Nets with more terminals in the bottom
+  row are packed from the bottom of the channel upwards, the others from its top downwards, and the
+  two sides are joined with as few free tracks between them as the spacing rules allow.
 
-The table gives the wiring capacitance of the nets that the equalizer touches, from ``signoff
-extract signoff/desfuse_tile.toml desfuse_tile`` at commit 826662d. IN1 and IN2 of each cell
-differ by less than 0.1 fF. Cell A's EQ couples 0.09 fF more onto its IN1 than onto its IN2, and
-cell B's EQ 0.11 fF more onto cell A's IN2, because each cell's EQ inverter sits on its own side of
-the PMOS stack. Both EQ nets fall together, so the two inputs see the same charge.
+Tracks and levels are packed by left edge in this order, the first nearest the row's terminals:
+the equalizer's local nets (DLY, EQS, EQN), the nets with a free track on either side (VC, VG, T,
+PC), the other nets by their count of terminals on that side, and last the rails and bias lines.
+The two nets of a mirrored pair (IN1 and IN2, S1 and S2, O1 and O2, TP and TN, ...) and the copies
+of a net in cells A and B share a track or level as mirror images, where their halves keep the
+Metal3 space. A net alone on its track that is not mirror-symmetric itself gets its mirror image
+added where the neuron pairs run, so both halves of a pair see the same neighbour. Every port other
+than VDDA and VSS is labelled on its Metal3 track or level.
+
+The spacing between tracks, and between levels, is set by the nets on either side:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Cell A
-     - Cell B
-   * - IN1 and IN2, each
-     - 37.5 fF (23.1 fF at commit c3fa903)
-     - 52.3 fF (27.0 fF at commit c3fa903)
-   * - DLY
-     - 3.9 fF
-     - 3.9 fF
-   * - EQS
-     - 0.9 fF
-     - 0.9 fF
-   * - EQB
-     - 12.1 fF
-     - 11.5 fF
-   * - EQ
-     - 20.8 fF
-     - 23.9 fF
+     - Kept away from
+     - Tracks between
+     - Reason
+   * - IN1, IN2
+     - TP, TN, the tilt gating nets, the tilt drains, the equalizer's nets, the other bit's nets
+     - 2
+     - the tilt nets kick the input in a tilted read, the equalizer's nets step in every read, and
+       the others make the threshold depend on the last read
+   * - VC, VG, T, PC
+     - every net
+     - 1
+     - the common-node loop needs VC, VG and T under about 12 fF each
+   * - A pair's nets
+     - the other bit's pairs
+     - 1
+     - the other bit's decision would reach this bit's balance
+   * - Bias lines (VBP, VBPC, VBN, VBNC, VBST, VTP)
+     - every net that is not a rail or a bias line
+     - 1
+     - a switching neighbour kicks the line in every tile of the row at once
+   * - Comparator outputs
+     - every net but the rails, the bias lines and the output's mirror partner
+     - 1
+     - the comparator slews its output with at most 1.5 uA
+   * - ON
+     - ONB of either cell
+     - 1
+     - the two swing against each other, which doubles the charge between them
+   * - EQ, EQB
+     - EQ and EQB of the other cell
+     - 1
+     - both equalizers switch together
+   * - DLY, EQN, EQ, EQB
+     - the next stage of the own equalizer; DLY also every net of its own cell
+     - 1
+     - an inverter's output beside its input slows it by its gain
 
-5.3 fF of each EQB is to the other cell's EQB, which rises at the same time. The inputs carry more
-wiring than before, because the equalizers push the PMOS pairs outwards and each input track is
-about 20 um longer. Cell B's input track also runs between its own L1 and PC tracks (11.6 fF to
-each).
+The layout of commit cf0075e has 46 nets on 29 tracks in the channel, and 54 nets over the rows on
+16 levels above the top row and 5 below the bottom row (``make layout``). The script writes the
+tracks and levels, with their extents, to build/layout/tracks.txt.
+
+Wiring
+------
+
+``python3 layout/wiring.py`` lists every net's wiring capacitance from
+build/extracted/desfuse_tile.spice, which ``signoff extract signoff/desfuse_tile.toml
+desfuse_tile`` writes in seconds (``--net xcella_vc`` lists that net's largest couplings). The
+table gives the nets with a target, from that extraction at commit cf0075e. IN1 and IN2 differ
+by 0.02 fF in cell A and by less than 0.01 fF in cell B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Cell A (fF)
+     - Cell B (fF)
+     - Target (fF)
+   * - IN1
+     - 16.06
+     - 18.35
+     - 27, IN1 and IN2 within 0.1
+   * - IN2
+     - 16.08
+     - 18.35
+     - 27
+   * - VC
+     - 8.51
+     - 9.06
+     - 12
+   * - VG
+     - 6.40
+     - 7.79
+     - 12
+   * - T
+     - 9.01
+     - 9.00
+     - 12
+   * - O1 (OA1, OB1)
+     - 14.79
+     - 15.70
+     - 20
+   * - O2 (OA2, OB2)
+     - 14.85
+     - 15.70
+     - 20
+   * - PC
+     - 14.40
+     - 17.28
+     - 25
+   * - DLY
+     - 3.31
+     - 3.31
+     - 2, missed
+   * - EQN
+     - 1.93
+     - 1.93
+     - 2
+   * - L1
+     - 7.68
+     - 4.50
+     -
+   * - EQ
+     - 93.26
+     - 94.01
+     -
+   * - EQB
+     - 23.05
+     - 26.35
+     -
+
+The tile carries 876.5 fF of wiring in all (947 fF at commit ad3b6b9, before the equalizer). DLY
+misses its target. About 2 fF of it belongs to the terminals of the four 1 um long devices on it
+(xeqp, xeqc, xeqip, xeqin), and its level is 12 um long because those devices are each 2.4 um
+wide (doc/design_notes.rst). EQ crosses the channel from the equalizer to the NMOS stack, between
+ON and ONB of its cell for most of the tile's width. It is driven by a minimum-length inverter,
+and the transmission gates release 22.6 ns after ON at tt, 22.0 ns at slow and 25.2 ns at fast,
+against 17.4, 16.4 and 19.6 ns for the schematic tile (doc/design_notes.rst).
 
 Rebuilding
 ----------
@@ -147,57 +241,45 @@ needs a Python with the klayout module as PYTHON_EXE, which generates each PCell
    * - Command
      - Result
    * - ``make layout``
-     - build/gds/desfuse_tile.gds
+     - build/gds/desfuse_tile.gds and build/layout/tracks.txt
    * - ``make doc/desfuse_tile_layout.png``
      - the picture above, drawn by KLayout with the kit's layer colours
    * - ``make tile``
-     - ``signoff run signoff/desfuse_tile.toml``: DRC, LVS, extraction and the offset row
+     - ``signoff run signoff/desfuse_tile.toml``: DRC, LVS, extraction, the offset row and the
+       planted fault
    * - ``signoff extract signoff/desfuse_tile.toml desfuse_tile``
      - the LVS match and build/extracted/desfuse_tile.spice, in seconds
+   * - ``python3 layout/wiring.py``
+     - each net's wiring capacitance from that extraction
 
 Status
 ------
+
+All figures are from ``signoff run signoff/desfuse_tile.toml -j 2`` on commit cf0075e, run folder
+build/signoff/desfuse_tile, which ended in SIGNOFF FAIL because the planted fault was not caught.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Result
-     - Run
    * - Size
-     - 212.78 um by 30.52 um, 45 tracks
-     - ``make layout``, commit 826662d
+     - 229.47 um by 24.91 um (``make layout``)
    * - Area (desfuse_tile.area_um2)
-     - 6494 um2 (5829 um2 at commit e94f426)
-     - ``signoff run signoff/desfuse_tile.toml -j 2`` on commit 826662d, run folder
-       build/signoff/desfuse_tile, SIGNOFF PASS
+     - 5716.1 um2 (6494 um2 at commit 826662d)
    * - DRC, KLayout deck of the kit, one thread
      - passed, no violation
-     - same run
    * - LVS, Magic and netgen
      - passed, 4 shorted dummies dropped
-     - same run
    * - Extraction, capacitance only
      - passed
-     - same run
    * - Offset over sigma, extracted tile alone
-     - 0.0180 at tt, 0.0311 at slow and 0.0160 at fast (sigma 352, 386 and 299 nA); limit 0.1
-     - same run
+     - 0.0020 at tt, 0.0013 at slow and 0.0072 at fast (0.68, 0.49 and 2.05 nA, sigma 335, 368
+       and 284 nA); limit 0.1
    * - Planted fault input_routed_longer
-     - caught: 0.42 at tt, 0.304 at slow and 0.237 at fast
-     - same run, as the configuration's [[fault]]
-   * - Equalizer release (EQ at half supply), second read of the offset bench's deck
-     - 30.8 ns after ON at tt and 32.8 ns at slow, against 16.5 ns and 15.6 ns on the schematic tile
-     - scratch copies of the offset bench's deck at zero tilt on the extraction of commit 826662d
-       and on spice/desfuse_tile.spice
+     - not caught: 0.0119 at tt, 0.0114 at slow and 0.0455 at fast (doc/design_notes.rst)
 
-With the 1 um long delay-node precharge and a minimum-size first inverter (commit f1bc22a), ``make
-tile`` gave SIGNOFF PASS with an area of 6437 um2, an offset of 0.0063 sigma at its worst corner
-and the planted fault caught at 0.511. The present cell has both of those devices 1 um long, and
-its tile has run only in the CI run of commit 0e6c188.
-
-The offset depends on the prior read (2.2 nA after a plus read and 6.3 nA after a minus read at
-tt, -2.4 and 12.0 nA at slow, 0.5 and 4.8 nA at fast). The first tile, before the equalizer,
-balanced within 0.1 nA after either read. The inputs now integrate for only about 13 ns between
-the release and the bench's sample, so small charges left from the prior read weigh more
-(doc/design_notes.rst).
+The offset no longer depends on the prior read: both searches balance at 0.68 nA at tt and at
+2.05 nA at fast, and at 0.29 and 0.49 nA at slow. The equalizer release times above are from
+scratch copies of the offset bench's deck, second read at zero tilt, on the extraction of commit
+cf0075e and on spice/desfuse_tile.spice.
