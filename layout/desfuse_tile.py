@@ -19,6 +19,7 @@ KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "python3")
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
 VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 PSD, NWELL = (14, 0), (31, 0)
+METAL2_PIN, METAL2_TEXT = (10, 2), (10, 25)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 # Rule-derived pitches, in um
@@ -28,7 +29,6 @@ DEVICE_GAP = 0.65       # diffusion to diffusion along a row
 GATE_PAD_Y = -0.45      # poly contact centre, below the diffusion
 TRACK_PITCH = 0.42
 CENTRE_GAP = 0.80       # between the two mirrored halves of a row
-SEGMENT_GAP = 3.0       # between the top row's NMOS and PMOS segments
 ISOLATION_GAP = 1.0     # either side of a tilt switch
 STRAP_PITCH = 0.41      # between parallel Metal2 or Metal4 straps
 WELL_GAP = 1.2          # between PMOS and NMOS diffusion in one row, with the NWell edge halfway
@@ -42,31 +42,32 @@ TILT_SWITCHES = ("xtpst", "xtpdp")
 
 PORTS = "VDDA VSS VBP VBPC VBN VBNC VBST VTP ON TP TN COLPA COLNA COLPB COLNB".split()
 
-# Placement table, from the row's ends towards its centre. The first name of a pair sits in the
-# left half, its partner at the mirrored place in the right half; cell A is outside cell B. A
-# cell's shared devices (TOP_NMOS, TOP_PMOS_COMMON, BOTTOM_COMMON) are cell A's on the left and
-# cell B's at the mirrored place on the right. The tail units sit at the bottom row's ends, where
-# that row is shorter than the top one.
-TOP_NMOS = ["xst", "xmls", "xrvc", "xrvg", "xpcgn", "xoninvn"]
-TOP_PMOS_COMMON = ["xoninvp", "xpcgp", "xpcup", "xslb"]
-TOP_PMOS_PAIRS = [("xtpnand1", "xtnnand1"), ("xtpnand2", "xtnnand2"), ("xtpinvp", "xtninvp"),
-                  ("r:xi1p", "r:xi2p"), ("r:xb1p", "r:xb2p"),
-                  ("xtpon1", "xtpon2"), ("xtps1", "xtps2"), ("xtpst1", "xtpst2"), ("xtpdp1", "xtpdp2"),
-                  ("xsb1", "xsb2"), ("xmb1", "xmb2"), ("xmlb1", "xmlb2"),
-                  ("xmd1", "xmd2"), ("xmo1", "xmo2"), ("xmc1", "xmc2")]
-MIRROR_PAIR = ("xmp1", "xmp2")
-BOTTOM_COMMON = ["xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9"]
-BOTTOM_PAIRS = [("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
-                ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"),
-                ("xms1a", "xms2a"), ("xms1b", "xms2b"), ("xms1c2", "xms2c2"), ("xms1d", "xms2d"),
-                ("xms1c", "xms2c"), ("xro1", "xro2"), ("xrg1", "xrg2"), ("xrin1", "xrin2"), ("xm31", "xm32"),
-                ("xm11", "xm12"), ("xm41", "xm42"), ("xm21", "xm22"), ("xcc1", "xcc2")]
-
-# Input equalizer of cell A, left of the PMOS segment's axis stack, from the outside inwards; cell B's
-# is its mirror image. The NMOS and a substrate tap sit in a notch of the NWell, next to the PMOS,
-# so that DLY and EQB, whose capacitance sets the release time, stay within a few um.
-EQUALIZER_NMOS = ["tap", "xeqs", "xeqn", "xeqc", "xeqjn", "xeqin"]
-EQUALIZER_PMOS = ["xeqp", "xeqip", "xeqjp"]
+# Placement tables, from the row's ends towards its centre. The first name of a pair sits in the
+# left half, its partner at the mirrored place in the right half; cell A is outside cell B, or a
+# third entry names the one cell placed there. A single name puts cell A's device in the left half
+# and cell B's at the mirrored place, and a leading ~ turns it, gate side towards the centre. A list
+# is a run of NMOS in a notch of the top row's NWell, with its own substrate tap.
+#
+# The common-node devices, the followers and M1 sit in a notch at the centre, so that VC, VG and X1
+# run over the top row, and the level-shift loads and switch beside it keep L1 short. The input
+# devices of cell A and of cell B are grouped, so the two bits' input straps meet only once.
+TOP_PMOS = ["dummy", "xoninvp",
+            ("xtpnand1", "xtnnand1"), ("xtpnand2", "xtnnand2"), ("xtpinvp", "xtninvp"),
+            "xeqp", "xeqip", "xeqjp", ["~xeqjn", "~xeqin", "xeqn", "xeqc", "~xeqs", "tap", "xeqkn"], "~xeqkp",
+            ("r:xi1p", "r:xi2p"), ("r:xb1p", "r:xb2p"), ("xsb1", "xsb2"), ("xmb1", "xmb2"),
+            ("xtps1", "xtps2"), ("xtpon1", "xtpon2"), ("xtpdp1", "xtpdp2"), ("xtpst1", "xtpst2"),
+            ("xmp1", "xmp2"), "xpcgp", "xpcup", ("xmc1", "xmc2"), ("xmd1", "xmd2"), ("xmo1", "xmo2"),
+            ["tap", "xst", ("xm21", "xm22", "A"), "xrvc", ("xm21", "xm22", "B"), "xrvg", "xmls",
+             ("xm11", "xm12")],
+            ("xmlb1", "xmlb2"), "xslb"]
+BOTTOM = ["dummy", ("r:xdn1", "r:xdn2"), ("r:xen1", "r:xen2"), ("r:xb1n", "r:xb2n"), ("r:xi1n", "r:xi2n"),
+          ("xtpnand3", "xtnnand3"), ("xtpnand4", "xtnnand4"), ("xtpinvn", "xtninvn"), "xoninvn",
+          ("xms1a", "xms2a"), ("xms1b", "xms2b"), ("xms1c2", "xms2c2"), ("xms1d", "xms2d"),
+          ("xms1c", "xms2c"), ("xro1", "xro2"), "xpcgn",
+          "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9",
+          ("xrg1", "xrg2", "A"), ("xm31", "xm32", "A"), ("xrin1", "xrin2", "A"), ("xm41", "xm42", "A"),
+          ("xcc1", "xcc2", "A"), ("xrg1", "xrg2", "B"), ("xm31", "xm32", "B"), ("xrin1", "xrin2", "B"),
+          ("xm41", "xm42", "B"), ("xcc1", "xcc2", "B")]
 
 # Devices that join the two input nodes sit on the centre line, one stack in the bottom row and
 # one in the PMOS segment, each as (cell, device) nearest the channel and (cell, device) beyond it.
@@ -79,17 +80,11 @@ MIRRORED_NETS = [("IN1", "IN2"), ("S1", "S2"), ("D1", "D2"), ("G1", "G2"), ("B1"
                  ("K1", "K2"), ("O1", "O2"), ("TS1", "TS2"), ("TD1", "TD2"),
                  ("TPB", "TNB"), ("TPM", "TNM"), ("TPA", "TNA"), ("A1", "A2"), ("E1", "E2")]
 
-# Nets kept two tracks from the input tracks. The tilt drains hold the level of the last read, and
-# the equalizer's nets step at the start of every read.
-SWITCHING_NETS = ("TD1", "TD2", "EQ", "EQB", "DLY", "EQS")
-
-# The equalizer's nets get tracks above all others, stage by stage from the top row down, with a
-# free track between stages. Each fF on DLY delays the release by about 2 ns at slow and each on EQB
-# by about 0.5 ns, and a stage's own output beside its input slows it further. Above the input tracks,
-# EQ reaches them only through the transmission gates' own straps. Cell A's copy of a net and cell
-# B's are mirror images and share a track where they do not overlap.
-EQUALIZER_STAGES = (("DLY", "EQS"), ("EQB",), ("EQ",))
-EQUALIZER_NETS = tuple(name for stage in EQUALIZER_STAGES for name in stage)
+# The equalizer's nets, its inverter chain from input to output, and the local nets packed nearest
+# their row. Each fF on DLY delays the release by about 2 ns at slow.
+EQUALIZER_NETS = ("DLY", "EQS", "EQN", "EQ", "EQB")
+EQUALIZER_CHAIN = ("DLY", "EQN", "EQ", "EQB")
+FIRST_NETS = ("DLY", "EQS", "EQN")
 
 
 def log(text):
@@ -196,9 +191,12 @@ def gate_pad(cell, gate, pad_y, dx=0.0, dy=0.0):
     """Poly from the gate down to a contact at pad_y, for a PCell placed at (dx, dy)."""
     gate_left, gate_bottom, gate_right, _ = gate
     gate_x = 0.5 * (gate_left + gate_right) + dx
-    half = max(0.15, 0.5 * (gate_right - gate_left))
-    rectangle(cell, GATPOLY, gate_left + dx, pad_y, gate_right + dx, gate_bottom + dy + 0.01)
-    rectangle(cell, GATPOLY, gate_x - half, pad_y - 0.15, gate_x + half, pad_y + 0.15)
+
+    # A long gate reaches its contact through a neck of the pad's width, which keeps the poly
+    # over the field, and the gate net's capacitance, small
+    neck = min(0.15, 0.5 * (gate_right - gate_left))
+    rectangle(cell, GATPOLY, gate_x - neck, pad_y, gate_x + neck, gate_bottom + dy + 0.01)
+    rectangle(cell, GATPOLY, gate_x - 0.15, pad_y - 0.15, gate_x + 0.15, pad_y + 0.15)
     square(cell, CONT, gate_x, pad_y, 0.16)
 
 
@@ -224,11 +222,16 @@ def unit(model, w, l, stacked):
     cell = gdstk.Cell(f"unit_{device_cell.name}_{'stacked' if stacked else 'plain'}")
     cell.add(gdstk.Reference(device_cell))
 
-    # Gate contact below the diffusion, Metal1 out to the gate column
+    # Gate contact below the diffusion, Metal1 out to the gate column. A gate long enough to keep
+    # the strap pitch from both strips takes its strap at the contact, without the Metal1 run.
     pad_y = activ_bottom + GATE_PAD_Y
     gate_pad(cell, gate, pad_y)
-    gate_column = activ_left - GATE_COLUMN
-    rectangle(cell, METAL1, gate_column - 0.105, pad_y - 0.15, gate_x + 0.13, pad_y + 0.15)
+    if min(gate_x - strip_x[0], strip_x[1] - gate_x) >= STRAP_PITCH:
+        gate_column = gate_x
+        rectangle(cell, METAL1, gate_x - 0.155, pad_y - 0.15, gate_x + 0.155, pad_y + 0.15)
+    else:
+        gate_column = activ_left - GATE_COLUMN
+        rectangle(cell, METAL1, gate_column - 0.105, pad_y - 0.15, gate_x + 0.13, pad_y + 0.15)
     points = {"G": (gate_column, pad_y)}
 
     # Via on each source and drain strip, near the channel end
@@ -241,7 +244,7 @@ def unit(model, w, l, stacked):
     for x, y in points.values():
         via_stack(cell, x, y, stacked)
     library.add(cell)
-    UNITS[key] = (cell, points, (gate_column - (DEVICE_GAP - GATE_COLUMN), activ_right), activ_top - activ_bottom)
+    UNITS[key] = (cell, points, (activ_left - DEVICE_GAP, activ_right), activ_top - activ_bottom)
     return UNITS[key]
 
 
@@ -357,7 +360,15 @@ def place_row(sequence, flip, stacked, start=None):
     if islands and (islands[0] or islands[-1]):
         sys.exit("layout: an NWell notch must not reach the end of a row")
     changes = [k for k in range(1, len(sequence)) if islands[k] != islands[k - 1]]
-    total = sum(widths) + (CENTRE_GAP if 0 < mirrored_from < len(sequence) else 0) + WELL_GAP * len(changes)
+
+    # A device turned against its neighbour brings two diffusions face to face, so they get the
+    # device gap between them
+    turned = [mirrored != entry.get("turn", False) for entry, mirrored in sequence]
+    plain = [not entry.get("axis") and not pad for (entry, _), pad in zip(sequence, pads)]
+    extra = [DEVICE_GAP if 0 < k != mirrored_from and k not in changes and plain[k - 1] and plain[k]
+             and not turned[k - 1] and turned[k] else 0.0 for k in range(len(sequence))]
+    total = (sum(widths) + sum(extra) + (CENTRE_GAP if 0 < mirrored_from < len(sequence) else 0)
+             + WELL_GAP * len(changes))
     left = -0.5 * total if start is None else start
     x = left
     references, columns, well_edges, runs = [], [], [], [[left, None]]
@@ -369,18 +380,20 @@ def place_row(sequence, flip, stacked, start=None):
             runs[-1][1] = x
             x += WELL_GAP
             runs.append([x, None])
+        x += extra[k]
+
         # x_reflection flips y; a half turn more flips x instead
-        if mirrored:
+        if turned[k]:
             origin, rotation, reflect = x + pads[k] + high, math.pi, not flip
         else:
             origin, rotation, reflect = x + pads[k] - low, 0.0, flip
         references.append((cell, origin, rotation, reflect))
         for terminal, (px, py) in points.items():
-            columns.append((entry["nets"][terminal], origin + (-px if mirrored else px), -py if flip else py))
+            columns.append((entry["nets"][terminal], origin + (-px if turned[k] else px), -py if flip else py))
         x += widths[k]
     runs[-1][1] = x
     return {"references": references, "columns": columns, "extent": (left, x),
-            "height": max(height for *_, height in units),
+            "height": max((height for *_, height in units), default=0.0),
             "island_height": max((height for (*_, height), island in zip(units, islands) if island), default=0.0),
             "notches": list(zip(well_edges[0::2], well_edges[1::2])), "wells": runs[0::2]}
 
@@ -393,14 +406,16 @@ def draw_row(row, y):
 
 # Channel router
 
-def assign_tracks(columns):
-    """Metal3 tracks for the nets, by left edge; mirrored net pairs share one track. The
-    equalizer's nets go on tracks of their own above the others."""
-    spans, places = {}, {}
-    for net, x in columns:
+def track_groups(columns, paired):
+    """The nets in groups that share a track, each with its Metal3 intervals, its count of
+    terminals and its pull toward the bottom row. Mirrored nets share a track where their halves
+    do not meet."""
+    spans, places, pull = {}, {}, {}
+    for net, x, side in columns:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
         places.setdefault(net, []).append(x)
+        pull[net] = pull.get(net, 0) + (1 if side == "bottom" else -1)
     symmetric = {net for net, xs in places.items() if all(min(abs(x + y) for y in xs) < 0.01 for x in xs)}
     groups, seen = [], set()
     for net in sorted(spans, key=lambda name: spans[name][0]):
@@ -414,50 +429,66 @@ def assign_tracks(columns):
                 and interval(*spans[net])[1] + METAL3_SPACE <= interval(*spans[partner])[0] + 1e-6):
             group.append(partner)
         seen.update(group)
-        groups.append(group)
-    # A net that is neither one of a pair nor mirror-symmetric itself gets a track as long right
-    # of the centre line as left of it, so that both halves of a pair beside it see the same
-    # neighbour
-    def widened(group):
+
+        # A net alone on its track that is not mirror-symmetric itself gets its mirror image added
+        # where the neuron pairs run, so that both halves of a pair see the same neighbour
         intervals = [interval(*spans[net]) for net in group]
-        if len(group) == 1 and group[0] not in symmetric:
-            reach = max(abs(value) for value in intervals[0])
-            intervals = [(-reach, reach)]
-        return intervals
+        if len(group) == 1 and net not in symmetric:
+            low, high = intervals[0]
+            image_low, image_high = max(-high, -paired - 0.15), min(-low, paired + 0.15)
+            if image_low < image_high:
+                intervals = [(min(low, image_low), max(high, image_high))]
+        count = sum(len(places[name]) for name in group)
+        groups.append((group, intervals, count, sum(pull[name] for name in group)))
+    return groups
 
-    def stage(group):
-        names = {net.rpartition(".")[2] for net in group if net.rpartition(".")[0]}
-        return next((k for k, members in enumerate(EQUALIZER_STAGES) if names & set(members)), None)
 
-    regular = [group for group in groups if stage(group) is None]
-    tracks, used = {}, []
-    for group in regular:
-        intervals = widened(group)
+def pack(items):
+    """First-fit packing of (group, intervals) items in the order given; track 0 comes first."""
+    used = []
+    for group, intervals in items:
         index = next(k for k in range(len(used) + 3) if fits(used, k, intervals, group))
         while index >= len(used):
             used.append([])
         used[index].extend((low, high, net) for net, (low, high) in zip(group, intervals))
+    return used
 
-    # Pack each equalizer stage on tracks of its own from the top row down, then put them all
-    # above the rest, skipping tracks where an input track lies too close
-    zone = []
-    for number in range(len(EQUALIZER_STAGES)):
-        levels = []
-        for group in sorted((group for group in groups if stage(group) == number), key=lambda group: spans[group[0]][0]):
-            intervals = widened(group)
-            level = next(k for k in range(len(levels) + 1) if fits(levels, k, intervals, group))
-            if level == len(levels):
-                levels.append([])
-            levels[level].extend((low, high, net) for net, (low, high) in zip(group, intervals))
-        zone += ([[]] if zone and levels else []) + levels
-    skip = next(gap for gap in range(3) if all(fits(used, len(used) + gap + len(zone) - 1 - level, [(low, high)], [net])
-                                               for level, track in enumerate(zone) for low, high, net in track))
-    used += [[] for _ in range(skip)] + zone[::-1]
 
-    for index, track in enumerate(used):
-        for low, high, net in track:
-            tracks[net] = (index, low, high)
+def priority(group, count):
+    """Packing order, nearest the terminals first: the equalizer's local nets, the spaced nets,
+    the others by count of terminals, and last the rails and bias lines."""
+    names = {base(net) for net in group}
+    rank = 0 if names & set(FIRST_NETS) else 1 if names & set(SPACED_NETS) else 3 if names <= set(QUIET) else 2
+    return (rank, -count)
+
+
+def assign_tracks(columns, paired):
+    """Metal3 tracks in the channel. Nets with more terminals in the bottom row are packed by left
+    edge up from the bottom of the channel, the others down from its top."""
+    stacks = ([], [])
+    for group, intervals, _, weight in track_groups(columns, paired):
+        stacks[0 if weight >= 0 else 1].append((priority(group, abs(weight)), group, intervals))
+
+    # Pack each side, the nets with the most terminals on that side nearest to it
+    bottom, top = (pack((group, intervals) for _, group, intervals in sorted(stack, key=lambda item: item[0]))
+                   for stack in stacks)
+
+    # Join the sides with as few free tracks between them as the spacing rules allow
+    for gap in range(4):
+        used = bottom + [[] for _ in range(gap)] + top[::-1]
+        if all(fits(used[:k] + [[]] + used[k + 1:], k, [(low, high)], [net])
+               for k, track in enumerate(used) for low, high, net in track):
+            break
+    tracks = {net: (index, low, high) for index, track in enumerate(used) for low, high, net in track}
     return tracks, len(used)
+
+
+def assign_levels(columns, paired):
+    """Metal3 levels over a row for the nets that have all their terminals in it, level 0 nearest
+    the terminals."""
+    items = sorted(track_groups(columns, paired), key=lambda item: priority(item[0], item[2]))
+    used = pack((group, intervals) for group, intervals, *_ in items)
+    return {net: (index, low, high) for index, level in enumerate(used) for low, high, net in level}, len(used)
 
 
 def interval(low, high):
@@ -466,20 +497,36 @@ def interval(low, high):
 
 
 def fits(used, index, intervals, group):
-    """Whether the intervals fit on a track, two tracks clear of what an input node must not see."""
+    """Whether the intervals fit on a track, as far from the other tracks' nets as they must be."""
     if index < len(used) and any(high + METAL3_SPACE > a and low < b + METAL3_SPACE for low, high in intervals
                                  for a, b, _ in used[index]):
         return False
     for k in range(max(index - 2, 0), min(index + 3, len(used))):
         for a, b, other in used[k] if k != index else ():
             for net, (low, high) in zip(group, intervals):
-                if high + 1.0 > a and low < b + 1.0 and (disturbs(net, other) or disturbs(other, net)):
+                if high + 1.0 > a and low < b + 1.0 and abs(k - index) < clearance(net, other):
                     return False
     return True
 
 
+BIAS_LINES = ("VBP", "VBPC", "VBN", "VBNC", "VBST", "VTP")
+QUIET = ("VSS", "VDDA") + BIAS_LINES
+TILT_NETS = ("TP", "TN", "TPB", "TNB", "TPA", "TNA", "TPM", "TNM", "TD1", "TD2")
+OUTPUTS = ("O1", "O2", "OA1", "OA2", "OB1", "OB2")
+SPACED_NETS = ("VC", "VG", "T", "PC")     # the common-node loop's nodes and the cascode gate
+
+
+def base(net):
+    return net.rpartition(".")[2]
+
+
 def is_input(net):
-    return net.rpartition(".")[2] in ("IN1", "IN2")
+    return base(net) in ("IN1", "IN2")
+
+
+def is_pair(net):
+    """Whether the net is one of a mirrored pair of a neuron, or of the tile's output ports."""
+    return (bool(net.rpartition(".")[0]) and any(base(net) in pair for pair in MIRRORED_NETS)) or net in TILE_PAIRS
 
 
 def owner(net):
@@ -491,47 +538,77 @@ def owner(net):
             "OB1": "b", "OB2": "b", "COLPB": "b", "COLNB": "b"}.get(net)
 
 
-def disturbs(net, other):
-    """Whether other must stay away from the input node net. A tilt drain holds the level of the
-    last read, and the other bit's nets swing with its decision, so either would make the
-    threshold depend on the history. The equalizer's nets step during every read."""
-    if not is_input(net):
-        return False
-    if other.rpartition(".")[2] in SWITCHING_NETS:
-        return True
-    return owner(other) not in (None, owner(net))
+def clearance(net, other):
+    """Least track distance between two nets: 1 lets them be neighbours."""
+    return max(one_way(net, other), one_way(other, net))
+
+
+def one_way(net, other):
+    # A tilt net kicks the input in a tilted read, a tilt drain holds the level of the last read,
+    # the equalizer's nets step in every read and the other bit's nets swing with its decision,
+    # so each would make the threshold depend on the history
+    if is_input(net) and (base(other) in TILT_NETS + EQUALIZER_NETS or owner(other) not in (None, owner(net))):
+        return 3
+
+    # A pair's nets beside the other bit's pair carry that bit's decision into this bit's balance
+    if is_pair(net) and is_pair(other) and owner(net) != owner(other):
+        return 2
+
+    # A switching neighbour kicks a bias line in every tile of the row at once
+    if net in BIAS_LINES and other not in QUIET:
+        return 2
+
+    # The comparator slews its output with at most 1.5 uA, so its track keeps its wiring low
+    if base(net) in OUTPUTS and other not in QUIET and mirror_net(net) != other:
+        return 2
+
+    # The common-node loop's nodes and the cascode gate keep a free track on either side
+    if base(net) in SPACED_NETS:
+        return 2
+
+    # ON and ONB swing against each other, which doubles the charge between them
+    if net == "ON" and base(other) == "ONB":
+        return 2
+
+    # The equalizers of the two cells switch together, and their long nets would double their load
+    if base(net) in ("EQ", "EQB") and base(other) in ("EQ", "EQB") and owner(net) != owner(other):
+        return 2
+
+    # An equalizer stage's output beside its own input would slow the stage by its gain
+    chain = [EQUALIZER_CHAIN.index(base(name)) if base(name) in EQUALIZER_CHAIN else None for name in (net, other)]
+    if owner(net) == owner(other) and None not in chain and abs(chain[0] - chain[1]) == 1:
+        return 2
+
+    # The delay node sees nothing but free space beside it
+    if base(net) == "DLY" and owner(net) == owner(other):
+        return 2
+    return 1
 
 
 def mirror_net(net):
+    """The net at the mirrored place: a neuron's partner, the other output port of the bit, the
+    other tilt port, or the other cell's copy of a net of the cell's shared devices."""
     prefix, _, name = net.rpartition(".")
     for first, second in MIRRORED_NETS:
         if prefix and name in (first, second):
             return f"{prefix}.{second if name == first else first}"
-    if prefix in ("xcella", "xcellb") and name in EQUALIZER_NETS:
+    if prefix in ("xcella", "xcellb"):
         return f"{'xcellb' if prefix == 'xcella' else 'xcella'}.{name}"
-    pairs = {"OA1": "OA2", "OB1": "OB2", "COLNA": "COLPA", "COLNB": "COLPB"}
-    pairs.update({value: key for key, value in pairs.items()})
-    return pairs.get(net)
+    return TILE_PAIRS.get(net, {"TP": "TN", "TN": "TP"}.get(net))
+
+
+TILE_PAIRS = {"OA1": "OA2", "OB1": "OB2", "COLNA": "COLPA", "COLNB": "COLPB"}
+TILE_PAIRS.update({value: key for key, value in TILE_PAIRS.items()})
 
 
 # Taps
 
-def tap_strip(kind, x0, x1, y, rail, ends, stacked):
-    """A 1 um tap strip from x0 to x1 with its bottom at y, and the rail's strap points."""
+def tap_strip(kind, x0, x1, y):
+    """A 1 um tap strip from x0 to x1 with its bottom at y."""
     length = round(x1 - x0, 1)
     tap = pcell(kind, w=1.0, l=length)
     # Turn the PCell so its length runs along the row
     top_cell.add(gdstk.Reference(tap, (x0 + length, y), rotation=0.5 * math.pi))
-    points = []
-    for x in ends:
-        square(top_cell, VIA1, x, y + 0.5, VIA)
-        if stacked:
-            rectangle(top_cell, METAL2, x - 0.1, y + 0.14, x + 0.1, y + 0.86)
-            square(top_cell, VIA2, x, y + 0.5, VIA)
-            rectangle(top_cell, METAL3, x - 0.1, y + 0.14, x + 0.1, y + 0.86)
-            square(top_cell, VIA3, x, y + 0.5, VIA)
-        points.append((rail, x, y + 0.5))
-    return points
 
 
 def check_placement(rows):
@@ -564,68 +641,103 @@ def main():
     library = gdstk.Library("desfuse", unit=1e-6, precision=1e-9)
     top_cell = library.new_cell("desfuse_tile")
 
-    # Row sequences from the placement table, cell A outside cell B
-    def halves(table):
+    # Row sequences from the placement tables, cell A outside cell B
+    def halves(table, model, rail):
         left, right = [], []
-        for first, second in table:
-            for side in "AB":
-                left.append(device(side, first))
-                right.append(device(side, second))
+        for entry in table:
+            if entry == "dummy":
+                left.append(dummy(model, rail))
+                right.append(dummy(model, rail))
+            elif isinstance(entry, str) and entry != "tap":
+                turn = entry.startswith("~")
+                left.append(dict(device("A", entry.lstrip("~")), turn=turn))
+                right.append(dict(device("B", entry.lstrip("~")), turn=turn))
+            elif isinstance(entry, list):
+                island_left, island_right = halves(entry, model, rail)
+                left += [dict(item, island=True) for item in island_left]
+                right += [dict(item, island=True) for item in island_right]
+            elif entry == "tap":
+                left.append(tap_entry())
+                right.append(tap_entry())
+            else:
+                first, second, *sides = entry
+                for side in sides or "AB":
+                    left.append(device(side, first))
+                    right.append(device(side, second))
         return left, right
 
-    bottom_left, bottom_right = halves(BOTTOM_PAIRS)
-    def equalizer(side):
-        island = [dict(tap_entry() if name == "tap" else device(side, name), island=True) for name in EQUALIZER_NMOS]
-        return island + [device(side, name) for name in EQUALIZER_PMOS]
-
-    bottom_left = [dummy("sg13_lv_nmos", "VSS")] + [device("A", name) for name in BOTTOM_COMMON] + bottom_left
-    bottom_right = [dummy("sg13_lv_nmos", "VSS")] + [device("B", name) for name in BOTTOM_COMMON] + bottom_right
-    bottom = row_sequence(bottom_left, bottom_right, axis_entry(AXIS_BOTTOM))
-    pmos_left, pmos_right = halves(TOP_PMOS_PAIRS)
-    pmos_left = ([dummy("sg13_lv_pmos", "VDDA")] + [device("A", name) for name in TOP_PMOS_COMMON] + pmos_left
-                 + [device("A", MIRROR_PAIR[0]), device("B", MIRROR_PAIR[0])] + equalizer("A"))
-    pmos_right = ([dummy("sg13_lv_pmos", "VDDA")] + [device("B", name) for name in TOP_PMOS_COMMON] + pmos_right
-                  + [device("A", MIRROR_PAIR[1]), device("B", MIRROR_PAIR[1])] + equalizer("B"))
-    top_pmos = row_sequence(pmos_left, pmos_right, axis_entry(AXIS_PMOS))
-    nmos_a = [(device("A", name), False) for name in TOP_NMOS]
-    nmos_b = [(device("B", name), True) for name in reversed(TOP_NMOS)]
-    count = check_placement([(bottom + nmos_a + nmos_b, "sg13_lv_nmos"), (top_pmos, "sg13_lv_pmos")])
+    bottom = row_sequence(*halves(BOTTOM, "sg13_lv_nmos", "VSS"), axis_entry(AXIS_BOTTOM))
+    top_pmos = row_sequence(*halves(TOP_PMOS, "sg13_lv_pmos", "VDDA"), axis_entry(AXIS_PMOS))
+    count = check_placement([(bottom, "sg13_lv_nmos"), (top_pmos, "sg13_lv_pmos")])
 
     # Place the rows along x; the bottom row is flipped so that its gates face the channel
     bottom_row = place_row(bottom, True, True)
     pmos_row = place_row(top_pmos, False, False)
-    width_a = sum(high - low for _, _, (low, high), _ in
-                  (unit(e["model"], e["w"], e["l"], False) for e, _ in nmos_a))
-    nmos_left = place_row(nmos_a, False, False, start=pmos_row["extent"][0] - SEGMENT_GAP - width_a)
-    nmos_right = place_row(nmos_b, False, False, start=pmos_row["extent"][1] + SEGMENT_GAP)
     log(f"{count} devices placed, {len(bottom)} places in the bottom row and "
-        f"{len(top_pmos) + 2 * len(TOP_NMOS)} in the top row")
+        f"{len(top_pmos)} in the top row")
 
-    # Tap strap columns: NWell taps in the gaps beside the PMOS segment, substrate taps at the ends
-    pmos_low, pmos_high = pmos_row["extent"][0] - 1.8, pmos_row["extent"][1] + 1.8
-    nwell_straps = (pmos_low + 0.6, pmos_high - 0.6)
-    top_nmos_low, top_nmos_high = nmos_left["extent"][0] - 1.5, nmos_right["extent"][1] + 1.5
+    # Tap strips: the NWell's along the top row and the substrate's under the bottom row
+    pmos_low, pmos_high = pmos_row["extent"][0] - 0.6, pmos_row["extent"][1] + 0.6
     bottom_low, bottom_high = bottom_row["extent"][0] - 1.5, bottom_row["extent"][1] + 1.5
-    tap_columns = [("VDDA", x) for x in nwell_straps] + [("VSS", top_nmos_low + 0.6), ("VSS", top_nmos_high - 0.6),
-                                                         ("VSS", bottom_low + 0.6), ("VSS", bottom_high - 0.6)]
+
+    # Rail terminals: the PMOS segment's VDDA goes up to the NWell tap strip and the bottom row's
+    # VSS down to the substrate tap strip, out of the channel. The bottom VSS terminals nearest
+    # the ends of the top row's VSS terminals also go up, to join the two.
+    def on_rail(net, row):
+        return (row is pmos_row and net == "VDDA") or (row is bottom_row and net == "VSS")
+
+    top_vss = [x for net, x, _ in pmos_row["columns"] if net == "VSS"]
+    bottom_vss = [x for net, x, _ in bottom_row["columns"] if net == "VSS"]
+    links = {min(bottom_vss, key=lambda x: abs(x - end)) for end in (min(top_vss), max(top_vss))} if top_vss else set()
 
     # Size the channel, then draw the rows above and below it
-    columns = [(net, x) for row in (bottom_row, pmos_row, nmos_left, nmos_right) for net, x, _ in row["columns"]]
-    tracks, count = assign_tracks(columns + tap_columns)
+    columns = [(net, x, "bottom" if row is bottom_row else "top")
+               for row in (bottom_row, pmos_row) for net, x, _ in row["columns"]
+               if not on_rail(net, row) or (row is bottom_row and x in links)]
+    paired = max(abs(x) for net, x, _ in columns if is_pair(net))
+
+    # A net with every terminal in one row runs over that row, the others in the channel
+    sides = {}
+    for net, _, side in columns:
+        sides.setdefault(net, set()).add(side)
+    local = {net: side.pop() for net, side in sides.items() if len(side) == 1 and net not in ("VDDA", "VSS")}
+    tracks, count = assign_tracks([column for column in columns if column[0] not in local], paired)
+    levels = {side: assign_levels([column for column in columns if local.get(column[0]) == side], paired)
+              for side in ("top", "bottom")}
     channel_low = 1.25
     y_top = channel_low + TRACK_PITCH * (count - 1) + 1.0
-    bottom_points = draw_row(bottom_row, 0.0)
-    top_points = draw_row(pmos_row, y_top) + draw_row(nmos_left, y_top) + draw_row(nmos_right, y_top)
-    log(f"{len(tracks)} nets on {count} tracks")
+    bottom_points, top_points, rail_points = [], [], []
+    for row, y, points in ((bottom_row, 0.0, bottom_points), (pmos_row, y_top, top_points)):
+        for net, x, y_point in draw_row(row, y):
+            if on_rail(net, row):
+                rail_points.append((net, x, y_point))
+            if not on_rail(net, row) or (row is bottom_row and x in links):
+                points.append((net, x, y_point))
+    log(f"{len(tracks)} nets on {count} tracks, {len(local)} over the rows on "
+        f"{levels['top'][1]} levels above and {levels['bottom'][1]} below")
+
+    # Level heights: from the top row's source and drain vias up, clear of the channel's last
+    # track, and below the bottom row's Metal3 pads
+    level_start = {"top": y_top + 0.2, "bottom": min(y for _, _, y in bottom_points) - 0.36 - METAL3_SPACE - 0.1}
+
+    def level_y(net):
+        side = local[net]
+        return level_start[side] + (1 if side == "top" else -1) * TRACK_PITCH * levels[side][0][net][0]
+
+    # List the tracks from the bottom of the channel up, and the levels, for the designers
+    listing = ROOT / "build" / "layout" / "tracks.txt"
+    with listing.open("w") as out:
+        for net, (index, low, high) in sorted(tracks.items(), key=lambda item: (item[1][0], item[1][1])):
+            out.write(f"{index:3d} {low:9.2f} {high:9.2f} {net}\n")
+        for side in ("top", "bottom"):
+            for net, (index, low, high) in sorted(levels[side][0].items(), key=lambda item: (item[1][0], item[1][1])):
+                out.write(f"{side[0]}{index:2d} {low:9.2f} {high:9.2f} {net}\n")
 
     # Taps and the NWell
-    tap_y = y_top + max(pmos_row["height"], nmos_left["height"]) + 0.6
-    top_points += tap_strip("ntap1", pmos_low, pmos_high, tap_y, "VDDA", nwell_straps, False)
-    top_points += tap_strip("ptap1", top_nmos_low, nmos_left["extent"][1], tap_y, "VSS", (top_nmos_low + 0.6,), False)
-    top_points += tap_strip("ptap1", nmos_right["extent"][0], top_nmos_high, tap_y, "VSS", (top_nmos_high - 0.6,), False)
+    tap_y = y_top + pmos_row["height"] + 0.6
+    tap_strip("ntap1", pmos_low, pmos_high, tap_y)
     bottom_tap_y = -bottom_row["height"] - 1.6
-    bottom_points += tap_strip("ptap1", bottom_low, bottom_high, bottom_tap_y, "VSS",
-                               (bottom_low + 0.6, bottom_high - 0.6), True)
+    tap_strip("ptap1", bottom_low, bottom_high, bottom_tap_y)
     # One pSD over each run of PMOS, as the devices' own are closer than pSD.b
     for low, high in pmos_row["wells"]:
         rectangle(top_cell, PSD, low, y_top - 0.31, high, y_top + pmos_row["height"] + 0.31)
@@ -638,25 +750,52 @@ def main():
         polygon.layer, polygon.datatype = NWELL
         top_cell.add(polygon)
 
-    # Straps down from the top row in Metal2, up from the bottom row in Metal4, tracks in Metal3
+    # Rail straps in Metal2, to the middle of the tap strips
+    for net, x, y in rail_points:
+        strip_y = tap_y + 0.5 if net == "VDDA" else bottom_tap_y + 0.5
+        rectangle(top_cell, METAL2, x - 0.1, y - 0.145 if net == "VDDA" else y + 0.145, x + 0.1, strip_y)
+        if net == "VSS" and x not in links:
+            rectangle(top_cell, METAL4, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+        square(top_cell, VIA1, x, strip_y, VIA)
+        rectangle(top_cell, METAL2, x - 0.1, strip_y - 0.145, x + 0.1, strip_y + 0.145)
+    for port in ("VDDA", "VSS"):
+        x, y = min((x, y) for net, x, y in rail_points if net == port)
+        strip_y = tap_y + 0.5 if port == "VDDA" else bottom_tap_y + 0.5
+        rectangle(top_cell, METAL2_PIN, x - 0.1, strip_y - 0.145, x + 0.1, strip_y + 0.145)
+        top_cell.add(gdstk.Label(port, (x, strip_y), layer=METAL2_TEXT[0], texttype=METAL2_TEXT[1]))
+
+    # Straps from the top row in Metal2, down to a track in the channel or up to a level
     def track_y(net):
         return channel_low + TRACK_PITCH * tracks[net][0]
 
     for net, x, y in top_points:
-        rectangle(top_cell, METAL2, x - 0.1, y + 0.145, x + 0.1, track_y(net) - 0.145)
-        square(top_cell, VIA2, x, track_y(net), VIA)
+        if net in local:
+            low, high = min(y, level_y(net)) - 0.145, max(y, level_y(net)) + 0.145
+            rectangle(top_cell, METAL2, x - 0.1, low, x + 0.1, max(high, low + 0.72))
+            square(top_cell, VIA2, x, level_y(net), VIA)
+        else:
+            rectangle(top_cell, METAL2, x - 0.1, y + 0.145, x + 0.1, track_y(net) - 0.145)
+            square(top_cell, VIA2, x, track_y(net), VIA)
+
+    # Straps from the bottom row in Metal4, up to a track or down to a level; runs in Metal3
     for net, x, y in bottom_points:
-        rectangle(top_cell, METAL4, x - 0.1, y - 0.145, x + 0.1, track_y(net) + 0.145)
-        square(top_cell, VIA3, x, track_y(net), VIA)
-    for net, (index, low, high) in tracks.items():
-        y = track_y(net)
+        if net in local:
+            low, high = min(y, level_y(net)) - 0.145, max(y, level_y(net)) + 0.145
+            rectangle(top_cell, METAL4, x - 0.1, min(low, high - 0.72), x + 0.1, high)
+            square(top_cell, VIA3, x, level_y(net), VIA)
+        else:
+            rectangle(top_cell, METAL4, x - 0.1, y - 0.145, x + 0.1, track_y(net) + 0.145)
+            square(top_cell, VIA3, x, track_y(net), VIA)
+    runs = [(net, track_y(net), low, high) for net, (_, low, high) in tracks.items()]
+    runs += [(net, level_y(net), low, high) for side in levels.values() for net, (_, low, high) in side[0].items()]
+    for net, y, low, high in runs:
         rectangle(top_cell, METAL3, low, y - 0.1, high, y + 0.1)
-        if net in PORTS:
+        if net in PORTS and net not in ("VDDA", "VSS"):
             rectangle(top_cell, METAL3_PIN, low, y - 0.1, low + 0.4, y + 0.1)
             top_cell.add(gdstk.Label(net, (low + 0.2, y), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
     # Write the tile
-    missing = [port for port in PORTS if port not in tracks]
+    missing = [port for port in PORTS if port not in tracks and port not in local and port not in ("VDDA", "VSS")]
     if missing:
         sys.exit(f"layout: ports without a track: {' '.join(missing)}")
     library.write_gds(str(OUTPUT))
