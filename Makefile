@@ -84,7 +84,7 @@ thresholds:
 	$(SIGNOFF) sim $(CONFIG) thresholds --corner $(CORNER)
 
 # Run each bench at the four crossings, at most JOBS ngspice runs at a time, and summarise
-crossings: $(if $(filter row,$(BLOCK)),seq layout)
+crossings: $(if $(filter row,$(BLOCK)),seq)
 	mkdir -p build/crossings
 	@status=0; names=; for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench at $(CROSSING_CORNERS)"; \

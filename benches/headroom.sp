@@ -37,35 +37,35 @@ cbias_ok BIAS_OK 0 5f
 vcal1 cal1 0 pwl(0 0 3u 0 3.01u {cal1} 5u {cal1} 5.01u 0)
 vcal2 cal2 0 pwl(0 0 3u 0 3.01u {cal2} 5u {cal2} 5.01u 0)
 .param cal1=10 cal2=10
-bcal1_0 0 xrow.xtile0.xcella_in1 i=v(cal1)*1e-9
-bcal2_0 0 xrow.xtile0.xcella_in2 i=v(cal2)*1e-9
-bcal1_1 0 xrow.xtile0.xcellb_in1 i=v(cal1)*1e-9
-bcal2_1 0 xrow.xtile0.xcellb_in2 i=v(cal2)*1e-9
-bcal1_2 0 xrow.xtile1.xcella_in1 i=v(cal1)*1e-9
-bcal2_2 0 xrow.xtile1.xcella_in2 i=v(cal2)*1e-9
-bcal1_3 0 xrow.xtile1.xcellb_in1 i=v(cal1)*1e-9
-bcal2_3 0 xrow.xtile1.xcellb_in2 i=v(cal2)*1e-9
-bcal1_4 0 xrow.xtile2.xcella_in1 i=v(cal1)*1e-9
-bcal2_4 0 xrow.xtile2.xcella_in2 i=v(cal2)*1e-9
-bcal1_5 0 xrow.xtile2.xcellb_in1 i=v(cal1)*1e-9
-bcal2_5 0 xrow.xtile2.xcellb_in2 i=v(cal2)*1e-9
-bcal1_6 0 xrow.xtile3.xcella_in1 i=v(cal1)*1e-9
-bcal2_6 0 xrow.xtile3.xcella_in2 i=v(cal2)*1e-9
-bcal1_7 0 xrow.xtile3.xcellb_in1 i=v(cal1)*1e-9
-bcal2_7 0 xrow.xtile3.xcellb_in2 i=v(cal2)*1e-9
+bcal1_0 0 xrow.xtile0.xcella.in1 i=v(cal1)*1e-9
+bcal2_0 0 xrow.xtile0.xcella.in2 i=v(cal2)*1e-9
+bcal1_1 0 xrow.xtile0.xcellb.in1 i=v(cal1)*1e-9
+bcal2_1 0 xrow.xtile0.xcellb.in2 i=v(cal2)*1e-9
+bcal1_2 0 xrow.xtile1.xcella.in1 i=v(cal1)*1e-9
+bcal2_2 0 xrow.xtile1.xcella.in2 i=v(cal2)*1e-9
+bcal1_3 0 xrow.xtile1.xcellb.in1 i=v(cal1)*1e-9
+bcal2_3 0 xrow.xtile1.xcellb.in2 i=v(cal2)*1e-9
+bcal1_4 0 xrow.xtile2.xcella.in1 i=v(cal1)*1e-9
+bcal2_4 0 xrow.xtile2.xcella.in2 i=v(cal2)*1e-9
+bcal1_5 0 xrow.xtile2.xcellb.in1 i=v(cal1)*1e-9
+bcal2_5 0 xrow.xtile2.xcellb.in2 i=v(cal2)*1e-9
+bcal1_6 0 xrow.xtile3.xcella.in1 i=v(cal1)*1e-9
+bcal2_6 0 xrow.xtile3.xcella.in2 i=v(cal2)*1e-9
+bcal1_7 0 xrow.xtile3.xcellb.in1 i=v(cal1)*1e-9
+bcal2_7 0 xrow.xtile3.xcellb.in2 i=v(cal2)*1e-9
 
 * nulling loop that holds each cell at balance in the balance state, 1 uA per mV
 vnull null 0 dc 0
-bnull0 0 xrow.xtile0.xcella_in1 i=v(null)*1e-3*(v(xrow.xtile0.xcella_in2)-v(xrow.xtile0.xcella_in1))
-bnull1 0 xrow.xtile0.xcellb_in1 i=v(null)*1e-3*(v(xrow.xtile0.xcellb_in2)-v(xrow.xtile0.xcellb_in1))
-bnull2 0 xrow.xtile1.xcella_in1 i=v(null)*1e-3*(v(xrow.xtile1.xcella_in2)-v(xrow.xtile1.xcella_in1))
-bnull3 0 xrow.xtile1.xcellb_in1 i=v(null)*1e-3*(v(xrow.xtile1.xcellb_in2)-v(xrow.xtile1.xcellb_in1))
-bnull4 0 xrow.xtile2.xcella_in1 i=v(null)*1e-3*(v(xrow.xtile2.xcella_in2)-v(xrow.xtile2.xcella_in1))
-bnull5 0 xrow.xtile2.xcellb_in1 i=v(null)*1e-3*(v(xrow.xtile2.xcellb_in2)-v(xrow.xtile2.xcellb_in1))
-bnull6 0 xrow.xtile3.xcella_in1 i=v(null)*1e-3*(v(xrow.xtile3.xcella_in2)-v(xrow.xtile3.xcella_in1))
-bnull7 0 xrow.xtile3.xcellb_in1 i=v(null)*1e-3*(v(xrow.xtile3.xcellb_in2)-v(xrow.xtile3.xcellb_in1))
+bnull0 0 xrow.xtile0.xcella.in1 i=v(null)*1e-3*(v(xrow.xtile0.xcella.in2)-v(xrow.xtile0.xcella.in1))
+bnull1 0 xrow.xtile0.xcellb.in1 i=v(null)*1e-3*(v(xrow.xtile0.xcellb.in2)-v(xrow.xtile0.xcellb.in1))
+bnull2 0 xrow.xtile1.xcella.in1 i=v(null)*1e-3*(v(xrow.xtile1.xcella.in2)-v(xrow.xtile1.xcella.in1))
+bnull3 0 xrow.xtile1.xcellb.in1 i=v(null)*1e-3*(v(xrow.xtile1.xcellb.in2)-v(xrow.xtile1.xcellb.in1))
+bnull4 0 xrow.xtile2.xcella.in1 i=v(null)*1e-3*(v(xrow.xtile2.xcella.in2)-v(xrow.xtile2.xcella.in1))
+bnull5 0 xrow.xtile2.xcellb.in1 i=v(null)*1e-3*(v(xrow.xtile2.xcellb.in2)-v(xrow.xtile2.xcellb.in1))
+bnull6 0 xrow.xtile3.xcella.in1 i=v(null)*1e-3*(v(xrow.xtile3.xcella.in2)-v(xrow.xtile3.xcella.in1))
+bnull7 0 xrow.xtile3.xcellb.in1 i=v(null)*1e-3*(v(xrow.xtile3.xcellb.in2)-v(xrow.xtile3.xcellb.in1))
 
-.save v(vdd_pkg) v(VDDA) v(xrow.xtile0.xcella_vg) v(xrow.xtile0.xcellb_vg) v(xrow.xtile1.xcella_vg) v(xrow.xtile1.xcellb_vg) v(xrow.xtile2.xcella_vg) v(xrow.xtile2.xcellb_vg) v(xrow.xtile3.xcella_vg) v(xrow.xtile3.xcellb_vg)
+.save v(vdd_pkg) v(VDDA) v(xrow.xtile0.xcella.vg) v(xrow.xtile0.xcellb.vg) v(xrow.xtile1.xcella.vg) v(xrow.xtile1.xcellb.vg) v(xrow.xtile2.xcella.vg) v(xrow.xtile2.xcellb.vg) v(xrow.xtile3.xcella.vg) v(xrow.xtile3.xcellb.vg)
 
 .control
 set num_threads=1
@@ -75,51 +75,51 @@ alter vnull = 1
 alter rtp_low 1k
 alter rtp_high 1e12
 tran 10n 26u 0 20n
-meas tran base0 avg v(xrow.xtile0.xcella_vg) from=2.5u to=3u
-meas tran cal0 avg v(xrow.xtile0.xcella_vg) from=4.5u to=5u
-let g0 = v(xrow.xtile0.xcella_vg)-base0+(cal0-base0)
+meas tran base0 avg v(xrow.xtile0.xcella.vg) from=2.5u to=3u
+meas tran cal0 avg v(xrow.xtile0.xcella.vg) from=4.5u to=5u
+let g0 = v(xrow.xtile0.xcella.vg)-base0+(cal0-base0)
 meas tran fail0 when g0=0 cross=last
 let margin = 0.4*(fail0-6u)/20u
 set m0 = "$&margin"
-meas tran base1 avg v(xrow.xtile0.xcellb_vg) from=2.5u to=3u
-meas tran cal1 avg v(xrow.xtile0.xcellb_vg) from=4.5u to=5u
-let g1 = v(xrow.xtile0.xcellb_vg)-base1+(cal1-base1)
+meas tran base1 avg v(xrow.xtile0.xcellb.vg) from=2.5u to=3u
+meas tran cal1 avg v(xrow.xtile0.xcellb.vg) from=4.5u to=5u
+let g1 = v(xrow.xtile0.xcellb.vg)-base1+(cal1-base1)
 meas tran fail1 when g1=0 cross=last
 let margin = 0.4*(fail1-6u)/20u
 set m1 = "$&margin"
-meas tran base2 avg v(xrow.xtile1.xcella_vg) from=2.5u to=3u
-meas tran cal2 avg v(xrow.xtile1.xcella_vg) from=4.5u to=5u
-let g2 = v(xrow.xtile1.xcella_vg)-base2+(cal2-base2)
+meas tran base2 avg v(xrow.xtile1.xcella.vg) from=2.5u to=3u
+meas tran cal2 avg v(xrow.xtile1.xcella.vg) from=4.5u to=5u
+let g2 = v(xrow.xtile1.xcella.vg)-base2+(cal2-base2)
 meas tran fail2 when g2=0 cross=last
 let margin = 0.4*(fail2-6u)/20u
 set m2 = "$&margin"
-meas tran base3 avg v(xrow.xtile1.xcellb_vg) from=2.5u to=3u
-meas tran cal3 avg v(xrow.xtile1.xcellb_vg) from=4.5u to=5u
-let g3 = v(xrow.xtile1.xcellb_vg)-base3+(cal3-base3)
+meas tran base3 avg v(xrow.xtile1.xcellb.vg) from=2.5u to=3u
+meas tran cal3 avg v(xrow.xtile1.xcellb.vg) from=4.5u to=5u
+let g3 = v(xrow.xtile1.xcellb.vg)-base3+(cal3-base3)
 meas tran fail3 when g3=0 cross=last
 let margin = 0.4*(fail3-6u)/20u
 set m3 = "$&margin"
-meas tran base4 avg v(xrow.xtile2.xcella_vg) from=2.5u to=3u
-meas tran cal4 avg v(xrow.xtile2.xcella_vg) from=4.5u to=5u
-let g4 = v(xrow.xtile2.xcella_vg)-base4+(cal4-base4)
+meas tran base4 avg v(xrow.xtile2.xcella.vg) from=2.5u to=3u
+meas tran cal4 avg v(xrow.xtile2.xcella.vg) from=4.5u to=5u
+let g4 = v(xrow.xtile2.xcella.vg)-base4+(cal4-base4)
 meas tran fail4 when g4=0 cross=last
 let margin = 0.4*(fail4-6u)/20u
 set m4 = "$&margin"
-meas tran base5 avg v(xrow.xtile2.xcellb_vg) from=2.5u to=3u
-meas tran cal5 avg v(xrow.xtile2.xcellb_vg) from=4.5u to=5u
-let g5 = v(xrow.xtile2.xcellb_vg)-base5+(cal5-base5)
+meas tran base5 avg v(xrow.xtile2.xcellb.vg) from=2.5u to=3u
+meas tran cal5 avg v(xrow.xtile2.xcellb.vg) from=4.5u to=5u
+let g5 = v(xrow.xtile2.xcellb.vg)-base5+(cal5-base5)
 meas tran fail5 when g5=0 cross=last
 let margin = 0.4*(fail5-6u)/20u
 set m5 = "$&margin"
-meas tran base6 avg v(xrow.xtile3.xcella_vg) from=2.5u to=3u
-meas tran cal6 avg v(xrow.xtile3.xcella_vg) from=4.5u to=5u
-let g6 = v(xrow.xtile3.xcella_vg)-base6+(cal6-base6)
+meas tran base6 avg v(xrow.xtile3.xcella.vg) from=2.5u to=3u
+meas tran cal6 avg v(xrow.xtile3.xcella.vg) from=4.5u to=5u
+let g6 = v(xrow.xtile3.xcella.vg)-base6+(cal6-base6)
 meas tran fail6 when g6=0 cross=last
 let margin = 0.4*(fail6-6u)/20u
 set m6 = "$&margin"
-meas tran base7 avg v(xrow.xtile3.xcellb_vg) from=2.5u to=3u
-meas tran cal7 avg v(xrow.xtile3.xcellb_vg) from=4.5u to=5u
-let g7 = v(xrow.xtile3.xcellb_vg)-base7+(cal7-base7)
+meas tran base7 avg v(xrow.xtile3.xcellb.vg) from=2.5u to=3u
+meas tran cal7 avg v(xrow.xtile3.xcellb.vg) from=4.5u to=5u
+let g7 = v(xrow.xtile3.xcellb.vg)-base7+(cal7-base7)
 meas tran fail7 when g7=0 cross=last
 let margin = 0.4*(fail7-6u)/20u
 set m7 = "$&margin"
@@ -143,51 +143,51 @@ alterparam cal1=13.5
 alterparam cal2=0
 reset
 tran 10n 26u 0 20n
-meas tran base0 avg v(xrow.xtile0.xcella_vg) from=2.5u to=3u
-meas tran cal0 avg v(xrow.xtile0.xcella_vg) from=4.5u to=5u
-let g0 = v(xrow.xtile0.xcella_vg)-base0+(cal0-base0)
+meas tran base0 avg v(xrow.xtile0.xcella.vg) from=2.5u to=3u
+meas tran cal0 avg v(xrow.xtile0.xcella.vg) from=4.5u to=5u
+let g0 = v(xrow.xtile0.xcella.vg)-base0+(cal0-base0)
 meas tran fail0 when g0=0 cross=last
 let margin = 0.4*(fail0-6u)/20u
 set m8 = "$&margin"
-meas tran base1 avg v(xrow.xtile0.xcellb_vg) from=2.5u to=3u
-meas tran cal1 avg v(xrow.xtile0.xcellb_vg) from=4.5u to=5u
-let g1 = v(xrow.xtile0.xcellb_vg)-base1+(cal1-base1)
+meas tran base1 avg v(xrow.xtile0.xcellb.vg) from=2.5u to=3u
+meas tran cal1 avg v(xrow.xtile0.xcellb.vg) from=4.5u to=5u
+let g1 = v(xrow.xtile0.xcellb.vg)-base1+(cal1-base1)
 meas tran fail1 when g1=0 cross=last
 let margin = 0.4*(fail1-6u)/20u
 set m9 = "$&margin"
-meas tran base2 avg v(xrow.xtile1.xcella_vg) from=2.5u to=3u
-meas tran cal2 avg v(xrow.xtile1.xcella_vg) from=4.5u to=5u
-let g2 = v(xrow.xtile1.xcella_vg)-base2+(cal2-base2)
+meas tran base2 avg v(xrow.xtile1.xcella.vg) from=2.5u to=3u
+meas tran cal2 avg v(xrow.xtile1.xcella.vg) from=4.5u to=5u
+let g2 = v(xrow.xtile1.xcella.vg)-base2+(cal2-base2)
 meas tran fail2 when g2=0 cross=last
 let margin = 0.4*(fail2-6u)/20u
 set m10 = "$&margin"
-meas tran base3 avg v(xrow.xtile1.xcellb_vg) from=2.5u to=3u
-meas tran cal3 avg v(xrow.xtile1.xcellb_vg) from=4.5u to=5u
-let g3 = v(xrow.xtile1.xcellb_vg)-base3+(cal3-base3)
+meas tran base3 avg v(xrow.xtile1.xcellb.vg) from=2.5u to=3u
+meas tran cal3 avg v(xrow.xtile1.xcellb.vg) from=4.5u to=5u
+let g3 = v(xrow.xtile1.xcellb.vg)-base3+(cal3-base3)
 meas tran fail3 when g3=0 cross=last
 let margin = 0.4*(fail3-6u)/20u
 set m11 = "$&margin"
-meas tran base4 avg v(xrow.xtile2.xcella_vg) from=2.5u to=3u
-meas tran cal4 avg v(xrow.xtile2.xcella_vg) from=4.5u to=5u
-let g4 = v(xrow.xtile2.xcella_vg)-base4+(cal4-base4)
+meas tran base4 avg v(xrow.xtile2.xcella.vg) from=2.5u to=3u
+meas tran cal4 avg v(xrow.xtile2.xcella.vg) from=4.5u to=5u
+let g4 = v(xrow.xtile2.xcella.vg)-base4+(cal4-base4)
 meas tran fail4 when g4=0 cross=last
 let margin = 0.4*(fail4-6u)/20u
 set m12 = "$&margin"
-meas tran base5 avg v(xrow.xtile2.xcellb_vg) from=2.5u to=3u
-meas tran cal5 avg v(xrow.xtile2.xcellb_vg) from=4.5u to=5u
-let g5 = v(xrow.xtile2.xcellb_vg)-base5+(cal5-base5)
+meas tran base5 avg v(xrow.xtile2.xcellb.vg) from=2.5u to=3u
+meas tran cal5 avg v(xrow.xtile2.xcellb.vg) from=4.5u to=5u
+let g5 = v(xrow.xtile2.xcellb.vg)-base5+(cal5-base5)
 meas tran fail5 when g5=0 cross=last
 let margin = 0.4*(fail5-6u)/20u
 set m13 = "$&margin"
-meas tran base6 avg v(xrow.xtile3.xcella_vg) from=2.5u to=3u
-meas tran cal6 avg v(xrow.xtile3.xcella_vg) from=4.5u to=5u
-let g6 = v(xrow.xtile3.xcella_vg)-base6+(cal6-base6)
+meas tran base6 avg v(xrow.xtile3.xcella.vg) from=2.5u to=3u
+meas tran cal6 avg v(xrow.xtile3.xcella.vg) from=4.5u to=5u
+let g6 = v(xrow.xtile3.xcella.vg)-base6+(cal6-base6)
 meas tran fail6 when g6=0 cross=last
 let margin = 0.4*(fail6-6u)/20u
 set m14 = "$&margin"
-meas tran base7 avg v(xrow.xtile3.xcellb_vg) from=2.5u to=3u
-meas tran cal7 avg v(xrow.xtile3.xcellb_vg) from=4.5u to=5u
-let g7 = v(xrow.xtile3.xcellb_vg)-base7+(cal7-base7)
+meas tran base7 avg v(xrow.xtile3.xcellb.vg) from=2.5u to=3u
+meas tran cal7 avg v(xrow.xtile3.xcellb.vg) from=4.5u to=5u
+let g7 = v(xrow.xtile3.xcellb.vg)-base7+(cal7-base7)
 meas tran fail7 when g7=0 cross=last
 let margin = 0.4*(fail7-6u)/20u
 set m15 = "$&margin"

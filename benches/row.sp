@@ -169,14 +169,14 @@ vinject4 inject4 0 dc 0
 vinject5 inject5 0 dc 0
 vinject6 inject6 0 dc 0
 vinject7 inject7 0 dc 0
-bnull0 0 xrow0.xtile0.xcella_in1 i=v(null)*1e-3*(v(xrow0.xtile0.xcella_in2)-v(xrow0.xtile0.xcella_in1))+v(inject0)*1e-9
-bnull1 0 xrow0.xtile0.xcellb_in1 i=v(null)*1e-3*(v(xrow0.xtile0.xcellb_in2)-v(xrow0.xtile0.xcellb_in1))+v(inject1)*1e-9
-bnull2 0 xrow0.xtile1.xcella_in1 i=v(null)*1e-3*(v(xrow0.xtile1.xcella_in2)-v(xrow0.xtile1.xcella_in1))+v(inject2)*1e-9
-bnull3 0 xrow0.xtile1.xcellb_in1 i=v(null)*1e-3*(v(xrow0.xtile1.xcellb_in2)-v(xrow0.xtile1.xcellb_in1))+v(inject3)*1e-9
-bnull4 0 xrow0.xtile2.xcella_in1 i=v(null)*1e-3*(v(xrow0.xtile2.xcella_in2)-v(xrow0.xtile2.xcella_in1))+v(inject4)*1e-9
-bnull5 0 xrow0.xtile2.xcellb_in1 i=v(null)*1e-3*(v(xrow0.xtile2.xcellb_in2)-v(xrow0.xtile2.xcellb_in1))+v(inject5)*1e-9
-bnull6 0 xrow0.xtile3.xcella_in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcella_in2)-v(xrow0.xtile3.xcella_in1))+v(inject6)*1e-9
-bnull7 0 xrow0.xtile3.xcellb_in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcellb_in2)-v(xrow0.xtile3.xcellb_in1))+v(inject7)*1e-9
+bnull0 0 xrow0.xtile0.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile0.xcella.in2)-v(xrow0.xtile0.xcella.in1))+v(inject0)*1e-9
+bnull1 0 xrow0.xtile0.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile0.xcellb.in2)-v(xrow0.xtile0.xcellb.in1))+v(inject1)*1e-9
+bnull2 0 xrow0.xtile1.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile1.xcella.in2)-v(xrow0.xtile1.xcella.in1))+v(inject2)*1e-9
+bnull3 0 xrow0.xtile1.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile1.xcellb.in2)-v(xrow0.xtile1.xcellb.in1))+v(inject3)*1e-9
+bnull4 0 xrow0.xtile2.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile2.xcella.in2)-v(xrow0.xtile2.xcella.in1))+v(inject4)*1e-9
+bnull5 0 xrow0.xtile2.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile2.xcellb.in2)-v(xrow0.xtile2.xcellb.in1))+v(inject5)*1e-9
+bnull6 0 xrow0.xtile3.xcella.in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcella.in2)-v(xrow0.xtile3.xcella.in1))+v(inject6)*1e-9
+bnull7 0 xrow0.xtile3.xcellb.in1 i=v(null)*1e-3*(v(xrow0.xtile3.xcellb.in2)-v(xrow0.xtile3.xcellb.in1))+v(inject7)*1e-9
 
 * mismatch probe: two identical diodes, whose voltages agree exactly only without mismatch
 iprobe1 vdd_pkg probe1 1u
@@ -190,7 +190,7 @@ rbleed VDDA 0 1g
 
 .save v(vdd_pkg) v(HALF) v(VDD) v(VDDA) v(VBP) v(VBPC) v(EN) v(ROW_VALID) v(ROW_ON0) v(ROW_ON1) v(PWR_ON) v(BIAS_OK) i(vsup)
 + v(probe1) v(probe2) v(COLP0) v(COLN0) v(COLP1) v(COLN1) v(COLP2) v(COLN2) v(COLP3) v(COLN3) v(COLP4) v(COLN4) v(COLP5) v(COLN5) v(COLP6) v(COLN6) v(COLP7) v(COLN7)
-+ v(xrow0.xtile0.xcella_in1) v(xrow0.xtile0.xcella_in2) v(xrow0.xtile0.xcellb_in1) v(xrow0.xtile0.xcellb_in2) v(xrow0.xtile1.xcella_in1) v(xrow0.xtile1.xcella_in2) v(xrow0.xtile1.xcellb_in1) v(xrow0.xtile1.xcellb_in2) v(xrow0.xtile2.xcella_in1) v(xrow0.xtile2.xcella_in2) v(xrow0.xtile2.xcellb_in1) v(xrow0.xtile2.xcellb_in2) v(xrow0.xtile3.xcella_in1) v(xrow0.xtile3.xcella_in2) v(xrow0.xtile3.xcellb_in1) v(xrow0.xtile3.xcellb_in2)
++ v(xrow0.xtile0.xcella.in1) v(xrow0.xtile0.xcella.in2) v(xrow0.xtile0.xcellb.in1) v(xrow0.xtile0.xcellb.in2) v(xrow0.xtile1.xcella.in1) v(xrow0.xtile1.xcella.in2) v(xrow0.xtile1.xcellb.in1) v(xrow0.xtile1.xcellb.in2) v(xrow0.xtile2.xcella.in1) v(xrow0.xtile2.xcella.in2) v(xrow0.xtile2.xcellb.in1) v(xrow0.xtile2.xcellb.in2) v(xrow0.xtile3.xcella.in1) v(xrow0.xtile3.xcella.in2) v(xrow0.xtile3.xcellb.in1) v(xrow0.xtile3.xcellb.in2)
 + v(ROW_DATA0) v(ROW_MASK0) v(ROW_DATA1) v(ROW_MASK1) v(ROW_DATA2) v(ROW_MASK2) v(ROW_DATA3) v(ROW_MASK3) v(ROW_DATA4) v(ROW_MASK4) v(ROW_DATA5) v(ROW_MASK5) v(ROW_DATA6) v(ROW_MASK6) v(ROW_DATA7) v(ROW_MASK7)
 
 .control
@@ -221,56 +221,56 @@ alter rforce_tmag_a0 1m
 * with 1.2 us for the bias and the converter to settle and 0.6 us at each further tilt.
 alter vnull dc = 1
 tran 0.5n 2400n 0 1n
-let b = 1e6*(v(xrow0.xtile0.xcella_in2)-v(xrow0.xtile0.xcella_in1))
+let b = 1e6*(v(xrow0.xtile0.xcella.in2)-v(xrow0.xtile0.xcella.in1))
 meas tran m0 find b at=1195n
 meas tran z0 find b at=1795n
 meas tran p0 find b at=2395n
 set z0 = "$&z0"
 set p0 = "$&p0"
 set m0 = "$&m0"
-let b = 1e6*(v(xrow0.xtile0.xcellb_in2)-v(xrow0.xtile0.xcellb_in1))
+let b = 1e6*(v(xrow0.xtile0.xcellb.in2)-v(xrow0.xtile0.xcellb.in1))
 meas tran m1 find b at=1195n
 meas tran z1 find b at=1795n
 meas tran p1 find b at=2395n
 set z1 = "$&z1"
 set p1 = "$&p1"
 set m1 = "$&m1"
-let b = 1e6*(v(xrow0.xtile1.xcella_in2)-v(xrow0.xtile1.xcella_in1))
+let b = 1e6*(v(xrow0.xtile1.xcella.in2)-v(xrow0.xtile1.xcella.in1))
 meas tran m2 find b at=1195n
 meas tran z2 find b at=1795n
 meas tran p2 find b at=2395n
 set z2 = "$&z2"
 set p2 = "$&p2"
 set m2 = "$&m2"
-let b = 1e6*(v(xrow0.xtile1.xcellb_in2)-v(xrow0.xtile1.xcellb_in1))
+let b = 1e6*(v(xrow0.xtile1.xcellb.in2)-v(xrow0.xtile1.xcellb.in1))
 meas tran m3 find b at=1195n
 meas tran z3 find b at=1795n
 meas tran p3 find b at=2395n
 set z3 = "$&z3"
 set p3 = "$&p3"
 set m3 = "$&m3"
-let b = 1e6*(v(xrow0.xtile2.xcella_in2)-v(xrow0.xtile2.xcella_in1))
+let b = 1e6*(v(xrow0.xtile2.xcella.in2)-v(xrow0.xtile2.xcella.in1))
 meas tran m4 find b at=1195n
 meas tran z4 find b at=1795n
 meas tran p4 find b at=2395n
 set z4 = "$&z4"
 set p4 = "$&p4"
 set m4 = "$&m4"
-let b = 1e6*(v(xrow0.xtile2.xcellb_in2)-v(xrow0.xtile2.xcellb_in1))
+let b = 1e6*(v(xrow0.xtile2.xcellb.in2)-v(xrow0.xtile2.xcellb.in1))
 meas tran m5 find b at=1195n
 meas tran z5 find b at=1795n
 meas tran p5 find b at=2395n
 set z5 = "$&z5"
 set p5 = "$&p5"
 set m5 = "$&m5"
-let b = 1e6*(v(xrow0.xtile3.xcella_in2)-v(xrow0.xtile3.xcella_in1))
+let b = 1e6*(v(xrow0.xtile3.xcella.in2)-v(xrow0.xtile3.xcella.in1))
 meas tran m6 find b at=1195n
 meas tran z6 find b at=1795n
 meas tran p6 find b at=2395n
 set z6 = "$&z6"
 set p6 = "$&p6"
 set m6 = "$&m6"
-let b = 1e6*(v(xrow0.xtile3.xcellb_in2)-v(xrow0.xtile3.xcellb_in1))
+let b = 1e6*(v(xrow0.xtile3.xcellb.in2)-v(xrow0.xtile3.xcellb.in1))
 meas tran m7 find b at=1195n
 meas tran z7 find b at=1795n
 meas tran p7 find b at=2395n
