@@ -733,6 +733,26 @@ Fix
    remaining 25 fF and the gates and straps of the cascode-gate switches draw 21 fC a tile at the
    turn-on edge.
 
+   The third attempt put the tile of commit 28ec646 in the row bench (merged router with VC, VG
+   and T at 6 to 9 fF, three-inverter equalizer, 240 um header with 45 pF). signoff sim of the row
+   bench with the tile's layout key on that commit gave, with mismatch off, balanced_masked 0 but
+   balanced_zero_decided 4 at tt, slow and fast (every cell B undecided), a header drop of 25.0,
+   19.6 and 32.5 mV and a VBPC kick of 48.2, 44.3 and 60.3 mV. With mismatch (two samples a
+   corner) function_typ gave kept_wrong 4 and 7 at tt, and slow sample 1 stopped with a time step
+   too small at 2.24 us.
+
+   The cause of cell B's undecided reads was found in a scratch deck of one extracted and one
+   schematic tile with the offset bench's bias fixture and 64 nA into each IN1 at tt. When EQ
+   falls at the release, each input of cell B takes its step through 2.8 fF from its own EQ and
+   1.8 fF from cell A's, where both transmission gates sit on the axis (cell A's inputs see
+   1.1 fF). Both inputs of cell B drop from 0.46 to 0.32 V in common mode, both outputs fall back
+   to 20 mV, and the decision starts again from there. Cell B's winning output reaches only
+   0.58 V at the sample (0.81 V in cell A, 1.12 V in the schematic tile), below the restore
+   stage's threshold. The release itself comes 22.6 ns after ON against 17.4 ns on the schematic.
+   A fix needs EQ kept off the input straps on the axis, or EQB beside them in equal measure so
+   the two steps cancel, and the release moved earlier for the drawn wiring. signoff/desfuse.toml
+   keeps the schematic tile (commit 13520e7).
+
 Header drop with the extracted tile
 -----------------------------------
 
@@ -753,9 +773,12 @@ Cause
    deck with 30 pF and 60 pF on VDDA in place of 15 pF gave 29.1 and 20.7 mV.
 
 Fix
-   Not done. The drop needs more charge on VDDA than the header holds now, or a slower recharge of
-   the turning-off row. The header's comment keeps its decoupling at 15 pF for the wake-up energy,
-   which was 10.8 pJ a bit at tt and 17.0 pJ at fast with the extracted tile (limit 25 pJ at tt).
+   The header is now 240 um wide with 45 pF of decoupling (commit 00f288c). The energy row allows
+   it (14.7 pJ a bit at tt with the extracted tile, mismatch off, limit 25 pJ). With the tile of
+   commit 28ec646 the row bench gave 25.0 mV at tt, 19.6 mV at slow and 32.5 mV at fast,
+   mismatch off (signoff sim with the tile's layout key). The drop at fast is still over the
+   limit, so this is not mended for the drawn tile. On the schematic tile the header's own bench
+   gives 3.8 to 4.2 mV of DC drop (doc/blocks_periphery.rst).
 
 Common-node loop margin with the tile's wiring
 ----------------------------------------------
@@ -782,6 +805,17 @@ Fix
    inverter moved too it gave 47.4 deg and the reads at 53 nA no longer decided. The loop needs
    VC, VG and T under about 12 fF each together with inputs and outputs no larger than now, or a
    cell whose compensation allows the wiring.
+
+   The tile of commit cf0075e places the tail switch, the followers, the level shift, the resets
+   of the common nodes and M1 in an NWell notch at the centre of the top row, so VC, VG and T
+   carry 8.5 to 9.1, 6.4 to 7.8 and 9.0 fF (doc/layout.rst). The loop bench now adds each cell
+   net's extracted wiring, the larger of the two cells, as a capacitor to VSS whenever the tile
+   is listed with its layout (commit f672b65). With the tile's layout key on commit 28ec646 it
+   gave 52.52, 53.18 and 54.30 deg at tt, slow and fast (signoff sim of the loop bench). Two cell
+   changes were tried on the schematic with 12 fF added to each of VC, VG and T and not kept. A
+   MIM capacitor of 8 um by 8 um from VG to VC raised the margin from 27.3 to 46.8 deg at tt. A
+   level-shift diode of 2 um by 0.25 um (a quarter of the gate on VG) raised the schematic margin
+   to 60.5 deg but doubled the dead zone at tt from 20 to 41 nA (deadzone bench).
 
 Tilted reads undecided beyond the band with mismatch
 ----------------------------------------------------
@@ -891,6 +925,9 @@ Fix
    drive, and on the tile of commit cf0075e (DLY 3.3 fF, EQN 1.9 fF) the gates release 22.6 ns
    after ON at tt, 22.0 ns at slow and 25.2 ns at fast, against 17.4, 16.4 and 19.6 ns for
    spice/desfuse_tile.spice (scratch copies of the offset bench's deck, second read at zero tilt).
+   The offset bench now fails when cell A's EQ has not fallen 10 ns before its sample, and prints
+   when it fell (commit aa24ebe). On the tile of commit cf0075e at tt it printed 22.4 to 22.9 ns
+   after ON (signoff sim of the tile-alone offset bench on a scratch copy).
 
 Merged router's tile over the wiring targets
 --------------------------------------------
