@@ -246,7 +246,7 @@ needs a Python with the klayout module as PYTHON_EXE, which generates each PCell
      - the picture above, drawn by KLayout with the kit's layer colours
    * - ``make tile``
      - ``signoff run signoff/desfuse_tile.toml``: DRC, LVS, extraction, the offset row and the
-       planted fault
+       planted faults
    * - ``signoff extract signoff/desfuse_tile.toml desfuse_tile``
      - the LVS match and build/extracted/desfuse_tile.spice, in seconds
    * - ``python3 layout/wiring.py``
@@ -283,3 +283,43 @@ The offset no longer depends on the prior read: both searches balance at 0.68 nA
 2.05 nA at fast, and at 0.29 and 0.49 nA at slow. The equalizer release times above are from
 scratch copies of the offset bench's deck, second read at zero tilt, on the extraction of commit
 cf0075e and on spice/desfuse_tile.spice.
+
+Planted faults
+--------------
+
+signoff/desfuse_tile.toml lists two layout faults under tests/faults/. For each one, signoff
+applies the patch to a copy of the project, runs ``make layout`` and expects the offset row to
+fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Offset over sigma at tt, slow and fast
+   * - input_routed_longer
+     - Cell A's IN1 track is 60 um longer towards the tile's left end than IN2's.
+     - 0.0119, 0.0114 and 0.0455, not caught
+   * - input_beside_equalizer
+     - Cell A's IN1 leaves the track it shares with IN2 for a track of its own, one free track
+       above EQ of cell A, where the spacing rules keep two free tracks.
+     - 0.4524, 0.3788 and 0.5591, caught at every corner
+
+The figures are from ``signoff run signoff/desfuse_tile.toml -j 2`` on commit 34d982d, run folder
+build/signoff/desfuse_tile, which ended in SIGNOFF FAIL because input_routed_longer was not caught.
+In that run the tile without a fault had the offsets listed under Status (0.0020, 0.0013 and
+0.0072).
+
+With input_beside_equalizer the channel has 31 tracks and the tile is 25.75 um high. IN1 of cell A
+couples 4.87 fF to EQ of its cell, against 1.10 fF from IN2, and 10.58 fF to ONB of its cell, its
+other neighbour (``signoff extract`` and ``python3 layout/wiring.py --net xcella_in1`` on a copy
+of commit 34d982d with the patch applied). Without the patch, both inputs couple 1.08 fF to EQ at
+that commit. EQ falls by the full supply when the equalizer lets go of the inputs, so the extra
+charge lands on IN1 alone after the inputs are free. The offset is -182.5 nA at tt, -167.5 nA at
+slow and -189.2 nA at fast, against sigmas of 403, 442 and 338 nA, the same within 0.2 nA after
+either prior read. The equalizer still lets go 22.4 to 25.8 ns after ON.
+
+The free track is part of the fault. With IN1 directly beside EQ, it took 11.57 fF from EQ, and at
+fast the zero-tilt difference was still -32 mV at the bench's 400 nA tilt limit, so the search had
+no balance to find and the bench could give no figure (``signoff sim signoff/desfuse_tile.toml
+offset --corner fast`` on a copy of commit 28ec646 with that variant).
