@@ -93,7 +93,10 @@ zero and a read after the other tilt. The bisection resolution is 0.5 nA.
 Every read position (zero after wake, plus after zero, minus after plus, minus after zero, plus
 after minus) decides within 8.3 nA of its DC threshold at both corners. On the equalized cell the
 same run at tt gives I_dz 17.97 nA (0.305 I_lsb, the plus reads' low edge) and no history shift
-at the 0.5 nA resolution (signoff sim of the thresholds bench at tt, commit 0221148). The run covers one tile,
+at the 0.5 nA resolution (signoff sim of the thresholds bench at tt, commit 0221148). With the
+three-inverter equalizer the same bench gives I_dz 17.66 nA (0.300 I_lsb of 58.87 nA) at tt and
+16.09 nA (0.287 I_lsb of 56.16 nA) at slow, with no history shift at either corner (signoff sim of
+the thresholds bench, commit 7b2e08d). The run covers one tile,
 not the eight cells of a row with the other row read between them, and it has not been run at fast
 or with mismatch.
 
