@@ -46,9 +46,19 @@ The runs behind the figures:
   89311c4 at tt and slow, f1bc22a at fast).
 - T2: `make tile` (`signoff run signoff/desfuse_tile.toml`) on commit f1bc22a, `SIGNOFF PASS`.
 - C: `bash .ci/run` in a fresh clone of commit e94f426, on the cell before the equalizer.
-- E: `bash .ci/run` in a fresh clone of commit 0e6c188, the present circuits, started at the
-  end of this work. The row figures marked E are from its six mismatch samples (run folder
-  build/signoff/desfuse/spec/row), read while the rest of the run was still going.
+- E: `bash .ci/run` in a fresh clone of commit 0e6c188, started at the end of the previous work.
+  The row figures marked E are from its six mismatch samples (run folder
+  build/signoff/desfuse/spec/row), read while the rest of the run was still going. Its cell has
+  the two-inverter equalizer and its header is 120 um with 15 pF; the present cell has three
+  inverters and the header 240 um with 45 pF (commits fe376a7 and 00f288c), so the figures of
+  runs C, D, E and R are of earlier circuits and are not yet remeasured on the present ones.
+- T3: `signoff run signoff/desfuse_tile.toml -j 2` on commit 34d982d (the present tile): DRC, LVS
+  and extraction pass, 5716.1 um2; offset over sigma 0.0020, 0.0013 and 0.0072 at tt, slow and
+  fast; the fault input_beside_equalizer is caught (0.38 to 0.56) and input_routed_longer is not
+  (0.0455 at fast, listed in signoff/pending), so the verdict is SIGNOFF FAIL without the pending
+  list's row and OPEN with it.
+- L: `signoff sim` of the loop bench with the tile's layout key on commit 28ec646, which adds the
+  drawn wiring of each cell net: 52.52, 53.18 and 54.30 deg at tt, slow and fast.
 
 | Row | Limit | Worst | Margin | Corner | Run | Status |
 |---|---|---|---|---|---|---|
@@ -64,8 +74,9 @@ The runs behind the figures:
 | Headroom of the header, mirror and neuron stack | at least 100 mV | 326.1 mV | 226 mV | slow | D | met on the schematic |
 | Mismatch off, +J and -J injected (I_dz 20 nA): bits kept at TMAG 1 and 7 | at most 0 | 0 | 0 | tt, slow, fast, plus first | R | met on the schematic |
 | Mismatch off, +J and -J injected: zero reads that decide | at least 8 | 8 | 0 | tt, slow, fast, plus first | R | met on the schematic |
-| Tile: DRC, LVS, extraction | clean | clean, 6437 um2 | | | T2 | passed |
-| Tile: systematic offset over sigma, extracted tile alone | at most 0.1 | 0.0063 | 0.0937 | worst corner | T2 | met on the extraction; planted routing fault caught at 0.511 |
+| Tile: DRC, LVS, extraction | clean | clean, 5716.1 um2 | | | T3 | passed |
+| Tile: systematic offset over sigma, extracted tile alone | at most 0.1 | 0.0072 | 0.0928 | fast | T3 | met on the extraction; input_beside_equalizer caught, input_routed_longer not caught (signoff/pending) |
+| Phase margin with the drawn tile's wiring | at least 45 deg | 52.52 deg | 7.52 deg | tt | L | met with the extracted wiring as capacitors to ground; the row bench still runs the schematic tile (signoff/pending, tile-in-row) |
 | Model, sequencer-around-model and OpenROAD rows, stretch rows | | | | | | not measured: not built yet |
 
 The row bench also prints the largest VBPC excursion of the first read: 9.5 to 11.0 mV over the
