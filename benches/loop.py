@@ -90,7 +90,10 @@ def wiring_loads(text, ports):
     """Each cell net's wiring capacitance in the drawn tile, the larger of its two cells. The
     tile's instance lines name the nets that the cells' outputs become, and every other cell net
     is called <instance>_<net> in the extracted netlist. A schematic tile has no capacitors."""
-    _, tile = read_subckt(text, TILE)
+    try:
+        _, tile = read_subckt(text, TILE)
+    except SimulationError:
+        return {}, set()
     total = {}
     for line in tile:
         words = line.split()
@@ -436,7 +439,7 @@ def main():
                  ", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in largest))
         body = body + [f"cwire_{net.lower()} {net} {ports[1]} {value:.4g}" for net, value in sorted(loads.items())]
     else:
-        progress("the tile in the netlist carries no wiring capacitance, so the schematic cell alone is judged")
+        progress("no extracted tile in the netlist, so the schematic cell alone is judged")
     print(f"wiring_ff = {sum(loads.values()) * 1e15:.1f}")
     probe = nets.neurons[0].input
     progress(f"common node {nets.common}, inputs {nets.neurons[0].input} {nets.neurons[1].input}, "

@@ -809,8 +809,9 @@ Fix
    The tile of commit cf0075e places the tail switch, the followers, the level shift, the resets
    of the common nodes and M1 in an NWell notch at the centre of the top row, so VC, VG and T
    carry 8.5 to 9.1, 6.4 to 7.8 and 9.0 fF (doc/layout.rst). The loop bench now adds each cell
-   net's extracted wiring, the larger of the two cells, as a capacitor to VSS whenever the tile
-   is listed with its layout (commit f672b65). With the tile's layout key on commit 28ec646 it
+   net's extracted wiring, the larger of the two cells, as a capacitor to VSS when the tile is
+   listed with its layout and among the bench's cells (commit f672b65); signoff/desfuse.toml lists
+   neither while the row runs the schematic tile. With the tile's layout key on commit 28ec646 it
    gave 52.52, 53.18 and 54.30 deg at tt, slow and fast (signoff sim of the loop bench). Two cell
    changes were tried on the schematic with 12 fF added to each of VC, VG and T and not kept. A
    MIM capacitor of 8 um by 8 um from VG to VC raised the margin from 27.3 to 46.8 deg at tt. A
