@@ -440,7 +440,6 @@ def main():
         body = body + [f"cwire_{net.lower()} {net} {ports[1]} {value:.4g}" for net, value in sorted(loads.items())]
     else:
         progress("no extracted tile in the netlist, so the schematic cell alone is judged")
-    print(f"wiring_ff = {sum(loads.values()) * 1e15:.1f}")
     probe = nets.neurons[0].input
     progress(f"common node {nets.common}, inputs {nets.neurons[0].input} {nets.neurons[1].input}, "
              f"booster outputs {nets.neurons[0].booster_output} {nets.neurons[1].booster_output}")
@@ -466,6 +465,7 @@ def main():
         if margins[name] is None and required:
             raise SimulationError(f"{name}: no unity crossover, so the break missed the loop")
     found = {name: margin for name, margin in margins.items() if margin is not None}
+    print(f"wiring_ff = {sum(loads.values()) * 1e15:.1f}")
     for name, margin in found.items():
         print(f"pm_{name}_deg = {margin.phase_margin_deg:.2f}")
         print(f"crossover_{name}_mhz = {margin.crossover_hz / 1e6:.2f}")
