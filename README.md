@@ -70,7 +70,7 @@ The runs behind the figures:
 | Systematic offset over the threshold sigma | at most 0.1 | 0.0003 | 0.0997 | tt and fast | D | met on the schematic (sigma 363, 397 and 312 nA at tt, slow and fast) |
 | Header drop in the decision window of each read | at most 30 mV | 21.7 mV | 8.3 mV | fast sample 2 | E | met on the schematic |
 | Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 4.0% | 1.0% | fast | D | met on the schematic (tt 2.0%; slow 4 and 2% in the two samples that finished) |
-| Phase margin of every feedback loop | at least 45 deg | 51.02 deg | 6.02 deg | tt | D | met on the schematic cell, before the three-inverter equalizer; the drawn wiring enters the loop bench only with the tile's layout key (next row) |
+| Phase margin of every feedback loop | at least 45 deg | 51.02 deg | 6.02 deg | tt | D | met on the schematic cell, before the three-inverter equalizer; the drawn wiring enters the loop bench only with the tile's layout key (row L below) |
 | Headroom of the header, mirror and neuron stack | at least 100 mV | 326.1 mV | 226 mV | slow | D | met on the schematic |
 | Mismatch off, +J and -J injected (I_dz 20 nA): bits kept at TMAG 1 and 7 | at most 0 | 0 | 0 | tt, slow, fast, plus first | R | met on the schematic |
 | Mismatch off, +J and -J injected: zero reads that decide | at least 8 | 8 | 0 | tt, slow, fast, plus first | R | met on the schematic |
