@@ -741,17 +741,60 @@ Fix
    corner) function_typ gave kept_wrong 4 and 7 at tt, and slow sample 1 stopped with a time step
    too small at 2.24 us.
 
-   The cause of cell B's undecided reads was found in a scratch deck of one extracted and one
-   schematic tile with the offset bench's bias fixture and 64 nA into each IN1 at tt. When EQ
-   falls at the release, each input of cell B takes its step through 2.8 fF from its own EQ and
-   1.8 fF from cell A's, where both transmission gates sit on the axis (cell A's inputs see
-   1.1 fF). Both inputs of cell B drop from 0.46 to 0.32 V in common mode, both outputs fall back
-   to 20 mV, and the decision starts again from there. Cell B's winning output reaches only
-   0.58 V at the sample (0.81 V in cell A, 1.12 V in the schematic tile), below the restore
-   stage's threshold. The release itself comes 22.6 ns after ON against 17.4 ns on the schematic.
-   A fix needs EQ kept off the input straps on the axis, or EQB beside them in equal measure so
-   the two steps cancel, and the release moved earlier for the drawn wiring. signoff/desfuse.toml
-   keeps the schematic tile (commit 13520e7).
+   A scratch deck of one extracted and one schematic tile with the offset bench's bias fixture
+   and 64 nA into each IN1 at tt first suggested the equalizer. When EQ falls at the release, each
+   input of cell B takes its step through 2.8 fF from its own EQ and 1.8 fF from cell A's, where
+   both transmission gates sit on the axis (cell A's inputs see 1.1 fF). Both inputs of cell B
+   drop from 0.46 to 0.32 V in common mode, both outputs fall back to 20 mV, and the decision
+   starts again from there. Cell B's winning output reaches only 0.58 V at the sample (0.81 V in
+   cell A, 1.12 V in the schematic tile), below the restore stage's threshold. The release itself
+   comes 22.6 ns after ON against 17.4 ns on the schematic.
+
+   That cause was only a small part. The same deck with groups of capacitors removed from the
+   extracted tile of commit a8c42b3 (each run 13 s, tt) found the loads that matter:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Capacitors removed from the extracted tile
+        - Winning output, cell A and cell B (V)
+      * - none
+        - 0.81 and 0.58
+      * - every capacitor of the four comparator outputs
+        - 1.10 and 1.10
+      * - the outputs' coupling to nets other than the rails
+        - 1.10 and 1.10
+      * - the outputs' coupling to the restore stages' nodes
+        - 1.04 and 0.89
+      * - every capacitor of the inputs
+        - 1.04 and 0.84
+      * - the coupling between EQ or EQB and the inputs
+        - 0.91 and 0.65
+      * - every capacitor of EQ and EQB (no dip at the release)
+        - 0.70 and 0.52
+
+   The outputs carry 15 to 16 fF, most of it coupling to nets that swing the other way in a read:
+   the other bit's output (3.8 fF), the other bit's restore node A1 (2.5 fF, between the
+   interleaved restore stages), the other bit's booster gate G1 (2.8 fF), and ON and ONB. The
+   comparator drives its output with at most 1.5 uA, so that coupling holds the winner below the
+   restore stage's threshold. When the two bits decide opposite ways (64 nA into cell A's IN1 and
+   cell B's IN2) both are undecided at tt (0.51 and 0.58 V), and then the inputs' coupling matters
+   as much: cell A's IN1 couples 2.5 fF to cell B's IN1 and 0.8 fF to cell B's output O1, where
+   the two bits' input straps meet at the axis stacks and beside the followers. With every input
+   capacitor removed that case gives 0.91 and 1.00 V. This coupling also lets one bit's decision
+   move the other's, which the offset row of the tile alone does not see.
+
+   The fourth attempt (branch commits fb9ae7f and 39cb00e, not merged) doubled the comparator's
+   output mirror and sink (3 uA of slew), grouped each bit's restore stage so that the other bit's
+   output no longer runs between its inverters, and kept the outputs two free tracks from any
+   switching net and three from the other bit's outputs. In the same deck, same-direction reads
+   then gave 1.09 and 0.92 V at tt and 0.84 and 0.71 V at ss, 1.08 V, -20 C, both bits deciding.
+   Opposite reads left cell A undecided at tt (0.59 V, cell B deciding at 0.71 V) and both
+   undecided at ss (0.39 and 0.54 V). The doubled comparator on the committed layout made ss
+   worse (0.80 and 0.57 V against 0.94 and 0.69 V with the committed comparator). A tile that
+   reads in the row needs the two bits' input straps and outputs kept apart at the axis stacks
+   and the followers, which is a new placement of the input devices and the equalizer rather
+   than a routing rule. signoff/desfuse.toml keeps the schematic tile (commit 13520e7).
 
 Header drop with the extracted tile
 -----------------------------------
