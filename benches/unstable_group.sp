@@ -22,47 +22,19 @@ xbias VDDA 0 IREF VBP VBPC VBN VBNC VBST BIAS_OK desfuse_bias
 xtilt VDDA 0 VBN TMAG_A0 TMAG_A1 TMAG_A2 VTP desfuse_tiltdac
 cbias_ok BIAS_OK 0 5f
 
-* cell population, each with its restore stage on its own pulled-up column pair
+* cell population
+* The restore stages are left out: their inputs draw no DC current, and at a nulled cell's balanced
+* outputs their inverters sit at the trip point, where they made a group's run 2.7 times as long at tt.
 xcell0 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O0A O0B desfuse_cell
-xrst0 VDDA 0 O0A O0B ON CP0 CN0 desfuse_restore
-rcp0 VDDA CP0 100k
-rcn0 VDDA CN0 100k
 xcell1 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O1A O1B desfuse_cell
-xrst1 VDDA 0 O1A O1B ON CP1 CN1 desfuse_restore
-rcp1 VDDA CP1 100k
-rcn1 VDDA CN1 100k
 xcell2 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O2A O2B desfuse_cell
-xrst2 VDDA 0 O2A O2B ON CP2 CN2 desfuse_restore
-rcp2 VDDA CP2 100k
-rcn2 VDDA CN2 100k
 xcell3 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O3A O3B desfuse_cell
-xrst3 VDDA 0 O3A O3B ON CP3 CN3 desfuse_restore
-rcp3 VDDA CP3 100k
-rcn3 VDDA CN3 100k
 xcell4 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O4A O4B desfuse_cell
-xrst4 VDDA 0 O4A O4B ON CP4 CN4 desfuse_restore
-rcp4 VDDA CP4 100k
-rcn4 VDDA CN4 100k
 xcell5 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O5A O5B desfuse_cell
-xrst5 VDDA 0 O5A O5B ON CP5 CN5 desfuse_restore
-rcp5 VDDA CP5 100k
-rcn5 VDDA CN5 100k
 xcell6 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O6A O6B desfuse_cell
-xrst6 VDDA 0 O6A O6B ON CP6 CN6 desfuse_restore
-rcp6 VDDA CP6 100k
-rcn6 VDDA CN6 100k
 xcell7 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O7A O7B desfuse_cell
-xrst7 VDDA 0 O7A O7B ON CP7 CN7 desfuse_restore
-rcp7 VDDA CP7 100k
-rcn7 VDDA CN7 100k
 xcell8 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O8A O8B desfuse_cell
-xrst8 VDDA 0 O8A O8B ON CP8 CN8 desfuse_restore
-rcp8 VDDA CP8 100k
-rcn8 VDDA CN8 100k
 xcell9 VDDA 0 VBP VBPC VBN VBNC VBST VTP ON TP TN O9A O9B desfuse_cell
-xrst9 VDDA 0 O9A O9B ON CP9 CN9 desfuse_restore
-rcp9 VDDA CP9 100k
-rcn9 VDDA CN9 100k
 
 * nulling loop for the thresholds, 1 uA per mV of imbalance while vnull is 1
 vnull null 0 dc 0
