@@ -141,18 +141,21 @@ module desfuse_model (
 
     // Load the cells of one instance from a file of "cell A B" lines
     task automatic load_cells(input string path);
-        int  fd, site, loaded;
-        real a, b;
+        int               fd, site;
+        logic [CELLS-1:0] seen;
+        real              a, b;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "desfuse_model: cannot open %s", path);
-        loaded = 0;
+        seen = '0;
         while ($fscanf(fd, "%d %f %f", site, a, b) == 3) begin
             if (site < 0 || site >= CELLS) $fatal(1, "desfuse_model: cell %0d out of range in %s", site, path);
+            if (seen[site]) $fatal(1, "desfuse_model: cell %0d twice in %s", site, path);
             a_na[site] = a;
             b_na[site] = b;
+            seen[site] = 1'b1;
         end
         $fclose(fd);
-        if (loaded != CELLS) $fatal(1, "desfuse_model: %0d cells in %s, expected %0d", loaded, path, CELLS);
+        if (seen != '1) $fatal(1, "desfuse_model: %0d of %0d cells in %s", $countones(seen), CELLS, path);
     endtask
 
     // Set the supply and temperature of the following reads
