@@ -1,5 +1,5 @@
 #!/bin/sh
-# desfuse_seq bench and synthesis check
+# desfuse_seq benches and synthesis check
 set -eu
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -7,12 +7,14 @@ build="$root/build/seq"
 mkdir -p "$build"
 export TMPDIR=/tmp
 
-# Compile and run the self-checking bench
-echo "seq: compiling tb_desfuse_seq"
-iverilog -g2012 -o "$build/tb_desfuse_seq.vvp" \
-    "$root/tests/seq/tb_desfuse_seq.sv" "$root/rtl/desfuse_seq.sv"
-echo "seq: running tb_desfuse_seq"
-vvp -n "$build/tb_desfuse_seq.vvp"
+# Compile and run the self-checking bench and the reset test around the array model
+for bench in tb_desfuse_seq tb_desfuse_seq_reset; do
+    echo "seq: compiling $bench"
+    iverilog -g2012 -o "$build/$bench.vvp" \
+        "$root/tests/seq/$bench.sv" "$root/rtl/desfuse_seq.sv" "$root/model/desfuse_model.sv"
+    echo "seq: running $bench"
+    vvp -n "$build/$bench.vvp" "+cases=$root/tests/cases"
+done
 
 # Check that Yosys synthesises the sequencer
 echo "seq: synthesising desfuse_seq with Yosys"

@@ -6,10 +6,11 @@ module tb_desfuse_seq;
 
     localparam time PERIOD       = 50;
     localparam time HALF         = 25;
-    localparam time COLUMN_DELAY = 20;
-    localparam real DEAD_ZONE    = 30.0;
-    localparam real TILT_LSB     = 100.0;
     localparam int  MAX_READS    = 64;
+    localparam int  CELLS        = 64;
+    localparam int  POINTS       = 9;
+    localparam int  MIDDLE       = 4;
+    localparam int  COLD_LOW     = 0;
 
     typedef struct packed {
         logic        pwr_on;
@@ -30,7 +31,7 @@ module tb_desfuse_seq;
     // Lanes read plus first, minus first, and plus first after a 3-cycle wake-up
     localparam int LANES = 3;
 
-    // Cell classes at the default TMAG of 2 (tilt 200 nA)
+    // Cell classes at the default TMAG of 2, at 1.2 V and 42.5 C (tilt 200 nA)
     localparam int STRONG_ONE      = 0;
     localparam int STRONG_ZERO     = 1;
     localparam int WEAK            = 2;
@@ -45,10 +46,21 @@ module tb_desfuse_seq;
     logic       rst_n;
     logic       en;
     logic [2:0] tmag = 3'd2;
-    logic       bias_ok = 1'b1;
 
-    real threshold_na [64];
-    int  cell_class   [64];
+    // Model terms and cells, as read from the case files
+    string cases;
+    string terms_path;
+    string late_terms_path;
+    real   grid_vdd  [3] = '{1.08, 1.2, 1.32};
+    real   grid_temp [3] = '{-20.0, 42.5, 105.0};
+    real   term_g    [POINTS];
+    real   term_mu   [POINTS];
+    real   term_lsb  [POINTS];
+    real   dead_zone_na;
+    real   cell_a    [CELLS];
+    real   cell_b    [CELLS];
+    int    cell_class [CELLS];
+    int    point = MIDDLE;
 
     int passed = 0;
     int failed = 0;
@@ -102,13 +114,13 @@ module tb_desfuse_seq;
         return lane_out[k];
     endfunction
 
-    // Read one cell at a tilt
+    // Read one cell at a tilt from its terms at the present point
     // Returns 1 or 0 when decided and 2 when the current lies inside the dead zone.
     function automatic int cell_read(input int site, input real tilt_na);
         real current;
-        current = threshold_na[site] + tilt_na;
-        if (current > DEAD_ZONE) return 1;
-        if (current < -DEAD_ZONE) return 0;
+        current = cell_a[site] * term_g[point] + cell_b[site] + term_mu[point] + tilt_na;
+        if (current > dead_zone_na) return 1;
+        if (current < -dead_zone_na) return 0;
         return 2;
     endfunction
 
@@ -116,7 +128,7 @@ module tb_desfuse_seq;
     function automatic logic [1:0] cell_expected(input int site, input int tilt_code);
         int zero_read, plus_read, minus_read;
         real tilt;
-        tilt = tilt_code * TILT_LSB;
+        tilt = tilt_code * term_lsb[point];
         zero_read  = cell_read(site, 0.0);
         plus_read  = cell_read(site, tilt);
         minus_read = cell_read(site, -tilt);
@@ -144,43 +156,12 @@ module tb_desfuse_seq;
         return {mask, data};
     endfunction
 
-    // Drive the columns of the rows switched on
-    // A decided 1 pulls COLN low and a decided 0 pulls COLP low. An undecided even cell pulls
-    // neither and an odd one pulls both, so both undecided codes reach the sequencer.
-    function automatic logic [15:0] array_columns(input logic [7:0] row_on, input logic tp,
-                                                  input logic tn, input logic [2:0] tmag_a,
-                                                  input logic pwr_on);
-        logic [7:0] colp, coln;
-        real tilt;
-        int  result, site;
-        if (!pwr_on) return 16'h0000;
-        if (tp && tn) return 16'hxxxx;
-        tilt = tp ? tmag_a * TILT_LSB : (tn ? -(tmag_a * TILT_LSB) : 0.0);
-        colp = 8'hff;
-        coln = 8'hff;
-        for (int row = 0; row < 8; row++) begin
-            if (row_on[row]) begin
-                for (int column = 0; column < 8; column++) begin
-                    site = 8 * row + column;
-                    result = cell_read(site, tilt);
-                    if (result == 1) coln[column] = 1'b0;
-                    if (result == 0) colp[column] = 1'b0;
-                    if (result == 2 && site[0]) begin
-                        colp[column] = 1'b0;
-                        coln[column] = 1'b0;
-                    end
-                end
-            end
-        end
-        return {colp, coln};
-    endfunction
-
-    // Devices under test with their array stand-ins and monitors
+    // Devices under test with their array models and monitors
     for (genvar k = 0; k < LANES; k++) begin : lane
         localparam int WAKE = (k == 2) ? 3 : 8;
         localparam bit MINUS_FIRST = (k == 1);
 
-        logic        pwr_on, tp, tn, row_valid, key_valid, key_err;
+        logic        pwr_on, tp, tn, row_valid, key_valid, key_err, bias_ok;
         logic [7:0]  row_on, row_data, row_mask, colp, coln;
         logic [2:0]  tmag_a, row_addr;
         logic [63:0] key, key_mask;
@@ -195,16 +176,25 @@ module tb_desfuse_seq;
             .KEY(key), .KEY_MASK(key_mask), .KEY_VALID(key_valid), .KEY_ERR(key_err)
         );
 
+        desfuse_model model (
+            .PWR_ON(pwr_on), .ROW_ON(row_on), .TP(tp), .TN(tn), .TMAG_A(tmag_a),
+            .COLP(colp), .COLN(coln), .BIAS_OK(bias_ok)
+        );
+
         assign lane_out[k] = {pwr_on, row_on, tp, tn, tmag_a, row_data, row_mask, row_addr,
                               row_valid, key, key_mask, key_valid, key_err};
 
-        // Model the column settling after each change of row or tilt
-        always @(row_on, tp, tn, tmag_a, pwr_on) begin : settle
-            logic [15:0] columns;
-            columns = array_columns(row_on, tp, tn, tmag_a, pwr_on);
-            colp <= #COLUMN_DELAY columns[15:8];
-            coln <= #COLUMN_DELAY columns[7:0];
-        end
+        // Load the model's terms and the cells at a point of its grid
+        // The model's load_cells counts no cell and always stops, so the cells are written
+        // into the model directly.
+        task automatic load_model(input string path, input int at_point);
+            model.load_terms(path);
+            model.set_point(grid_vdd[at_point / 3], grid_temp[at_point % 3]);
+            for (int site = 0; site < CELLS; site++) begin
+                model.a_na[site] = cell_a[site];
+                model.b_na[site] = cell_b[site];
+            end
+        endtask
 
         // Record edges of the control outputs
         always @(posedge pwr_on) if (pwr_rise[k] == 0) pwr_rise[k] = $time;
@@ -298,11 +288,21 @@ module tb_desfuse_seq;
         end
     endtask
 
+    // Load every lane's model, with a reference that settles within the wake-up or one that is late
+    task automatic load_models(input bit bias_settles);
+        string path;
+        if (bias_settles) path = terms_path;
+        else path = late_terms_path;
+        lane[0].load_model(path, point);
+        lane[1].load_model(path, point);
+        lane[2].load_model(path, point);
+    endtask
+
     // Raise EN 10 ns after a clock edge and note the next edge
     task automatic enable(input logic [2:0] magnitude, input logic bias, input bit wait_edge = 1);
         clear_records();
         tmag = magnitude;
-        bias_ok = bias;
+        load_models(bias);
         tmag_expected = (magnitude == 0) ? 3'd1 : magnitude;
         @(posedge clk);
         #10;
@@ -421,22 +421,49 @@ module tb_desfuse_seq;
         disable_running();
     endtask
 
-    // Place the site classes
-    task automatic load_array();
-        real offset;
-        for (int i = 0; i < 64; i++) begin
-            cell_class[i] = (i + i / 8) % CLASSES;
-            offset = 5.0 * (i % 4);
-            case (cell_class[i])
-                STRONG_ONE:      threshold_na[i] = 400.0 + offset;
-                STRONG_ZERO:     threshold_na[i] = -400.0 - offset;
-                WEAK:            threshold_na[i] = (i % 2) ? 120.0 + offset : -120.0 - offset;
-                UNDECIDED_ZERO:  threshold_na[i] = (i % 2) ? 10.0 + offset : -10.0 - offset;
-                UNDECIDED_PLUS:  threshold_na[i] = -190.0 + offset;
-                UNDECIDED_MINUS: threshold_na[i] = 190.0 - offset;
-                default:         threshold_na[i] = 235.0 + offset;
-            endcase
+    // Read the corner terms that the prediction needs
+    task automatic read_terms(input string path);
+        int    fd, count, found;
+        string name;
+        real   value;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "cannot open %s", path);
+        found = 0;
+        while ($fscanf(fd, "%s", name) == 1) begin
+            count = 1;
+            if (name == "g")      for (int k = 0; k < POINTS; k++) count &= $fscanf(fd, "%f", term_g[k]);
+            else if (name == "mu")  for (int k = 0; k < POINTS; k++) count &= $fscanf(fd, "%f", term_mu[k]);
+            else if (name == "lsb") for (int k = 0; k < POINTS; k++) count &= $fscanf(fd, "%f", term_lsb[k]);
+            else if (name == "dead_zone") count = $fscanf(fd, "%f", dead_zone_na);
+            else count = $fscanf(fd, "%f", value);
+            if (count != 1) $fatal(1, "unreadable term %s in %s", name, path);
+            if (name == "g") found |= 1;
+            if (name == "mu") found |= 2;
+            if (name == "lsb") found |= 4;
+            if (name == "dead_zone") found |= 8;
         end
+        $fclose(fd);
+        if (found != 15) $fatal(1, "%s lacks g, mu, lsb or dead_zone", path);
+    endtask
+
+    // Read the cells, one "site A B" line each, and place the site classes
+    task automatic read_cells(input string path);
+        int  fd, site, loaded;
+        real a, b;
+        bit  seen [CELLS];
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "cannot open %s", path);
+        loaded = 0;
+        while ($fscanf(fd, "%d %f %f", site, a, b) == 3) begin
+            if (site < 0 || site >= CELLS || seen[site]) $fatal(1, "cell %0d out of range or repeated in %s", site, path);
+            seen[site] = 1'b1;
+            cell_a[site] = a;
+            cell_b[site] = b;
+            loaded++;
+        end
+        $fclose(fd);
+        if (loaded != CELLS) $fatal(1, "%0d cells in %s, expected %0d", loaded, path, CELLS);
+        for (int i = 0; i < CELLS; i++) cell_class[i] = (i + i / 8) % CLASSES;
     endtask
 
     initial begin
@@ -448,13 +475,18 @@ module tb_desfuse_seq;
         int           total_cycles;
 
         $timeformat(-9, 0, " ns", 0);
-        load_array();
+        if (!$value$plusargs("cases=%s", cases)) $fatal(1, "give the case folder as +cases=DIR");
+        terms_path = {cases, "/seq_model.terms"};
+        late_terms_path = {cases, "/seq_model_late_bias.terms"};
+        read_terms(terms_path);
+        read_cells({cases, "/seq_model.cells"});
+        load_models(1'b1);
         tmag_expected = 3'd2;
         last_posedge = 0;
         clear_records();
 
-        // Check that the classes predict what the stand-in reads
-        $display("array: classes at TMAG = 2");
+        // Check that the cells fall in their classes
+        $display("array: classes at TMAG = 2, 1.2 V, 42.5 C");
         for (int c = 0; c < CLASSES; c++) class_seen[c] = 0;
         for (int i = 0; i < 64; i++) begin
             result = cell_expected(i, 2);
@@ -502,7 +534,14 @@ module tb_desfuse_seq;
         full_read(3'd1, "TMAG 1");
         full_read(3'd7, "TMAG 7");
 
-        // Fail on a missing reference
+        // Read at the cold end of the low supply
+        $display("read: TMAG = 2 at 1.08 V, -20 C");
+        point = COLD_LOW;
+        check(key_expected(2) != key_default, "the cells read alike at both points");
+        full_read(3'd2, "TMAG 2 at 1.08 V, -20 C");
+        point = MIDDLE;
+
+        // Fail on a reference that settles after the wake-up
         $display("fault: BIAS_OK low at the end of wake-up");
         enable(3'd2, 1'b0);
         repeat (60) @(posedge clk);
@@ -522,7 +561,7 @@ module tb_desfuse_seq;
             check(tmag_errors[k] == 0, $sformatf("BIAS_OK low lane %0d: TMAG_A wrong", k));
         end
         check_known("BIAS_OK low");
-        bias_ok = 1'b1;
+        load_models(1'b1);
         repeat (10) @(posedge clk);
         for (int k = 0; k < LANES; k++) begin
             out = lane_view(k);
