@@ -1290,3 +1290,35 @@ Fix
    the nulling sources by a ramp source from 420 to 440 ns, and keep ``vnull`` as the switch that
    the control block turns off before the read. The thresholds are sampled from 1195 ns on, so
    they must come out unchanged at tt, slow and fast before the bench is changed.
+
+Array model stops on every cell file
+------------------------------------
+
+What failed
+   The sequencer's testbenches loaded their cells through the array model's ``load_cells`` task,
+   and the simulation stopped with "0 cells in tests/cases/seq_model.cells, expected 64" on a file
+   of 64 lines.
+
+Cause
+   ``load_cells`` in ``model/desfuse_model.sv`` reads every line but never increments its count of
+   loaded cells, so the final check fails on any file.
+
+Fix
+   Not mended in the model yet. The testbenches read the cell file themselves and write each
+   cell's A and B into the model's ``a_na`` and ``b_na`` arrays. Once ``load_cells`` counts the
+   cells, they can call it on the same file, which is in its format.
+
+Icarus passes an empty string out of a string conditional
+----------------------------------------------------------
+
+What failed
+   With ``path = settled ? terms_path : late_terms_path`` in the sequencer's testbench, the model's
+   ``$fopen`` warned that its file name "is not a valid string", the model stopped with "cannot
+   open", and vvp reported "Net arg not a signal".
+
+Cause
+   Icarus 13 builds no valid string from a conditional operator whose two sides are string
+   variables. A direct assignment of the same variable works.
+
+Fix
+   The testbench picks the path with if and else.
