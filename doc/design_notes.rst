@@ -1304,9 +1304,8 @@ Cause
    loaded cells, so the final check fails on any file.
 
 Fix
-   Not mended in the model yet. The testbenches read the cell file themselves and write each
-   cell's A and B into the model's ``a_na`` and ``b_na`` arrays. Once ``load_cells`` counts the
-   cells, they can call it on the same file, which is in its format.
+   ``load_cells`` now marks each cell it reads and stops on a missing, repeated or out-of-range
+   cell (commit 6fb14f8), and the self-checking bench loads its cells through it.
 
 Icarus passes an empty string out of a string conditional
 ----------------------------------------------------------

@@ -51,6 +51,7 @@ module tb_desfuse_seq;
     string cases;
     string terms_path;
     string late_terms_path;
+    string cells_file;
     real   grid_vdd  [3] = '{1.08, 1.2, 1.32};
     real   grid_temp [3] = '{-20.0, 42.5, 105.0};
     real   term_g    [POINTS];
@@ -185,15 +186,10 @@ module tb_desfuse_seq;
                               row_valid, key, key_mask, key_valid, key_err};
 
         // Load the model's terms and the cells at a point of its grid
-        // The model's load_cells counts no cell and always stops, so the cells are written
-        // into the model directly.
         task automatic load_model(input string path, input int at_point);
             model.load_terms(path);
+            model.load_cells(cells_file);
             model.set_point(grid_vdd[at_point / 3], grid_temp[at_point % 3]);
-            for (int site = 0; site < CELLS; site++) begin
-                model.a_na[site] = cell_a[site];
-                model.b_na[site] = cell_b[site];
-            end
         endtask
 
         // Record edges of the control outputs
@@ -479,7 +475,8 @@ module tb_desfuse_seq;
         terms_path = {cases, "/seq_model.terms"};
         late_terms_path = {cases, "/seq_model_late_bias.terms"};
         read_terms(terms_path);
-        read_cells({cases, "/seq_model.cells"});
+        cells_file = {cases, "/seq_model.cells"};
+        read_cells(cells_file);
         load_models(1'b1);
         tmag_expected = 3'd2;
         last_posedge = 0;
