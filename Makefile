@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/desfuse.toml
 SEQ_SRC := rtl/desfuse_seq_cosim.sv rtl/desfuse_seq.sv
 
-.PHONY: all seq tables read deadzone thresholds crossings test unit logic cosim signoff layout tile clean
+.PHONY: all seq tables read deadzone thresholds crossings flow test unit logic cosim signoff layout tile clean
 
 CORNER ?= tt
 PYTHON_EXE ?= python3
@@ -97,6 +97,10 @@ crossings: $(if $(filter row,$(BLOCK)),seq)
 	done; \
 	$(PYTHON) tools/crossings_summary.py $$names || status=1; \
 	exit $$status
+
+# sequencer through the stock OpenROAD flow at the slow and fast corners, stopping before lvs
+flow:
+	$(PYTHON) benches/flow.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
