@@ -1290,3 +1290,19 @@ Fix
    the nulling sources by a ramp source from 420 to 440 ns, and keep ``vnull`` as the switch that
    the control block turns off before the read. The thresholds are sampled from 1195 ns on, so
    they must come out unchanged at tt, slow and fast before the bench is changed.
+
+Flow's lvs target compares nothing
+----------------------------------
+
+What failed
+   ``make lvs`` of the stock flow on the routed sequencer exited 0, but its result
+   (6_lvs.lvsdb) holds only the line "LVS not supported on this platform". No layout was
+   compared with the netlist.
+
+Cause
+   The ihp-sg13g2 platform of the flow leaves ``KLAYOUT_LVS_FILE`` unset, and the target then
+   writes that line in place of running KLayout.
+
+Fix
+   flow/run.sh stops at ``finish``, after the final reports and the GDS, and the flow bench judges
+   routing and timing only. The sequencer's LVS is not checked by this flow.

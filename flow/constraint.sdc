@@ -22,7 +22,8 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [concat $host_inputs $analog_inpu
 set_load 0.010 [concat $analog_outputs $host_outputs]
 
 # Columns and BIAS_OK from the array
-# A read decides up to 10 ns before the edge that samples it, and the columns follow ROW_ON, TP and TN, so they never move within 1 ns of an edge.
+# A read decides up to 10 ns before the edge that samples it. The columns follow ROW_ON, TP and TN,
+# so they never move within 1 ns of an edge.
 set_input_delay -clock CLK -max 40.0 $analog_inputs
 set_input_delay -clock CLK -min 1.0 $analog_inputs
 
@@ -38,6 +39,8 @@ set_output_delay -clock CLK -max 25.0 $host_outputs
 set_output_delay -clock CLK -min 0.0 $host_outputs
 
 # Asynchronous clear
-# RST_N and EN clear every register without CLK, and their release is safe at any phase because every register then holds its cleared value until en_sync has passed EN through two edges. The release keeps a bound but no hold check.
+# RST_N and EN clear every register without CLK. Their release is safe at any phase, because every
+# register then holds its cleared value until en_sync has passed EN through two edges, so the release
+# keeps a bound but no hold check.
 set_max_delay 25.0 -ignore_clock_latency -from $clear_inputs
 set_false_path -hold -from $clear_inputs
