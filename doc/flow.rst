@@ -116,18 +116,19 @@ Figures
      - last ``Number of violations`` of 5_2_route.log, equal to the entries of 5_route_drc.rpt
    * - slack_slow_ns
      - at least 0
-     - 0.3649 ns (hold; setup 8.3599 ns)
+     - 0.3649 ns from hold (setup 8.3599 ns)
      - 6_finish_corners.rpt, slow
    * - slack_fast_ns
      - at least 0
-     - 0.1232 ns (hold; setup 9.2557 ns)
+     - 0.1232 ns from hold (setup 9.2557 ns)
      - 6_finish_corners.rpt, fast
 
-The values are from ``signoff sim signoff/desfuse.toml flow`` on commit 9f803c7. Each slack is the
-worst of every path group at that corner. The maximum paths hold setup and the bounded release of
-RST_N and EN (22.32 ns at slow), and the minimum paths hold hold. The worst setup path runs from BIAS_OK to ROW_ON[1], and the worst hold path is
-KEY_ERR's own hold loop. Detailed routing ended with no violations after six passes (333, 79,
-64, 1, 1, 0).
+The values are from ``signoff sim signoff/desfuse.toml flow`` on commit 94d6b5a, and commit 9f803c7
+gave the same. Each slack is the worst of every path group at that corner. The maximum paths are
+setup and the bounded release of RST_N and EN (22.32 ns at slow), and the minimum paths are hold.
+The worst setup path runs from BIAS_OK to ROW_ON[1], and the worst hold path is the loop of KEY_ERR
+back to its own D input. Detailed routing ended with no violations after six passes (333, 79, 64, 1,
+1, 0).
 
 The bench fails if the flow fails, if a report is missing, if a corner has no slack for setup or
 hold, if a value does not parse, or if the routing log and its DRC report disagree.
@@ -155,5 +156,5 @@ Placed sequencer
    * - Fill
      - 2,118 cells
 
-These are from the final report of the same run. The flip-flops are half of the cell area, because
-the key and its mask are held in 128 of them.
+These are from the final report of the run on commit 94d6b5a. The flip-flops are half of the cell
+area, because the key and its mask are held in 128 of them.
