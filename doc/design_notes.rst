@@ -1321,3 +1321,19 @@ Cause
 
 Fix
    The testbench picks the path with if and else.
+
+Flow's lvs target compares nothing
+----------------------------------
+
+What failed
+   ``make lvs`` of the stock flow on the routed sequencer exited 0, but its result
+   (6_lvs.lvsdb) holds only the line "LVS not supported on this platform". No layout was
+   compared with the netlist.
+
+Cause
+   The ihp-sg13g2 platform of the flow leaves ``KLAYOUT_LVS_FILE`` unset, and the target then
+   writes that line in place of running KLayout.
+
+Fix
+   flow/run.sh stops at ``finish``, after the final reports and the GDS, and the flow bench judges
+   routing and timing only. The sequencer's LVS is not checked by this flow.
