@@ -344,11 +344,13 @@ def key_figures(typical, keys, macros):
         typical_masks[macro] = [mask >> site & 1 for site in range(SITES)]
     if kept_anywhere == 0:
         raise BenchError("no macro kept a bit")
-    return {
-        "kept_error_pct": 100.0 * wrong_anywhere / kept_anywhere,
-        "inter_hd_pct": metrics.inter_hd(typical_keys, typical_masks),
-        "masked_pct": metrics.masked_fraction(typical_masks),
-    }
+    try:
+        inter_hd = metrics.inter_hd(typical_keys, typical_masks)
+        masked = metrics.masked_fraction(typical_masks)
+    except ValueError as error:
+        raise BenchError(f"key metrics: {error}") from None
+    return {"kept_error_pct": 100.0 * wrong_anywhere / kept_anywhere, "inter_hd_pct": inter_hd,
+            "masked_pct": masked}
 
 
 def draw_macros(image, folder, terms):
