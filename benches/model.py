@@ -25,7 +25,6 @@ AGREEMENT = (POINTS.index((1.2, -20.0)), POINTS.index((1.2, 105.0)))
 SITES = 64
 MACROS = 2000
 MACRO_JOBS = 4
-FIRST_SEED = 1
 LSB_GROUP = 0
 
 DEADZONE_DECK = ROOT / "benches/deadzone.sp"
@@ -353,7 +352,13 @@ def key_figures(typical, keys, macros):
             "masked_pct": masked}
 
 
-def draw_macros(image, folder, terms):
+def first_seed(header):
+    """First draw of the macros, from the sample's mismatch seed, so that samples draw apart."""
+    match = re.search(r"^\.option seed=(\d+)", header, re.M)
+    return 1 + (int(match.group(1)) if match else 0) * MACROS
+
+
+def draw_macros(image, folder, terms, first):
     """Keys of MACROS drawn instances at every point, with noise, in MACRO_JOBS runs."""
     points = points_file(folder, "grid.points", range(len(POINTS)))
     share = MACROS // MACRO_JOBS
@@ -361,7 +366,7 @@ def draw_macros(image, folder, terms):
     def job(index):
         return run_model(image, folder, f"macros{index}", [
             f"+terms={terms}", f"+points={points}", f"+macros={share}",
-            f"+seed={FIRST_SEED + index * share}", "+noise"])
+            f"+seed={first + index * share}", "+noise"])
 
     with ThreadPoolExecutor(MACRO_JOBS) as pool:
         texts = list(pool.map(job, range(MACRO_JOBS)))
@@ -444,8 +449,9 @@ def main():
         transistor = transistor_outcomes(thresholds, lsb, dead["dead_zone_na"])
 
         # Draw the macros
-        progress(f"{MACROS} drawn macros at {len(POINTS)} points")
-        typical, keys, times = draw_macros(image, folder, terms)
+        first = first_seed(header)
+        progress(f"{MACROS} drawn macros at {len(POINTS)} points from seed {first}")
+        typical, keys, times = draw_macros(image, folder, terms, first)
         results = key_figures(typical, keys, MACROS)
         results["agree_pct"] = agreement(model, transistor)
     except BenchError as error:
