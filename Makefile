@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/desfuse.toml
 SEQ_SRC := rtl/desfuse_seq_cosim.sv rtl/desfuse_seq.sv
 
-.PHONY: all seq tables read deadzone thresholds crossings flow test unit logic cosim signoff layout tile clean
+.PHONY: all seq tables read deadzone model thresholds crossings flow test unit logic cosim signoff layout tile clean
 
 CORNER ?= tt
 PYTHON_EXE ?= python3
@@ -78,6 +78,10 @@ read: seq
 # read dead zone of one isolated cell at one corner
 deadzone:
 	$(SIGNOFF) sim $(CONFIG) deadzone --corner $(CORNER)
+
+# model terms and key figures at one corner, two mismatch samples
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 2 -j 2 --out build/model_$(CORNER)
 
 # transient thresholds of a tile cell at every read position, one corner
 thresholds:

@@ -1337,3 +1337,22 @@ Cause
 Fix
    flow/run.sh stops at ``finish``, after the final reports and the GDS, and the flow bench judges
    routing and timing only. The sequencer's LVS is not checked by this flow.
+
+Masked fraction over its stretch bar
+------------------------------------
+
+What failed
+   The model bench at tt masked 19.3% and 19.6% of the key bits at 1.2 V and 42.5 C (two samples,
+   commit afa3625), against the stretch bar of 10%.
+
+Cause
+   A bit is kept only when its imbalance exceeds I_lsb + I_dz, 62 + 20 = 82 nA at tt. The fitted
+   spread of the imbalance is sqrt(sigma_a^2 + sigma_b^2), about 334 nA, so the band is 0.25
+   sigma wide on each side and a normal population leaves 19.4% inside it. The masked fraction
+   is set by that ratio, not by the model.
+
+Fix
+   None yet. The kept error was 0 at tt, so the band has margin to give. With I_lsb halved in the
+   terms of the first tt sample alone (Icarus, 2,000 instances, no ngspice run), the masked
+   fraction fell to 12.2% and the kept error stayed 0. A smaller tilt step has to be checked
+   against the unstable and function rows on transistors before it is taken.
