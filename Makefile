@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/desfuse.toml
 SEQ_SRC := rtl/desfuse_seq_cosim.sv rtl/desfuse_seq.sv
 
-.PHONY: all seq tables read deadzone model thresholds crossings flow test unit logic cosim signoff layout tile clean
+.PHONY: all seq tables read deadzone model thresholds crossings flow test unit logic cosim signoff layout tile plots clean
 
 CORNER ?= tt
 PYTHON_EXE ?= python3
@@ -82,6 +82,11 @@ deadzone:
 # model terms and key figures at one corner, two mismatch samples
 model:
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 2 -j 2 --out build/model_$(CORNER)
+
+# datasheet plots and key metrics from one sample of the model bench, with matplotlib
+MODEL_RUN ?= build/model_tt/spec/model/tt_sample_1
+plots:
+	$(PYTHON) tools/datasheet_plots.py $(MODEL_RUN) doc
 
 # transient thresholds of a tile cell at every read position, one corner
 thresholds:

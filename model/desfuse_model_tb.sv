@@ -34,6 +34,9 @@ module desfuse_model_tb;
 
     always #(PERIOD / 2) CLK = ~CLK;
 
+    // Clock cycles that EN stays high after the key, so that a waveform dump shows the result held
+    int hold_cycles = 0;
+
     // Read one key from enable, bounded by a count of clock cycles
     task automatic read_key(output logic [63:0] key, output logic [63:0] mask, output real key_ns,
                             output bit valid);
@@ -53,6 +56,7 @@ module desfuse_model_tb;
         key = KEY;
         mask = KEY_MASK;
         key_ns = $realtime - enabled;
+        repeat (hold_cycles) @(posedge CLK);
         EN = 1'b0;
     endtask
 
@@ -65,7 +69,8 @@ module desfuse_model_tb;
 
     initial begin
         string       terms_path, cells_path, points_path, out_path;
-        int          macros, first_seed, fd, out, count;
+        string       vcd_path;
+        int          macros, first_seed, fd, out, count, tmag;
         real         point_vdd [MAX_POINTS];
         real         point_temp [MAX_POINTS];
         int          points;
@@ -81,6 +86,15 @@ module desfuse_model_tb;
         if (!$value$plusargs("macros=%d", macros)) macros = 1;
         if (!$value$plusargs("seed=%d", first_seed)) first_seed = 1;
         if (cells_path != "" && macros != 1) $fatal(1, "desfuse_model_tb: loaded cells make one macro");
+        if ($value$plusargs("tmag=%d", tmag)) begin
+            if (tmag < 1 || tmag > 7) $fatal(1, "desfuse_model_tb: +tmag= takes 1 to 7");
+            TMAG = 3'(tmag);
+        end
+        if ($value$plusargs("vcd=%s", vcd_path)) begin
+            $dumpfile(vcd_path);
+            $dumpvars(1, desfuse_model_tb);
+            hold_cycles = 4;
+        end
 
         array.load_terms(terms_path);
         array.noise_on = $test$plusargs("noise");
