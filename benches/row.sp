@@ -65,6 +65,11 @@ rlow_tmag_a1 TMAG_A1 0 1e12
 rlink_tmag_a0 TMAG_A0_Q TMAG_A0 1m
 rforce_tmag_a0 HIGH_F TMAG_A0 1e12
 
+* EN held low through the threshold run
+* Otherwise the sequencer wakes again and reads rows 2 and 3, whose column cells it drives, while
+* row 0 is nulled at plus tilt, and the plus thresholds move.
+rlow_en EN 0 1e12
+
 * tilt of the threshold run: minus, then zero, then plus; TP follows the control above zero and
 * TN below it
 vtilt_control tilt_control 0 pwl(0 -1 1200n -1 1201n 0 1800n 0 1801n 1)
@@ -214,6 +219,8 @@ alter rlink_tmag_a1 1e12
 alter rlow_tmag_a1 1m
 alter rlink_tmag_a0 1e12
 alter rforce_tmag_a0 1m
+alter ren 1e12
+alter rlow_en 1m
 
 * null every row 0 cell at minus, zero and plus tilt; the loop current is the threshold
 * Operating points of the nulled row failed in gmin and source stepping at slow and fell back to
@@ -345,7 +352,16 @@ alter rlow_tmag_a1 1e12
 alter rlink_tmag_a1 1m
 alter rforce_tmag_a0 1e12
 alter rlink_tmag_a0 1m
-tran 0.2n 2150n 0 1n
+alter rlow_en 1e12
+alter ren 1k
+
+* raise gmin and cap the time step for the reads
+* At the default 1e-12 S the read transient stopped with a time step too small as a row's
+* equalizers let go at slow, in some mismatch samples and not others, and with reltol=1e-4 its
+* operating point failed. 1e-10 S leaks at most 0.1 nA a junction, against a 16 nA dead zone.
+* With a 1 ns largest step slow sample 2 still stopped as row 1 let go in the TMAG = 7 plus read.
+option gmin=1e-10
+tran 0.2n 2150n 0 0.5n
 
 * time the first read
 meas tran t_en when v(EN)=v(HALF) rise=1

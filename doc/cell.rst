@@ -96,9 +96,10 @@ same run at tt gives I_dz 17.97 nA (0.305 I_lsb, the plus reads' low edge) and n
 at the 0.5 nA resolution (signoff sim of the thresholds bench at tt, commit 0221148). With the
 three-inverter equalizer the same bench gives I_dz 17.66 nA (0.300 I_lsb of 58.87 nA) at tt and
 16.09 nA (0.287 I_lsb of 56.16 nA) at slow, with no history shift at either corner (signoff sim of
-the thresholds bench, commit 7b2e08d). The run covers one tile,
-not the eight cells of a row with the other row read between them, and it has not been run at fast
-or with mismatch.
+the thresholds bench, commit 7b2e08d). At fast it gives I_dz 18.91 nA (0.284 I_lsb of 66.57 nA),
+again with no history shift (``make thresholds CORNER=fast``, commit 11f698c, before the
+equalizer's last inverter was doubled). The run covers one tile, not the eight cells of a row with
+the other row read between them, and it has not been run with mismatch.
 
 Supply stack
 ------------

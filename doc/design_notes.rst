@@ -1337,3 +1337,67 @@ Cause
 Fix
    flow/run.sh stops at ``finish``, after the final reports and the GDS, and the flow bench judges
    routing and timing only. The sequencer's LVS is not checked by this flow.
+
+Row transients stopped at the equalizer's release
+-------------------------------------------------
+
+What failed
+   In a fresh-clone CI run of commit a8c42b3 the row bench's read transient stopped with a time
+   step too small in tt mismatch sample 1 at 742.76 ns and in slow sample 1 at 646 ns, and the
+   slow runs with mismatch off, of row and row_minus_first, stopped between 1.94 and 2.04 us, in
+   the second key read. Those runs gave no figures and the spec check ended in an error.
+
+Cause
+   Both stops fell as a row's input equalizers let go. EQN, the output of the long first
+   inverter, moves fastest there, and the time step collapsed while it crossed. A scratch copy
+   of tt sample 1's read transient up to 800 ns stopped at the same instant. With EQN's load,
+   the last inverter, doubled (0.6 um PMOS, 0.3 um NMOS) that copy ran through, and so did tt
+   sample 1 in the row bench, but slow sample 1 still stopped at 645.968 ns. A copy of it that
+   saved every node showed the EQN nodes of row 1 rising 0.19 V in the last 0.44 ns. The same
+   copy with ``reltol=1e-4`` for the read failed its operating point instead, with
+   ``method=trap`` it stopped at 1.892 us, and with 2 fF more on EQN it was still slower than
+   every other variant when it was stopped.
+
+Fix
+   The last inverter of the equalizer keeps the doubled size, and the read transient runs with
+   ``gmin=1e-10`` (the threshold run keeps the default 1e-12 S). The copy then ran through, and
+   its figures agreed with a rerun at a 0.5 ns largest step after the stop (t_valid 765.30
+   against 765.46 ns, energy 12.23 against 12.25 pJ per bit, the same bits). 1e-10 S leaks at
+   most 0.1 nA a junction at 1 V, against I_dz of 16 to 19 nA.
+
+Threshold run disturbed by the sequencer's reads
+------------------------------------------------
+
+What failed
+   With mismatch off at slow the nulled thresholds of row 0 at plus and minus tilt came out as
+   -56.081 and 56.132 nA, although the two tilt paths are matched.
+
+Cause
+   The threshold run forces PWR_ON, ROW_ON0, ROW_ON1, the tilt and TMAG_A, but EN still followed
+   the read's timeline. The sequencer therefore woke again at 1.2 us and read on into rows 2 and
+   3, whose column cells it drives directly, while row 0 was nulled at plus tilt.
+
+Fix
+   The threshold run holds EN low through 1 mohm (``rlow_en``) and opens ``ren``, and the read
+   run restores both. The same run then gives -56.141 and 56.139 nA (``signoff sim
+   signoff/desfuse.toml row_minus_first --corner slow --samples 0``).
+
+Slow read transient stopped in the TMAG 7 reads
+-----------------------------------------------
+
+What failed
+   With the doubled last inverter and ``gmin=1e-10`` the row bench at slow (two mismatch
+   samples) stopped in sample 2 at 1.8925 us with a time step too small, while tt, fast, slow
+   sample 1 and both runs with mismatch off went through.
+
+Cause
+   1.8925 us is 16 ns into the plus read of row 1 in the second key read, at TMAG 7, where row 1's
+   equalizers let go. It is the same release that stopped the earlier runs, now in one sample
+   only, with the read transient's largest step at 1 ns.
+
+Fix
+   The read transient's largest step is 0.5 ns. The slow run with two samples then went through
+   (t_valid 765.52 ns at worst), and each of its runs took 15 to 18 minutes. Sample 1 gave
+   the same bits and masks as on the 1 ns step, with t_valid 765.37 against 765.30 ns and 12.25
+   against 12.23 pJ per bit. A rerun on a finer step only after a stop was tried too, but it doubles the stopped
+   sample's time and leaves the stop in the log, so it was not kept.

@@ -10,7 +10,8 @@ netlists is not placed, is placed twice, or is placed among devices of the other
 
 .. image:: desfuse_tile_layout.png
 
-The picture is drawn by ``make doc/desfuse_tile_layout.png`` from the layout of commit cf0075e.
+The picture is drawn by ``make doc/desfuse_tile_layout.png`` from the layout with the doubled
+last inverter of the equalizer.
 
 Placement
 ---------
@@ -278,6 +279,13 @@ build/signoff/desfuse_tile, which ended in SIGNOFF FAIL because the planted faul
        and 284 nA); limit 0.1
    * - Planted fault input_routed_longer
      - not caught: 0.0119 at tt, 0.0114 at slow and 0.0455 at fast (doc/design_notes.rst)
+
+The tile whose equalizer drives EQ with the doubled last inverter (0.6 um PMOS, 0.3 um NMOS) is
+229.35 um by 24.91 um, 5713.1 um2. On it the same command passes DRC, LVS and extraction, gives
+an offset over sigma of 0.0021, 0.0013 and 0.0073 at tt, slow and fast, catches
+input_beside_equalizer (0.46 to 0.69) and does not catch input_routed_longer (0.0492 at worst),
+so it ends in SIGNOFF OPEN with that fault's row in signoff/pending (run folder
+build/eqd2/tile of a worktree of the commit that doubled the inverter).
 
 The offset no longer depends on the prior read: both searches balance at 0.68 nA at tt and at
 2.05 nA at fast, and at 0.29 and 0.49 nA at slow. The equalizer release times above are from

@@ -132,8 +132,8 @@ xeqs EQS VBN VSS VSS sg13_lv_nmos w=0.5u l=1u        ; one tail unit, 0.5 uA fro
 xeqc VSS DLY VSS VSS sg13_lv_nmos w=1u l=1u          ; about 10 fF, release 13 ns after ON at slow
 xeqip EQN DLY VDDA VDDA sg13_lv_pmos w=0.15u l=1u      ; long, a minimum one on the slow DLY edge stalled the read transient at slow
 xeqin EQN DLY VSS VSS sg13_lv_nmos w=0.15u l=1u         ; drives only the next gate, beside it
-xeqjp EQ EQN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u      ; short, drives EQ's wire to the gate
-xeqjn EQ EQN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xeqjp EQ EQN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u      ; short, drives EQ's wire; at half this size EQN was so light that row transients stopped at the release
+xeqjn EQ EQN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xeqkp EQB EQ VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u      ; short, drives EQB's wire to the gate
 xeqkn EQB EQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xeqtn IN1 EQ IN2 VSS sg13_lv_nmos w=0.6u l=0.13u     ; both halves, inputs near mid-supply at slow
