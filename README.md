@@ -101,6 +101,9 @@ These targets run outside CI and their results are recorded in `doc/`:
 |---|---|
 | `make layout` | draws the two-cell tile into `build/gds/desfuse_tile.gds` (gdstk and the kit's KLayout PCells) |
 | `make tile` | `signoff run signoff/desfuse_tile.toml`: DRC, LVS, extraction and the offset row of the drawn tile (also part of `make test`) |
+| `make model CORNER=slow` | the model bench at one corner with two mismatch samples: terms, kept-bit error, agreement and key time (doc/model.rst) |
+| `make plots MODEL_RUN=folder` | the datasheet's plots and key metrics from one sample's folder of the model bench (needs matplotlib) |
+| `make flow` | the sequencer through the kit's OpenROAD flow at slow and fast (doc/flow.rst) |
 | `make deadzone CORNER=slow` | reads one isolated cell through a staircase of injected imbalance and prints its dead zone |
 | `make thresholds CORNER=slow` | bisects the transient thresholds of a tile cell at five read positions and prints I_dz and the history shift (doc/cell.rst) |
 | `make crossings` | runs each block's shortest bench at the four crossings of the supply and temperature ranges (doc/crossings.rst) |
@@ -114,9 +117,11 @@ The project needs these tools on the machine:
 | `signoff` | The project's sign-off. `signoff run signoff/desfuse.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
 | ngspice 45 | Every analog bench, with the IHP SG13G2 models from `$PDK_ROOT/ihp-sg13g2` |
 | Verilator | The sequencer inside the row bench, built by ngspice's `vlnggen` script (`make seq`) |
-| Icarus Verilog | The sequencer's self-checking bench and reset test |
+| Icarus Verilog | The sequencer's self-checking bench and reset test around the array model, and the model bench's key draws |
 | Yosys | Synthesis check of the sequencer |
-| Python 3 with numpy, pytest, gdstk and klayout | Sizing tables, bench post-processing and their tests, the tile's layout script |
+| OpenROAD with its flow scripts (`$FLOW_HOME`) | The sequencer's placement, routing and timing at the slow and fast corners |
+| Python 3 with numpy, pytest, gdstk, nistrng and klayout | Sizing tables, bench post-processing and their tests, the key metrics and their NIST SP 800-22 battery, the tile's layout script |
+| matplotlib | The datasheet's plots (`make plots`, outside CI) |
 | KLayout, Magic and Netgen | DRC, extraction and LVS of the tile, run by `signoff` |
 
 `.ci/run` installs the Python packages and checks that the rest are present.
@@ -127,9 +132,11 @@ The project needs these tools on the machine:
 |---|---|
 | `spice/` | One block a file: the five leaf blocks and the tile, row, array and analog levels |
 | `rtl/` | The sequencer and its co-simulation wrapper |
+| `model/` | The real-number array model, its testbench around the sequencer, and the key metrics |
+| `flow/` | The sequencer's OpenROAD flow script and constraints |
 | `layout/` | The tile's layout script, its PCell helper and the layout picture (`make layout`) |
 | `benches/` | The sign-off benches (plain ngspice decks and short Python commands) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tools/` | The gm/ID and delay sweeps of the kit (`make tables`) |
-| `tests/` | Unit tests of the measurements, the sequencer bench and the co-simulation smoke test |
-| `doc/` | Sizing tables, block notes, the design review and the design notes |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `tools/` | The gm/ID and delay sweeps of the kit (`make tables`), the area estimate and the datasheet plots |
+| `tests/` | Unit tests of the measurements, the model bench and the metrics, the sequencer benches, the planted faults and the co-simulation smoke test |
+| `doc/` | The datasheet, sizing tables, block notes, the model and flow guides, the design review and the design notes |
