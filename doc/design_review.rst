@@ -61,9 +61,12 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - R6
      - Model agreement fed the model its own answer.
      - major
-     - Not built yet: the model takes each cell's A and B from its thresholds at 1.2 V, -20 C
-       and 105 C.
-     - agreement row, pending with the model
+     - The model bench fits g and mu away from the agreement points, takes each transistor
+       cell's A and B from its thresholds at 1.2 V, -20 C and 105 C, and compares the model's
+       three-read outcome there, noise off, with the outcome of the cell's own thresholds
+       (doc/model.rst).
+     - agreement row at every corner; tests/test_model_bench.py, where the model with g or mu
+       flattened agrees on fewer cells than with its fitted terms
    * - R7
      - The loop bench missed the cell's common-node loop.
      - major
@@ -156,7 +159,7 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
      - The screen compared the tilt window with the whole V/T drift of a threshold instead of the residual after its common scale.
      - blocker
      - Taken over: the window is compared with the residual. The unstable runs at fast show a residual sigma of 10 to 13 nA at -20 C and 105 C against 42.5 C, with no supply dependence.
-     - model kept_error row, pending with the model
+     - model kept_error row at every corner (doc/model.rst)
    * - A2
      - A read decides when the input difference reaches the follower offset, about 2.3 nA sigma, which DC never shows.
      - major

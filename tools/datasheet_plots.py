@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -73,24 +72,6 @@ def plot_thresholds(thresholds, terms, path):
     plt.close(fig)
 
 
-def compile_model(folder):
-    image = folder / "desfuse_model_tb.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, model.SOURCES)],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if done.returncode != 0:
-        raise PlotError(f"the model testbench did not compile:\n{done.stdout}")
-    return image
-
-
-def run(image, folder, name, arguments):
-    out = folder / f"{name}.out"
-    done = subprocess.run(["vvp", "-n", str(image), f"+out={out}", *arguments],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if done.returncode != 0 or re.search(r"error|fatal", done.stdout, re.I) or not out.exists():
-        raise PlotError(f"the model run {name} failed:\n{done.stdout}")
-    return out.read_text()
-
-
 def sweep_tmag(image, folder, terms):
     """Masked fraction and kept-bit error at each TMAG code, MACROS instances at every grid point."""
     points = folder / "grid.points"
@@ -99,7 +80,7 @@ def sweep_tmag(image, folder, terms):
 
     def job(task):
         code, index = task
-        text = run(image, folder, f"tmag{code}_{index}", [
+        text = model.run_model(image, folder, f"tmag{code}_{index}", [
             f"+terms={terms}", f"+points={points}", f"+macros={share}", f"+seed={1 + index * share}",
             "+noise", f"+tmag={code}"])
         return model.parse_keys(text, share, len(model.POINTS))
@@ -173,7 +154,7 @@ def plot_timing(image, folder, terms, path):
     points = folder / "typical.points"
     points.write_text("1.2 42.5\n")
     vcd = folder / "read.vcd"
-    text = run(image, folder, "timing", [f"+terms={terms}", f"+points={points}", "+macros=1", "+seed=1",
+    text = model.run_model(image, folder, "timing", [f"+terms={terms}", f"+points={points}", "+macros=1", "+seed=1",
                                           "+noise", f"+vcd={vcd}"])
     _, keys, times = model.parse_keys(text, 1, 1)
     rows = ["EN", "PWR_ON", "BIAS_OK", "ROW_ON", "TP", "TN", "ROW_VALID", "KEY_VALID"]
@@ -254,7 +235,7 @@ def main():
         work = args.run / "plots"
         work.mkdir(exist_ok=True)
         plot_thresholds(population(args.run), terms, args.out / "datasheet_thresholds.png")
-        image = compile_model(work)
+        image = model.compile_model(work)
         figures = sweep_tmag(image, work, terms_file.resolve())
         plot_tmag(figures, args.out / "datasheet_tmag.png")
         plot_timing(image, work, terms_file.resolve(), args.out / "datasheet_timing.png")
