@@ -29,58 +29,48 @@ the first 10 to 13 ns of a read, so every read starts balanced and follows its c
 
 ## Results
 
-Only `SIGNOFF PASS` is signed off; the rows that are not met, and the parts not built yet, are
-listed in `signoff/pending`. Worst is the worst value over the corners and mismatch samples that
-the row names, and margin is its distance from the limit. The main configuration simulates every
-block from its schematic. The tile is drawn, and its own configuration judges it from its
-extraction.
+The project's sign-off tool is `signoff` (`signoff help`). Only its last line `SIGNOFF PASS` means
+signed off. The rows that are not met and the parts not built yet are listed in `signoff/pending`,
+which CI prints.
 
-The runs behind the figures:
+Every figure below is from run S: `bash .ci/run` on a fresh clone of commit e776616 with an empty
+HOME. It ended with exit 0 after 5450 s, with `SIGNOFF PASS desfuse` and `SIGNOFF OPEN
+desfuse_tile`. The tile's configuration stays open only on the planted fault input_routed_longer,
+a listed miss in `signoff/pending`. Worst is the worst value over the corners and mismatch samples
+that the row names, and margin is its distance from the limit. Schematic means every block
+simulated from its netlist, with the cells of rows 2 to 7 as lumped loads and estimated wiring.
 
-- D: `bash .ci/run` in a fresh clone of commit f672a5d with an empty HOME, stopped by hand after
-  53 minutes, inside the main sign-off run. It showed that the unstable row now met its limit, so
-  the pending row that listed it would have failed the run. Its circuits differ from the present
-  ones only in the equalizer's first inverter, whose minimum size there stalled the read
-  transient of slow sample 2 (design notes); the slow figures below are from sample 1 alone.
-- R: `signoff sim` of the row bench with two mismatch samples on the equalized cell (commit
-  89311c4 at tt and slow, f1bc22a at fast).
-- T2: `make tile` (`signoff run signoff/desfuse_tile.toml`) on commit f1bc22a, `SIGNOFF PASS`.
-- C: `bash .ci/run` in a fresh clone of commit e94f426, on the cell before the equalizer.
-- E: `bash .ci/run` in a fresh clone of commit 0e6c188, started at the end of the previous work.
-  The row figures marked E are from its six mismatch samples (run folder
-  build/signoff/desfuse/spec/row), read while the rest of the run was still going. Its cell has
-  the two-inverter equalizer and its header is 120 um with 15 pF; the present cell has three
-  inverters and the header 240 um with 45 pF (commits fe376a7 and 00f288c), so the figures of
-  runs C, D, E and R are of earlier circuits and are not yet remeasured on the present ones.
-- T3: `signoff run signoff/desfuse_tile.toml -j 2` on commit 34d982d (the present tile): DRC, LVS
-  and extraction pass, 5716.1 um2; offset over sigma 0.0020, 0.0013 and 0.0072 at tt, slow and
-  fast; the fault input_beside_equalizer is caught (0.38 to 0.56) and input_routed_longer is not
-  (0.0455 at fast, listed in signoff/pending), so the verdict is SIGNOFF FAIL without the pending
-  list's row and OPEN with it.
-- L: `signoff sim` of the loop bench with the tile's layout key on commit 28ec646, which adds the
-  drawn wiring of each cell net: 52.52, 53.18 and 54.30 deg at tt, slow and fast.
+| Row | Limit | Worst | Margin | Where | Source |
+|---|---|---|---|---|---|
+| Kept bits of row 0 that differ from their cells' DC thresholds, typical | at most 0 | 0 | 0 | tt, 2 samples | schematic |
+| The same at every corner | at most 0 | 0 | 0 | tt, slow, fast, 2 samples each | schematic |
+| Enable to masked row 0 valid | at most 1000 ns | 765.59 ns | 234.41 ns | tt sample 1 | schematic |
+| Start-up energy per key bit | at most 25 pJ | 16.14 pJ | 8.86 pJ | tt sample 1 | schematic |
+| Standby current, EN low, IREF on | at most 500 nA | 79.10 nA | 420.90 nA | fast | schematic |
+| Systematic offset over the threshold sigma | at most 0.1 | 0.0003 | 0.0997 | tt and fast | schematic |
+| The same, drawn tile alone | at most 0.1 | 0.0073 | 0.0927 | fast | extracted |
+| Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 3.0% | 2.0% | slow | schematic |
+| Kept-bit error, 2,000 instances | at most 1% | 0% | 1% | every corner, 4 samples | model |
+| Agreement of the model with the transistor reads | at least 95% | 99% | 4% | slow, mean of 4 samples | model |
+| Enable to full key valid | at most 3000 ns | 1737 ns | 1263 ns | every corner and sample | model and sequencer |
+| Headroom of the supply stack | at least 100 mV | 334.02 mV | 234.02 mV | slow | schematic |
+| Header drop in the decision window | at most 30 mV | 9.76 mV | 20.24 mV | fast sample 1 | schematic |
+| Phase margin of every loop | at least 45 deg | 51.02 deg | 6.02 deg | tt | schematic |
+| Sequencer bench around the model, failed checks | at most 0 | 0 | 0 | | Icarus |
+| Outputs unknown or floating after reset | at most 0 | 0 | 0 | | Icarus |
+| Sequencer routing violations | at most 0 | 0 | 0 | | OpenROAD flow |
+| Sequencer slack, slow Liberty, 5% derate | at least 0 ns | 0.365 ns | 0.365 ns | | OpenROAD flow |
+| Sequencer slack, fast Liberty, 5% derate | at least 0 ns | 0.123 ns | 0.123 ns | | OpenROAD flow |
+| Inter-instance Hamming distance (stretch) | 45 to 55% | 48.48% | 3.48% | fast sample 3 | model |
+| Masked fraction (stretch) | at most 10% | 21.46% | missed by 11.46% | fast sample 4 | model |
+| Mismatch off, +J and -J injected: bits kept at TMAG 1 and 7, both read orders | at most 0 | 0 | 0 | every corner | schematic |
+| Mismatch off, the same injection: zero reads that decide | at least 8 | 8 | 0 | every corner | schematic |
+| Tile DRC, LVS and extraction | clean | clean, 5713.1 um2, 876.5 fF of wiring | | | drawn tile |
 
-| Row | Limit | Worst | Margin | Corner | Run | Status |
-|---|---|---|---|---|---|---|
-| Masked row 0: kept bits that differ from the DC prediction of their cells, typical | at most 0 | 0 | 0 | tt, both samples | E | met on the schematic |
-| Masked row 0: kept bits that differ from the DC prediction of their cells | at most 0 | 0 | 0 | every corner, both samples | E (also R) | met on the schematic |
-| Enable to masked row valid | at most 1000 ns | 765.5 ns | 234.5 ns | slow sample 2 | E | met on the schematic |
-| Start-up energy per key bit, enable to row 0 valid | at most 25 pJ | 11.30 pJ | 13.70 pJ | tt sample 2 | E | met on the schematic (16.25 pJ at fast) |
-| Standby current, enable low, IREF on | at most 500 nA | 42.7 nA | 457 nA | fast | C | met on the schematic before the equalizer; not remeasured |
-| Systematic offset over the threshold sigma | at most 0.1 | 0.0003 | 0.0997 | tt and fast | D | met on the schematic (sigma 363, 397 and 312 nA at tt, slow and fast) |
-| Header drop in the decision window of each read | at most 30 mV | 21.7 mV | 8.3 mV | fast sample 2 | E | met on the schematic |
-| Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 4.0% | 1.0% | fast | D | met on the schematic (tt 2.0%; slow 4 and 2% in the two samples that finished) |
-| Phase margin of every feedback loop | at least 45 deg | 51.02 deg | 6.02 deg | tt | D | met on the schematic cell, before the three-inverter equalizer; the drawn wiring enters the loop bench only with the tile's layout key (row L below) |
-| Headroom of the header, mirror and neuron stack | at least 100 mV | 326.1 mV | 226 mV | slow | D | met on the schematic |
-| Mismatch off, +J and -J injected (I_dz 20 nA): bits kept at TMAG 1 and 7 | at most 0 | 0 | 0 | tt, slow, fast, plus first | R | met on the schematic |
-| Mismatch off, +J and -J injected: zero reads that decide | at least 8 | 8 | 0 | tt, slow, fast, plus first | R | met on the schematic |
-| Tile: DRC, LVS, extraction | clean | clean, 5716.1 um2 | | | T3 | passed |
-| Tile: systematic offset over sigma, extracted tile alone | at most 0.1 | 0.0072 | 0.0928 | fast | T3 | met on the extraction; input_beside_equalizer caught, input_routed_longer not caught (signoff/pending) |
-| Phase margin with the drawn tile's wiring | at least 45 deg | 52.52 deg | 7.52 deg | tt | L | met with the extracted wiring as capacitors to ground; the row bench still runs the schematic tile (signoff/pending, tile-in-row) |
-| Model, sequencer-around-model and OpenROAD rows, stretch rows | | | | | | not measured: not built yet |
-
-The row bench also prints the largest VBPC excursion of the first read: 9.5 to 11.0 mV over the
-mismatch samples of run E (21.3 mV in fast sample 2 of run D, with the minimum-size inverter).
+Run S caught the planted faults compensation_on_rail (phase margin 33.63 deg at tt),
+agree_without_decided (1206 failed checks) and input_beside_equalizer (offset 0.46 to 0.69 sigma).
+It did not catch input_routed_longer. The row bench also prints the largest VBPC and VBP excursion
+of the first read. In run S these were 9.5 to 13.2 mV and 3.7 to 7.4 mV.
 
 ## Quick start
 
