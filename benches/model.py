@@ -163,17 +163,23 @@ def grid_lines(text, cells):
 
 # --- terms -----------------------------------------------------------------------------------------
 
-def fit(thresholds, own_points=None):
+def fit(thresholds, own_points=None, mu=None):
     """Fit T[i, p] = -(A_i g_p + B_i + mu_p) over a population of thresholds (cells x 9 points).
 
-    mu is the population mean and g the population's common scale, normalised to 1 at 1.2 V and
-    42.5 C. A and B have zero mean and no correlation over the population, as draw_cells draws
-    them. Each cell's A and B are then fitted to its points in own_points alone.
+    mu is the systematic imbalance of a cell without mismatch when it is given, else the
+    population mean; g is the population's common scale, normalised to 1 at 1.2 V and 42.5 C.
+    A and B have no correlation over the population, as draw_cells draws them, and A has zero
+    mean; B's mean over the population is the population mean less mu. Each cell's A and B are
+    then fitted to its points in own_points alone.
     """
     delta = -np.asarray(thresholds, dtype=float)
     if delta.ndim != 2 or delta.shape[1] != len(POINTS) or delta.shape[0] < 3:
         raise BenchError(f"cannot fit a population of shape {delta.shape}")
-    mu = delta.mean(axis=0)
+    if mu is None:
+        mu = delta.mean(axis=0)
+    mu = np.asarray(mu, dtype=float)
+    if mu.shape != (len(POINTS),):
+        raise BenchError(f"mu needs {len(POINTS)} values, not {mu.shape}")
     centred = delta - mu
 
     # Scale shape from the leading component once each cell's mean is taken out
@@ -194,6 +200,17 @@ def fit(thresholds, own_points=None):
     coefficients, *_ = np.linalg.lstsq(design, centred[:, own].T, rcond=None)
     a, b = coefficients
     return g, mu, a, b
+
+
+def systematic(folder, header, netlist):
+    """mu at each point: minus the threshold of the population's deck with mismatch off."""
+    text = run_deck(folder, "model_nominal", unstable.group_deck(nominal(header), netlist, 0))
+    grid = grid_lines(unstable.population([text]), unstable.GROUP)
+    matrix = np.array([grid[cell] for cell in range(unstable.GROUP)])
+    if np.ptp(matrix, axis=0).max() > 0.5:
+        raise BenchError("the cells of the deck without mismatch differ by more than 0.5 nA, "
+                         "so its mismatch was not off")
+    return -matrix.mean(axis=0)
 
 
 def terms_text(g, mu, lsb, dead_zone, sigma_a, sigma_b, noise, wake_ns, read_ns):
@@ -427,10 +444,15 @@ def main():
         noise = echoed(run_deck(folder, "model_noise", with_header(NOISE_DECK.read_text(), nominal(header), netlist)),
                        ("noise_na",), "model_noise")["noise_na"]
 
+        # Systematic imbalance: the population's deck with the kit's mismatch sections swapped for
+        # their nominal ones, so that mu is not the sampling error of 50 cells' mean
+        progress("systematic imbalance without mismatch")
+        mu = systematic(folder, header, netlist)
+
         # Fit the population, each cell away from its agreement points
         own = [p for p in range(len(POINTS)) if p not in AGREEMENT]
         matrix = np.array([thresholds[cell] for cell in range(unstable.CELLS)])
-        g, mu, a, b = fit(matrix, own)
+        g, mu, a, b = fit(matrix, own, mu)
         residual = -(np.outer(a, g) + b[:, None] + mu) - matrix
         terms = folder / "desfuse_model.terms"
         terms.write_text(terms_text(g, mu, lsb, dead["dead_zone_na"], a.std(ddof=1), b.std(ddof=1),

@@ -11,7 +11,7 @@ imbalance toward neuron 1, which is minus the threshold that the unstable bench 
    \Delta_i(V, T) = A_i\,g(V, T) + B_i + \mu(V, T)
 
 g is the common scale of the mismatch over supply and temperature, normalised to 1 at 1.2 V and
-42.5 C. mu is the systematic imbalance of the population. A_i and B_i are the scaled and the fixed
+42.5 C. mu is the systematic imbalance, that of a cell without mismatch. A_i and B_i are the scaled and the fixed
 part of cell i's own mismatch. A read adds the tilt (+TMAG_A x I_lsb with TP, minus with TN) and,
 when noise is on, a normal draw of the noise term. It decides 1 above +I_dz, 0 below -I_dz and
 neither in between. A decided 1 pulls COLN low, a decided 0 pulls COLP low, as the restore stage
@@ -104,13 +104,19 @@ steps are:
 5. ``benches/model_noise.sp`` runs ``.noise`` on one nulled cell at the corner and integrates the
    input-referred current noise from 100 kHz to 20 MHz. The noise term is an estimate from this
    small-signal analysis, because ngspice devices are silent in a transient.
-6. The fit: mu is the population mean at each point. g is the leading component of the centred
+6. mu: the first group's deck runs again with the kit's mismatch sections swapped for their
+   nominal ones, and mu at each point is minus the threshold of its ten identical cells. The
+   bench stops if those cells differ by more than 0.5 nA, because then the mismatch was not off.
+   The population mean is not taken for mu: with a threshold sigma of about 340 nA the mean of 50
+   cells is uncertain by about 48 nA, and that error shifted every drawn macro alike (design
+   notes, "Model keys biased toward ones").
+7. The fit: the thresholds are centred on mu. g is the leading component of the centred
    thresholds once each cell's mean is taken out, with its offset chosen so that A and B are
    uncorrelated over the population (``draw_cells`` draws them independently). Each cell's A and B
-   are then fitted by least squares to its 7 grid points other than 1.2 V at -20 C and 105 C. g and
-   mu use all 9 points of the population, so each agreement point sees 1/50 of its own cell
-   through them.
-7. The terms file is written into the run folder (``desfuse_model.terms``). The model and the
+   are then fitted by least squares to its 7 grid points other than 1.2 V at -20 C and 105 C, so
+   each transistor cell's B takes the population's own mean offset from mu. g uses all 9 points of
+   the population, so each agreement point sees 1/50 of its own cell through it.
+8. The terms file is written into the run folder (``desfuse_model.terms``). The model and the
    sequencer are compiled with ``iverilog -g2012`` and run with ``model/desfuse_model_tb.sv``.
 
 Figures

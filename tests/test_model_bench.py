@@ -55,6 +55,43 @@ def test_fit_recovers_known_terms():
     assert fitted_b == pytest.approx(b, abs=1e-6)
 
 
+def test_fit_keeps_a_given_mu_and_moves_the_population_mean_into_b():
+    thresholds, terms = synthetic("model_known.terms")
+    a, b = known_cells()
+    shifted = thresholds - 15.0
+    g, mu, fitted_a, fitted_b = model.fit(shifted, OWN, terms["mu"])
+    assert g == pytest.approx(terms["g"], abs=1e-9)
+    assert mu == pytest.approx(terms["mu"], abs=1e-9)
+    assert fitted_a == pytest.approx(a, abs=1e-6)
+    assert fitted_b == pytest.approx(b + 15.0, abs=1e-6)
+
+
+def test_fit_refuses_a_mu_of_the_wrong_length():
+    thresholds, _ = synthetic("model_known.terms")
+    with pytest.raises(model.BenchError):
+        model.fit(thresholds, OWN, [0.0] * 8)
+
+
+def test_systematic_is_minus_the_threshold_without_mismatch(tmp_path, monkeypatch):
+    grid = model.grid_lines((CASES / "model_population.log").read_text(), 50)
+    first = grid[0]
+    monkeypatch.setattr(model.unstable, "population",
+                        lambda texts: "".join(f"grid {c} " + " ".join(repr(v) for v in first) + "\n"
+                                              for c in range(model.unstable.GROUP)))
+    monkeypatch.setattr(model, "run_deck", lambda folder, name, text: "")
+    assert model.systematic(tmp_path, "", "") == pytest.approx([-v for v in first])
+
+
+def test_systematic_refuses_cells_that_differ(tmp_path, monkeypatch):
+    grid = model.grid_lines((CASES / "model_population.log").read_text(), 50)
+    monkeypatch.setattr(model.unstable, "population",
+                        lambda texts: "".join(f"grid {c} " + " ".join(repr(v) for v in grid[c]) + "\n"
+                                              for c in range(model.unstable.GROUP)))
+    monkeypatch.setattr(model, "run_deck", lambda folder, name, text: "")
+    with pytest.raises(model.BenchError):
+        model.systematic(tmp_path, "", "")
+
+
 def test_fit_normalises_g_at_typical():
     thresholds = np.loadtxt([" ".join(line.split()[2:]) for line in
                              (CASES / "model_population.log").read_text().splitlines()
