@@ -10,12 +10,12 @@ imbalance toward neuron 1, which is minus the threshold that the unstable bench 
 
    \Delta_i(V, T) = A_i\,g(V, T) + B_i + \mu(V, T)
 
-g is the common scale of the mismatch over supply and temperature, normalised to 1 at 1.2 V and 42.5
-C. mu is the systematic imbalance, that of a cell without mismatch. A_i and B_i are the scaled and
-the fixed part of cell i's own mismatch. A read adds the tilt (+TMAG_A x I_lsb with TP, minus with
-TN) and, when noise is on, a normal draw of the noise term. It decides 1 above +I_dz, 0 below -I_dz
-and neither in between. A decided 1 pulls COLN low, a decided 0 pulls COLP low, as the restore stage
-does.
+g is the common scale of the mismatch over supply and temperature, normalised to 1 at 1.2 V and
+42.5 C. mu is the systematic imbalance, that of a cell without mismatch. A_i and B_i are the scaled
+and the fixed part of cell i's own mismatch. A read adds the tilt (+TMAG_A x I_lsb with TP, minus
+with TN) and, when noise is on, a normal draw of the noise term. It decides 1 above +I_dz, 0 below
+-I_dz and neither in between. A decided 1 pulls COLN low, a decided 0 pulls COLP low, as the restore
+stage does.
 
 Terms
 -----
