@@ -83,6 +83,19 @@ module desfuse_model (
     // Unit normal draws, one stream for the cells and one for the noise
     int draw_seed = 1;
 
+    // $dist_normal steps a linear congruential generator, so consecutive seeds give nearly equal
+    // first draws. Each instance's seed is mixed first (the 32-bit finaliser of MurmurHash3).
+    function automatic int scramble(input int seed);
+        int unsigned x;
+        x = seed;
+        x ^= x >> 16;
+        x *= 32'h85ebca6b;
+        x ^= x >> 13;
+        x *= 32'hc2b2ae35;
+        x ^= x >> 16;
+        return x;
+    endfunction
+
     function automatic real cell_draw();
         return $dist_normal(draw_seed, 0, 1000000) / 1.0e6;
     endfunction
@@ -132,7 +145,7 @@ module desfuse_model (
 
     // Draw the cells of one instance from the fitted sigmas
     task automatic draw_cells(input int seed);
-        draw_seed = seed;
+        draw_seed = scramble(seed);
         for (int site = 0; site < CELLS; site++) begin
             a_na[site] = sigma_a_na * cell_draw();
             b_na[site] = sigma_b_na * cell_draw();

@@ -119,7 +119,8 @@ module desfuse_model_tb;
         for (int macro = 0; macro < macros; macro++) begin
             if (cells_path != "") array.load_cells(cells_path);
             else array.draw_cells(first_seed + macro);
-            array.noise_seed = first_seed + macro;
+            // Noise from the negated seed, a stream apart from every instance's cell draws
+            array.noise_seed = array.scramble(-(first_seed + macro));
             $fwrite(out, "typical %0d %h\n", macro, signs(1.2, 42.5));
             for (int point = 0; point < points; point++) begin
                 array.set_point(point_vdd[point], point_temp[point]);

@@ -220,3 +220,22 @@ def test_kept_error_counts_a_wrong_kept_bit():
     figures = model.key_figures(typical, keys, 2)
     assert figures["kept_error_pct"] == pytest.approx(12.5)
     assert figures["masked_pct"] == pytest.approx(100.0 * 60 / 64)
+
+
+# draws of the instances
+
+def test_drawn_sites_are_independent_of_consecutive_seeds(tmp_path):
+    terms = tmp_path / "draws.terms"
+    terms.write_text("g" + " 1.0" * 9 + "\nmu" + " 0.0" * 9 + "\nlsb" + " 60.0" * 9 + "\n"
+                     "dead_zone 20.0\nsigma_a 300.0\nsigma_b 1.0\nnoise 0.0\nwake_ns 40.0\nread_ns 43.0\n")
+    image = model.compile_model(tmp_path)
+    points = model.points_file(tmp_path, "typical.points", [model.TYPICAL])
+    macros = 400
+    text = model.run_model(image, tmp_path, "draws", [f"+terms={terms}", f"+points={points}",
+                                                     f"+macros={macros}", "+seed=2001"])
+    typical, _, _ = model.parse_keys(text, macros, 1)
+    signs = np.array([[typical[m] >> site & 1 for site in range(model.SITES)] for m in range(macros)])
+
+    # Each site's share of ones stays within 4 sigma of a fair coin over 400 instances
+    ones = signs.mean(axis=0) * 100.0
+    assert ones.min() > 40.0 and ones.max() < 60.0, ones
