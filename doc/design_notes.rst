@@ -1420,3 +1420,36 @@ Fix
    the same bits and masks as on the 1 ns step, with t_valid 765.37 against 765.30 ns and 12.25
    against 12.23 pJ per bit. A rerun on a finer step only after a stop was tried too, but it doubles the stopped
    sample's time and leaves the stop in the log, so it was not kept.
+
+Model keys biased toward ones
+-----------------------------
+
+What failed
+   On the 2,000 keys of the model bench's tt sample 1 in a fresh-clone CI run of commit e776616
+   (``make plots``), the NIST SP 800-22 tests of nistrng failed monobit, frequency within block,
+   serial, approximate entropy, cumulative sums and random excursion, and the uniformity was
+   52.08%. Bit position 0 kept a 1 in 31.58% of the instances and was masked in 23.1% of them,
+   against 49.8 to 56.0% and 17.8 to 21.2% at the other positions. Over the run's twelve model
+   samples inter_hd ranged from 48.48 to 49.81%.
+
+Cause
+   Two faults of the model, not of the array. mu(V, T) was the mean threshold of the bench's 50
+   simulated cells, 16.75 nA at 1.2 V and 42.5 C in that sample. With a threshold sigma of about
+   334 nA the mean of 50 cells is uncertain by about 47 nA, so mu was the sampling error of that
+   population, and it shifted every drawn instance alike. The array's systematic offset is 0.0003
+   sigma in the same run's offset row. Second, ``$dist_normal`` steps a linear congruential
+   generator, and the instances were seeded with consecutive integers, so the first draw of each
+   instance, A of position 0, was nearly the same in every instance.
+
+Fix
+   mu is now minus the threshold of the first group's deck with the kit's mismatch sections
+   swapped for their nominal ones. For the schematic cell it is within 1e-8 nA of zero at every
+   point, because the cell is symmetric. Each transistor cell's B takes the population's own mean
+   offset. Each instance's seed is mixed by the 32-bit finaliser of MurmurHash3 before its draws,
+   and the noise stream is seeded from the negated seed. A pytest case draws 400 instances from
+   consecutive seeds and holds every position's share of ones within 40 to 60%. Before the mixing,
+   position 0 gave 30.75%. ``signoff sim signoff/desfuse.toml model --corner tt --samples 2 -j 2``
+   on commit 650dc86 gave in sample 1 (sample 2 was stopped by hand) kept_error 0%, agreement
+   100%, inter_hd 50.00% and masked 19.42%. ``make plots`` on that sample gave a uniformity of
+   49.98% and bit aliasing of 47.54 to 53.92%. Every eligible NIST test passed except random
+   excursion (p 0.0035) and random excursion variant.

@@ -67,13 +67,18 @@ The model has these tasks:
    * - ``load_terms(path)``
      - Reads a terms file; a missing, unknown or unreadable term stops the simulation
    * - ``draw_cells(seed)``
-     - Draws A and B of the 64 cells from sigma_a and sigma_b, independently
+     - Draws A and B of the 64 cells from sigma_a and sigma_b, independently, from the seed mixed
+       by ``scramble``
    * - ``load_cells(path)``
      - Loads ``site A B`` lines, exactly one for each of the 64 sites
    * - ``set_point(v, t)``
      - Sets the supply and temperature of the following reads
    * - ``noise_on``, ``noise_seed``
-     - Turn the read noise on and seed it
+     - Turn the read noise on and seed it (the testbench seeds it with ``scramble`` of the
+       negated instance seed)
+   * - ``scramble(seed)``
+     - Mixes a seed with the 32-bit finaliser of MurmurHash3. ``$dist_normal`` steps a linear
+       congruential generator, so consecutive seeds unmixed give nearly equal first draws
 
 The model bench
 ---------------
@@ -136,10 +141,10 @@ Figures
        1 if delta > I_lsb + I_dz, 0 if delta < -(I_lsb + I_dz), else masked. A cell agrees when
        both outcomes are equal at both points. agree_pct is the share of agreeing cells.
    * - kept_error_pct
-     - 2,000 instances are drawn (seeds 1 to 2000, noise on with the same seed), and each reads a key
-       at the 9 grid points. A bit of an instance is counted if it is kept at one point or more. It
-       is an error if any kept read of it differs from the sign of its imbalance at 1.2 V and
-       42.5 C, where the dead zone plays no part.
+     - 2,000 instances are drawn (2,000 consecutive seeds, each mixed, noise on), and each reads a
+       key at the 9 grid points. A bit of an instance is counted if it is kept at one point or
+       more. It is an error if any kept read of it differs from the sign of its imbalance at 1.2 V
+       and 42.5 C, where the dead zone plays no part.
    * - t_key_ns
      - EN high to KEY_VALID, worst over every key read by the bench
    * - inter_hd_pct, masked_pct
@@ -162,7 +167,10 @@ Results
 Each run below is ``signoff sim signoff/desfuse.toml model --corner CORNER --samples 2`` (the tool
 takes 0 or at least 2 samples), with two mismatch samples (seeds 1 and 2). Commit afa3625 drew the
 macros from seeds 1 to 2000 in both samples, so its two samples share their draws and differ only
-in their terms. Later commits start each sample's draws at 1 + 2000 x its mismatch seed.
+in their terms. Later commits start each sample's draws at 1 + 2000 x its mismatch seed. Every
+run in the table took mu as the population mean and drew from unmixed seeds, which biased its keys
+(design notes, "Model keys biased toward ones"). The figures of the present model are in the
+README and the datasheet.
 
 .. list-table:: Figures of the model rows, worst of the two samples
    :header-rows: 1
