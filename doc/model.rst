@@ -11,11 +11,11 @@ imbalance toward neuron 1, which is minus the threshold that the unstable bench 
    \Delta_i(V, T) = A_i\,g(V, T) + B_i + \mu(V, T)
 
 g is the common scale of the mismatch over supply and temperature, normalised to 1 at 1.2 V and
-42.5 C. mu is the systematic imbalance of the population. A_i and B_i are the scaled and the fixed
-part of cell i's own mismatch. A read adds the tilt (+TMAG_A x I_lsb with TP, minus with TN) and,
-when noise is on, a normal draw of the noise term. It decides 1 above +I_dz, 0 below -I_dz and
-neither in between. A decided 1 pulls COLN low, a decided 0 pulls COLP low, as the restore stage
-does.
+42.5 C. mu is the systematic imbalance, that of a cell without mismatch. A_i and B_i are the scaled
+and the fixed part of cell i's own mismatch. A read adds the tilt (+TMAG_A x I_lsb with TP, minus
+with TN) and, when noise is on, a normal draw of the noise term. It decides 1 above +I_dz, 0 below
+-I_dz and neither in between. A decided 1 pulls COLN low, a decided 0 pulls COLP low, as the restore
+stage does.
 
 Terms
 -----
@@ -67,13 +67,18 @@ The model has these tasks:
    * - ``load_terms(path)``
      - Reads a terms file; a missing, unknown or unreadable term stops the simulation
    * - ``draw_cells(seed)``
-     - Draws A and B of the 64 cells from sigma_a and sigma_b, independently
+     - Draws A and B of the 64 cells from sigma_a and sigma_b, independently, from the seed mixed
+       by ``scramble``
    * - ``load_cells(path)``
      - Loads ``site A B`` lines, exactly one for each of the 64 sites
    * - ``set_point(v, t)``
      - Sets the supply and temperature of the following reads
    * - ``noise_on``, ``noise_seed``
-     - Turn the read noise on and seed it
+     - Turn the read noise on and seed it (the testbench seeds it with ``scramble`` of the
+       negated instance seed)
+   * - ``scramble(seed)``
+     - Mixes a seed with the 32-bit finaliser of MurmurHash3. ``$dist_normal`` steps a linear
+       congruential generator, so consecutive seeds unmixed give nearly equal first draws
 
 The model bench
 ---------------
@@ -104,13 +109,19 @@ steps are:
 5. ``benches/model_noise.sp`` runs ``.noise`` on one nulled cell at the corner and integrates the
    input-referred current noise from 100 kHz to 20 MHz. The noise term is an estimate from this
    small-signal analysis, because ngspice devices are silent in a transient.
-6. The fit: mu is the population mean at each point. g is the leading component of the centred
+6. mu: the first group's deck runs again with the kit's mismatch sections swapped for their
+   nominal ones, and mu at each point is minus the threshold of its ten identical cells. The
+   bench stops if those cells differ by more than 0.5 nA, because then the mismatch was not off.
+   The population mean is not taken for mu: with a threshold sigma of about 340 nA the mean of 50
+   cells is uncertain by about 48 nA, and that error shifted every drawn macro alike (design
+   notes, "Model keys biased toward ones").
+7. The fit: the thresholds are centred on mu. g is the leading component of the centred
    thresholds once each cell's mean is taken out, with its offset chosen so that A and B are
    uncorrelated over the population (``draw_cells`` draws them independently). Each cell's A and B
-   are then fitted by least squares to its 7 grid points other than 1.2 V at -20 C and 105 C. g and
-   mu use all 9 points of the population, so each agreement point sees 1/50 of its own cell
-   through them.
-7. The terms file is written into the run folder (``desfuse_model.terms``). The model and the
+   are then fitted by least squares to its 7 grid points other than 1.2 V at -20 C and 105 C, so
+   each transistor cell's B takes the population's own mean offset from mu. g uses all 9 points of
+   the population, so each agreement point sees 1/50 of its own cell through it.
+8. The terms file is written into the run folder (``desfuse_model.terms``). The model and the
    sequencer are compiled with ``iverilog -g2012`` and run with ``model/desfuse_model_tb.sv``.
 
 Figures
@@ -130,10 +141,10 @@ Figures
        1 if delta > I_lsb + I_dz, 0 if delta < -(I_lsb + I_dz), else masked. A cell agrees when
        both outcomes are equal at both points. agree_pct is the share of agreeing cells.
    * - kept_error_pct
-     - 2,000 instances are drawn (seeds 1 to 2000, noise on with the same seed), and each reads a key
-       at the 9 grid points. A bit of an instance is counted if it is kept at one point or more. It
-       is an error if any kept read of it differs from the sign of its imbalance at 1.2 V and
-       42.5 C, where the dead zone plays no part.
+     - 2,000 instances are drawn (2,000 consecutive seeds, each mixed, noise on), and each reads a
+       key at the 9 grid points. A bit of an instance is counted if it is kept at one point or
+       more. It is an error if any kept read of it differs from the sign of its imbalance at 1.2 V
+       and 42.5 C, where the dead zone plays no part.
    * - t_key_ns
      - EN high to KEY_VALID, worst over every key read by the bench
    * - inter_hd_pct, masked_pct
@@ -156,7 +167,10 @@ Results
 Each run below is ``signoff sim signoff/desfuse.toml model --corner CORNER --samples 2`` (the tool
 takes 0 or at least 2 samples), with two mismatch samples (seeds 1 and 2). Commit afa3625 drew the
 macros from seeds 1 to 2000 in both samples, so its two samples share their draws and differ only
-in their terms. Later commits start each sample's draws at 1 + 2000 x its mismatch seed.
+in their terms. Later commits start each sample's draws at 1 + 2000 x its mismatch seed. Every
+run in the table took mu as the population mean and drew from unmixed seeds, which biased its keys
+(design notes, "Model keys biased toward ones"). The figures of the present model are in the
+README and the datasheet.
 
 .. list-table:: Figures of the model rows, worst of the two samples
    :header-rows: 1

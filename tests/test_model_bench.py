@@ -55,6 +55,43 @@ def test_fit_recovers_known_terms():
     assert fitted_b == pytest.approx(b, abs=1e-6)
 
 
+def test_fit_keeps_a_given_mu_and_moves_the_population_mean_into_b():
+    thresholds, terms = synthetic("model_known.terms")
+    a, b = known_cells()
+    shifted = thresholds - 15.0
+    g, mu, fitted_a, fitted_b = model.fit(shifted, OWN, terms["mu"])
+    assert g == pytest.approx(terms["g"], abs=1e-9)
+    assert mu == pytest.approx(terms["mu"], abs=1e-9)
+    assert fitted_a == pytest.approx(a, abs=1e-6)
+    assert fitted_b == pytest.approx(b + 15.0, abs=1e-6)
+
+
+def test_fit_refuses_a_mu_of_the_wrong_length():
+    thresholds, _ = synthetic("model_known.terms")
+    with pytest.raises(model.BenchError):
+        model.fit(thresholds, OWN, [0.0] * 8)
+
+
+def test_systematic_is_minus_the_threshold_without_mismatch(tmp_path, monkeypatch):
+    grid = model.grid_lines((CASES / "model_population.log").read_text(), 50)
+    first = grid[0]
+    monkeypatch.setattr(model.unstable, "population",
+                        lambda texts: "".join(f"grid {c} " + " ".join(repr(v) for v in first) + "\n"
+                                              for c in range(model.unstable.GROUP)))
+    monkeypatch.setattr(model, "run_deck", lambda folder, name, text: "")
+    assert model.systematic(tmp_path, "", "") == pytest.approx([-v for v in first])
+
+
+def test_systematic_refuses_cells_that_differ(tmp_path, monkeypatch):
+    grid = model.grid_lines((CASES / "model_population.log").read_text(), 50)
+    monkeypatch.setattr(model.unstable, "population",
+                        lambda texts: "".join(f"grid {c} " + " ".join(repr(v) for v in grid[c]) + "\n"
+                                              for c in range(model.unstable.GROUP)))
+    monkeypatch.setattr(model, "run_deck", lambda folder, name, text: "")
+    with pytest.raises(model.BenchError):
+        model.systematic(tmp_path, "", "")
+
+
 def test_fit_normalises_g_at_typical():
     thresholds = np.loadtxt([" ".join(line.split()[2:]) for line in
                              (CASES / "model_population.log").read_text().splitlines()
@@ -183,3 +220,22 @@ def test_kept_error_counts_a_wrong_kept_bit():
     figures = model.key_figures(typical, keys, 2)
     assert figures["kept_error_pct"] == pytest.approx(12.5)
     assert figures["masked_pct"] == pytest.approx(100.0 * 60 / 64)
+
+
+# draws of the instances
+
+def test_drawn_sites_are_independent_of_consecutive_seeds(tmp_path):
+    terms = tmp_path / "draws.terms"
+    terms.write_text("g" + " 1.0" * 9 + "\nmu" + " 0.0" * 9 + "\nlsb" + " 60.0" * 9 + "\n"
+                     "dead_zone 20.0\nsigma_a 300.0\nsigma_b 1.0\nnoise 0.0\nwake_ns 40.0\nread_ns 43.0\n")
+    image = model.compile_model(tmp_path)
+    points = model.points_file(tmp_path, "typical.points", [model.TYPICAL])
+    macros = 400
+    text = model.run_model(image, tmp_path, "draws", [f"+terms={terms}", f"+points={points}",
+                                                     f"+macros={macros}", "+seed=2001"])
+    typical, _, _ = model.parse_keys(text, macros, 1)
+    signs = np.array([[typical[m] >> site & 1 for site in range(model.SITES)] for m in range(macros)])
+
+    # Each site's share of ones stays within 4 sigma of a fair coin over 400 instances
+    ones = signs.mean(axis=0) * 100.0
+    assert ones.min() > 40.0 and ones.max() < 60.0, ones
