@@ -109,8 +109,10 @@ The model takes its wake time and read time from the transistor benches of the s
 Characteristics
 ---------------
 
-Every figure below is from one run, called run S here: ``bash .ci/run`` on a fresh clone of commit
-e776616 with an empty HOME, which ended in ``SIGNOFF PASS`` for both configurations in 5450 s.
+Every figure below is from one run, called run T here: ``bash .ci/run`` on a fresh clone of commit
+b4039d4 with an empty HOME. It ended with exit 0 after 5693 s, with ``SIGNOFF PASS desfuse`` and
+``SIGNOFF OPEN desfuse_tile``. The tile's configuration is open only on the planted fault
+input_routed_longer, which its offset row does not catch and which stands in signoff/pending.
 Worst is the worst value over the corners and mismatch samples that the row names. Margin is its
 distance from the limit. Schematic means the transistor netlists of every block, with the
 cells of rows 2 to 7 as lumped loads and estimated wiring. Extracted means the drawn tile with
@@ -243,30 +245,30 @@ same corner (doc/model.rst).
      - OpenROAD flow
    * - Mean inter-instance Hamming distance (stretch)
      - 45 to 55%
-     - 48.48%
-     - 3.48%
-     - fast sample 3
+     - 49.99%
+     - 4.99%
+     - slow sample 1
      - model
    * - Masked fraction of the key (stretch)
      - at most 10%
-     - 21.46%
-     - missed by 11.46%
+     - 21.59%
+     - missed by 11.59%
      - fast sample 4
      - model
 
 The drawn tile is clean in the kit's KLayout DRC deck, matches its schematic in LVS and is
-extracted with capacitance in the same run. Run S also catches the planted faults
+extracted with capacitance in the same run. Run T also catches the planted faults
 compensation_on_rail (phase margin 33.63 deg at tt) and agree_without_decided (1206 failed checks),
-and in the tile's configuration input_beside_equalizer. input_routed_longer is not caught and stays
-in signoff/pending.
+and in the tile's configuration input_beside_equalizer (offset 0.46 to 0.69 of sigma).
+input_routed_longer is not caught and stays in signoff/pending.
 
 Key quality
 -----------
 
-The figures below are of the 2,000 instances that the model bench draws in tt sample 1 of run S,
+The figures below are of the 2,000 instances that the model bench draws in tt sample 1 of run T,
 at 1.2 V and 42.5 C, computed by ``make plots`` (tools/datasheet_plots.py) from that sample's
-folder. Masked bits are left out of every metric, as A Low Bit Instability CMOS PUF Based on
-Current Mirrors and WTA Cells, Section 4.2, defines the metrics for full responses. Intra-instance
+folder. A Low Bit Instability CMOS PUF Based on Current Mirrors and WTA Cells, Section 4.2,
+defines the metrics for full responses, so masked bits are left out of every metric. Intra-instance
 distance compares each instance's key at the other eight supply and temperature points with its
 key at 1.2 V and 42.5 C, with read noise drawn in each read.
 
@@ -276,43 +278,45 @@ key at 1.2 V and 42.5 C, with read noise drawn in each read.
    * - Metric
      - Value
    * - Inter-instance Hamming distance
-     - 49.79%
+     - 50.00%
    * - Intra-instance Hamming distance
      - 0%
    * - Uniformity
-     - 52.08%
+     - 49.98%
    * - Bit aliasing, lowest and highest position
-     - 31.58% and 55.96%
+     - 47.54% and 53.92%
    * - Masked fraction
-     - 19.27%
+     - 19.42%
 
-The NIST SP 800-22 tests of the nistrng package ran on the 103,336 kept bits of those keys, taken
-instance by instance:
+The NIST SP 800-22 tests of the nistrng package ran on the 103,138 kept bits of those keys, taken
+instance by instance. The last column is the score that nistrng 1.2.3 reports: the test's p value,
+or the mean of its p values where it has several (serial, cumulative sums, the templates, the
+excursion states).
 
 .. list-table::
    :header-rows: 1
 
    * - Test
      - Result
-     - p
+     - Score
    * - Monobit
-     - fail
-     - 0.0000
+     - pass
+     - 0.8861
    * - Frequency within block
-     - fail
-     - 0.0000
+     - pass
+     - 0.7176
    * - Runs
-     - not eligible
-     -
+     - pass
+     - 0.4437
    * - Longest run of ones in a block
      - pass
-     - 0.8645
+     - 0.4352
    * - Binary matrix rank
      - pass
-     - 0.1488
+     - 0.4256
    * - Discrete Fourier transform
      - pass
-     - 0.7021
+     - 0.1654
    * - Non-overlapping template matching
      - pass
      - 1.0000
@@ -326,33 +330,46 @@ instance by instance:
      - not eligible
      -
    * - Serial
-     - fail
-     - 0.0156
+     - pass
+     - 0.6460
    * - Approximate entropy
-     - fail
-     - 0.0000
+     - pass
+     - 0.5044
    * - Cumulative sums
-     - fail
-     - 0.0000
+     - pass
+     - 0.3395
    * - Random excursion
      - fail
-     - 0.3615
+     - 0.0035
    * - Random excursion variant
-     - pass
-     - 0.3778
+     - fail
+     - 0.3183
 
-These failures come from the model, not from the array. In run S the model took mu as the mean of
-its 50 simulated cells, which is off by about 48 nA through sampling alone, and it drew the first
-position of every instance from nearly the same seed. That position's aliasing is 31.58%, and the
-others lie between 49.8 and 56.0% (design notes, "Model keys biased toward ones").
+The two random excursion tests fail, and they fail on a reference stream too. In nistrng 1.2.3,
+random excursion counts a cycle that visits a state five times or more in every one of the six
+bins of that state, not in the last bin alone, and the variant compares its test statistic
+with 0.01 where SP 800-22 compares the statistic's complementary error function, so it fails the
+streams whose visits come closest to their expectation. The same two tests on 103,000 bits of
+numpy's PCG64 generator, seeds 0 to 5, failed random excursion with every seed (scores 0.0002 to
+0.0089) and the variant with seeds 0, 1 and 4, with a variant score as high as 1.3122. Their
+verdicts therefore do not judge the keys, and no corrected version of them was run.
+
+The battery was also run on tt samples 2 to 4, slow sample 1 and fast sample 1 of run T. Besides
+the two random excursion tests, binary matrix rank failed once (tt sample 4, 0.0019) and the
+discrete Fourier transform once (slow sample 1, 0.0049); about 0.5 such failures are expected by
+chance in those 50 runs of the ten other eligible tests at the 1% level. Over the six samples the
+uniformity lay between 49.88 and 50.10% and the bit aliasing between 45.99 and 54.08%. The keys of
+a fresh-clone CI run of commit e776616, before the model's fix, failed six tests (design notes,
+"Model keys biased toward ones").
 
 .. image:: datasheet_thresholds.png
 
 .. image:: datasheet_tmag.png
 
-The plots are made by ``make plots MODEL_RUN=folder`` from tt sample 1 of run S. The first gives
+The plots are made by ``make plots MODEL_RUN=folder`` from tt sample 1 of run T. The first gives
 that sample's 50 simulated cells at 1.2 V and 42.5 C against the tilt windows of TMAG 1 and 7,
-and the second the masked fraction and kept-bit error of its 2,000 instances at each TMAG.
+and the second the masked fraction and kept-bit error of 200 instances drawn from its terms at
+each TMAG.
 
 Area
 ----
@@ -399,7 +416,7 @@ Known limits
 
 These are open, and each stands in signoff/pending with its reason.
 
-- The masked fraction is 17.5 to 21.5% at TMAG 1 (run S), against the specification's stretch
+- The masked fraction is 18.2 to 21.6% at TMAG 1 (run T), against the specification's stretch
   bar of 10%. A bit is kept only when its imbalance exceeds I_lsb + I_dz, about 80 nA at tt, and
   that band is 0.24 of the threshold sigma wide on each side (design notes, "Masked fraction
   over its stretch bar").

@@ -172,9 +172,9 @@ What failed
 Cause
    The prediction treats a read as certain once its net imbalance exceeds 0.5 I_lsb (25 nA), the
    plan's dead-zone budget. In the row a cell needs about 30 to 35 nA at tt, and up to 60 nA at
-   slow, to decide before the end of the 50 ns cycle, so the dead zone is larger than the budget. A tilted read also leaves the floating source
-   node of its tilt device charged, which moves the next read of the same row by an amount of the
-   same order, and the dummies on neuron 2 do not see it.
+   slow, to decide before the end of the 50 ns cycle, so the dead zone is larger than the budget. A
+   tilted read also leaves the floating source node of its tilt device charged, which moves the next
+   read of the same row by an amount of the same order, and the dummies on neuron 2 do not see it.
 
 Fix
    Three changes, each in an entry below: the cell decides at a smaller input difference (tail of
@@ -1416,9 +1416,9 @@ Cause
 
 Fix
    The read transient's largest step is 0.5 ns. The slow run with two samples then went through
-   (t_valid 765.52 ns at worst), and each of its runs took 15 to 18 minutes. Sample 1 gave
-   the same bits and masks as on the 1 ns step, with t_valid 765.37 against 765.30 ns and 12.25
-   against 12.23 pJ per bit. A rerun on a finer step only after a stop was tried too, but it doubles the stopped
+   (t_valid 765.52 ns at worst), and each of its runs took 15 to 18 minutes. Sample 1 gave the same
+   bits and masks as on the 1 ns step, with t_valid 765.37 against 765.30 ns and 12.25 against 12.23
+   pJ per bit. A rerun on a finer step only after a stop was tried too, but it doubles the stopped
    sample's time and leaves the stop in the log, so it was not kept.
 
 Model keys biased toward ones
@@ -1452,4 +1452,8 @@ Fix
    on commit 650dc86 gave in sample 1 (sample 2 was stopped by hand) kept_error 0%, agreement
    100%, inter_hd 50.00% and masked 19.42%. ``make plots`` on that sample gave a uniformity of
    49.98% and bit aliasing of 47.54 to 53.92%. Every eligible NIST test passed except random
-   excursion (p 0.0035) and random excursion variant.
+   excursion (p 0.0035) and random excursion variant. The fresh-clone CI run of commit b4039d4,
+   which holds the fix, gave the same figures in tt sample 1, and over its twelve model samples
+   inter_hd 49.99 to 50.00% and masked 18.19 to 21.59%. The two random excursion tests of nistrng
+   1.2.3 also fail on streams of numpy's PCG64 generator, because they do not follow SP 800-22
+   ("Key metrics", section "Randomness tests"), so their failures say nothing of the keys.

@@ -83,3 +83,11 @@ A test that is not eligible did not run and is not a pass. Maurer's universal te
 bits, and the linear complexity and overlapping template tests about 1,000,000, which is over 6,000
 and 16,000 full keys. The runs test is eligible only when the fraction of ones lies within
 2/sqrt(n) of one half.
+
+The random excursion and random excursion variant tests of nistrng 1.2.3 do not follow SP 800-22.
+The first counts a cycle that visits a state five times or more in every bin of that state, and
+the second compares its test statistic, not the statistic's complementary error function, with
+the significance level; its ``p_value`` is the mean of those statistics and can exceed 1. Both
+failed on 103,000 bits of numpy's PCG64 generator, the first with each of seeds 0 to 5 and the
+second with seeds 0, 1 and 4 (nistrng 1.2.3 on this machine). Their verdicts are printed as
+nistrng gives them and do not judge the keys; the datasheet says so beside its table.

@@ -33,8 +33,8 @@ The project's sign-off tool is `signoff` (`signoff help`). Only its last line `S
 signed off. The rows that are not met and the parts not built yet are listed in `signoff/pending`,
 which CI prints.
 
-Every figure below is from run S: `bash .ci/run` on a fresh clone of commit e776616 with an empty
-HOME. It ended with exit 0 after 5450 s, with `SIGNOFF PASS desfuse` and `SIGNOFF OPEN
+Every figure below is from run T: `bash .ci/run` on a fresh clone of commit b4039d4 with an empty
+HOME. It ended with exit 0 after 5693 s, with `SIGNOFF PASS desfuse` and `SIGNOFF OPEN
 desfuse_tile`. The tile's configuration stays open only on the planted fault input_routed_longer,
 a listed miss in `signoff/pending`. Worst is the worst value over the corners and mismatch samples
 that the row names, and margin is its distance from the limit. Schematic means every block
@@ -61,16 +61,16 @@ simulated from its netlist, with the cells of rows 2 to 7 as lumped loads and es
 | Sequencer routing violations | at most 0 | 0 | 0 | | OpenROAD flow |
 | Sequencer slack, slow Liberty, 5% derate | at least 0 ns | 0.365 ns | 0.365 ns | | OpenROAD flow |
 | Sequencer slack, fast Liberty, 5% derate | at least 0 ns | 0.123 ns | 0.123 ns | | OpenROAD flow |
-| Inter-instance Hamming distance (stretch) | 45 to 55% | 48.48% | 3.48% | fast sample 3 | model |
-| Masked fraction (stretch) | at most 10% | 21.46% | missed by 11.46% | fast sample 4 | model |
+| Inter-instance Hamming distance (stretch) | 45 to 55% | 49.99% | 4.99% | slow sample 1 | model |
+| Masked fraction (stretch) | at most 10% | 21.59% | missed by 11.59% | fast sample 4 | model |
 | Mismatch off, +J and -J injected: bits kept at TMAG 1 and 7, both read orders | at most 0 | 0 | 0 | every corner | schematic |
 | Mismatch off, the same injection: zero reads that decide | at least 8 | 8 | 0 | every corner | schematic |
 | Tile DRC, LVS and extraction | clean | clean, 5713.1 um2, 876.5 fF of wiring | | | drawn tile |
 
-Run S caught the planted faults compensation_on_rail (phase margin 33.63 deg at tt),
+Run T caught the planted faults compensation_on_rail (phase margin 33.63 deg at tt),
 agree_without_decided (1206 failed checks) and input_beside_equalizer (offset 0.46 to 0.69 sigma).
 It did not catch input_routed_longer. The row bench also prints the largest VBPC and VBP excursion
-of the first read. In run S these were 9.5 to 13.2 mV and 3.7 to 7.4 mV.
+of the first read. In run T these were 9.5 to 13.2 mV and 3.7 to 7.4 mV.
 
 ## Quick start
 
