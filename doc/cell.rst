@@ -50,7 +50,7 @@ A switch at its drain turns it on with the row, and a pair of small switches the
 current into the neuron's input node (neuron 1 when TP is high, neuron 2 when TN is high) or into a
 dump. Plus tilt therefore adds TMAG x 60 nA to neuron 1 and minus tilt adds the same to neuron 2,
 so both tilts come from matched devices on one converter line. The PMOS dump holds the idle drain
-near |Vtp|, close to the input node, and no node of the tilt path floats between reads.
+near \|Vtp\|, close to the input node, and no node of the tilt path floats between reads.
 
 The row switch is at the drain because the 128 source gates of the array share VTP. Switched at
 their sources, the sources of a row stepped VTP through their gates when the row turned on, and an
@@ -92,14 +92,19 @@ zero and a read after the other tilt. The bisection resolution is 0.5 nA.
 
 Every read position (zero after wake, plus after zero, minus after plus, minus after zero, plus
 after minus) decides within 8.3 nA of its DC threshold at both corners. On the equalized cell the
-same run at tt gives I_dz 17.97 nA (0.305 I_lsb, the plus reads' low edge) and no history shift
-at the 0.5 nA resolution (signoff sim of the thresholds bench at tt, commit 0221148). With the
+same run at tt gives I_dz 17.97 nA (0.305 I_lsb, the plus reads' low edge) and no history shift at
+the 0.5 nA resolution (signoff sim of the thresholds bench at tt, commit 0221148). With the
 three-inverter equalizer the same bench gives I_dz 17.66 nA (0.300 I_lsb of 58.87 nA) at tt and
 16.09 nA (0.287 I_lsb of 56.16 nA) at slow, with no history shift at either corner (signoff sim of
 the thresholds bench, commit 7b2e08d). At fast it gives I_dz 18.91 nA (0.284 I_lsb of 66.57 nA),
-again with no history shift (``make thresholds CORNER=fast``, commit 11f698c, before the
-equalizer's last inverter was doubled). The run covers one tile, not the eight cells of a row with
-the other row read between them, and it has not been run with mismatch.
+again with no history shift (``make thresholds CORNER=fast``, commit 11f698c, before the equalizer's
+last inverter was doubled). On the final cell, with that inverter doubled, the bench gives I_dz
+17.97 nA (0.305 I_lsb) at tt, 16.41 nA (0.292 I_lsb) at slow and 19.22 nA (0.289 I_lsb of 66.57 nA)
+at fast, with no history shift at any corner (``signoff sim signoff/desfuse.toml thresholds --corner
+tt,slow -j 2`` and ``--corner fast``, commit 8436a17, whose circuits are those of b4039d4). At the
+crossing of the fast process with wcs passives it gives 28.28 nA (0.441 I_lsb, doc/crossings.rst).
+The run covers one tile, not the eight cells of a row with the other row read between them, and it
+has not been run with mismatch.
 
 Supply stack
 ------------

@@ -425,9 +425,10 @@ These are open, and each stands in signoff/pending with its reason.
   its function rows when the two bits of a tile decide opposite ways (design notes, "Extracted tile
   in the row bench").
 - The header, bias block and tilt DAC are not drawn, so their area is estimated.
-- Of the crossings of the supply and temperature ranges, the bias copy moves 1% at a 91 mV fall
-  of VDDA at ff, 1.08 V, 105 C, and the read path has not been rerun there on the final cell and
-  bias (doc/crossings.rst).
+- At the crossing ff, 1.08 V, 105 C the bias block's mirror copy moves 1% at a 91 mV fall of VDDA,
+  short of the block's own 100 mV target, while the whole stack keeps 147.90 mV of headroom there.
+  The read path, with two mismatch samples, keeps every bit right at all four crossings of the
+  supply and temperature ranges (doc/crossings.rst, commit 8436a17).
 - The unstable-bit figure takes each cell's zero-tilt sign from its DC threshold, not from a
   transient read.
 - ngspice's devices are silent in transient, so read noise enters only the model, as an estimate

@@ -1265,7 +1265,9 @@ Fix
 
    The headroom bench itself, run at this crossing with ``signoff sim signoff/desfuse.toml headroom
    --corner fast --at vdd=1.08``, stopped with a time step too small at 3.03 us, where its
-   calibration injection starts, and gave no value (commit 2d9b50f).
+   calibration injection starts, and gave no value (commit 2d9b50f). On commit 8436a17, with the
+   final cell and header, the same command ran through and gave 147.90 mV, so the stack keeps the
+   row's 100 mV at this crossing while the bias bench's copy misses its own 1% target.
 
 Row threshold transient stopped at slow, cold and 1.32 V
 --------------------------------------------------------
