@@ -291,7 +291,8 @@ key at 1.2 V and 42.5 C, with read noise drawn in each read.
 The NIST SP 800-22 tests of the nistrng package ran on the 103,138 kept bits of those keys, taken
 instance by instance. The last column is the score that nistrng 1.2.3 reports: the test's p value,
 or the mean of its p values where it has several (serial, cumulative sums, the templates, the
-excursion states).
+random excursion states). For the random excursion variant it is the mean of the test statistics
+of its states, not of p values (see below).
 
 .. list-table::
    :header-rows: 1
