@@ -89,5 +89,16 @@ The first counts a cycle that visits a state five times or more in every bin of 
 the second compares its test statistic, not the statistic's complementary error function, with
 the significance level; its ``p_value`` is the mean of those statistics and can exceed 1. Both
 failed on 103,000 bits of numpy's PCG64 generator, the first with each of seeds 0 to 5 and the
-second with seeds 0, 1 and 4 (nistrng 1.2.3 on this machine). Their verdicts are printed as
-nistrng gives them and do not judge the keys; the datasheet says so beside its table.
+second with seeds 0, 1 and 4 (nistrng 1.2.3 on this machine, by the lines below). Their verdicts
+are printed as nistrng gives them and do not judge the keys; the datasheet says so beside its
+table.
+
+.. code-block:: python
+
+   import numpy as np
+   from nistrng import SP800_22R1A_BATTERY
+   for seed in range(6):
+       bits = np.random.default_rng(seed).integers(0, 2, 103000).astype(np.int8)
+       for name in ("random_excursion", "random_excursion_variant"):
+           result, _ = SP800_22R1A_BATTERY[name].run(bits.copy())
+           print(seed, name, result.passed, round(result.score, 4))
