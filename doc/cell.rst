@@ -33,9 +33,9 @@ input nodes of a cell with mismatch up to 100 mV apart, because the mirror curre
 before the neuron devices draw their share, and a read then had to integrate that difference away
 within the cycle (design notes, "Tilted reads undecided beyond the band with mismatch"). Its
 release is timed by one tail unit discharging about 10 fF, so it follows the reference rather
-than the supply. The deadzone bench reads an isolated cell with mismatch off every 100 ns and
-samples it 46 ns after ON; it decides beyond 20 nA at tt, 15 nA at slow and 20 nA at fast
-(``signoff sim signoff/desfuse.toml deadzone --corner CORNER``, or ``make deadzone CORNER=...``,
+than the supply. The deadzone bench reads an isolated schematic cell with mismatch off every
+100 ns and samples it 46 ns after ON. It decides beyond 20 nA at tt, 15 nA at slow and 20 nA at
+fast (``signoff sim signoff/desfuse.toml deadzone --corner CORNER``, or ``make deadzone CORNER=...``,
 commit 37363be), against 8, 9 and 6 nA before the equalizer.
 
 The restore stage buffers O1 and O2 separately and, while ON is high, pulls COLN low when neuron 1
@@ -61,14 +61,14 @@ stays within 0.2 nA (slow), 1.1 nA (tt) and 4.2 nA (fast) of its DC threshold (d
 Read thresholds
 ---------------
 
-``make thresholds CORNER=...`` runs ``benches/thresholds.py`` on one tile with the bias block and
-the converter at code 1. For each read position it bisects the current into IN1 of cell A at which
-a read 45 ns after ON starts to decide 1, and the current below which it decides 0, and compares
-both with the DC threshold of that tilt. I_dz is the largest distance of either edge from its DC
-threshold, and the history is the largest shift of a tilted read's midpoint between a read after
-zero and a read after the other tilt. The bisection resolution is 0.5 nA.
+``make thresholds CORNER=...`` runs ``benches/thresholds.py`` on one schematic tile with the bias
+block and the converter at code 1. For each read position it bisects the current into IN1 of cell A
+at which a read 45 ns after ON starts to decide 1, and the current below which it decides 0, and
+compares both with the DC threshold of that tilt. I_dz is the largest distance of either edge from
+its DC threshold, and the history is the largest shift of a tilted read's midpoint between a read
+after zero and a read after the other tilt. The bisection resolution is 0.5 nA.
 
-.. list-table:: Thresholds of a tile cell, mismatch off, signoff sim of the thresholds bench, commit cc6efcf (M1 of 0.3 um by 1 um)
+.. list-table:: Thresholds of a schematic tile cell, mismatch off, signoff sim of the thresholds bench, commit cc6efcf (M1 of 0.3 um by 1 um)
    :header-rows: 1
 
    * - Figure
@@ -92,19 +92,24 @@ zero and a read after the other tilt. The bisection resolution is 0.5 nA.
 
 Every read position (zero after wake, plus after zero, minus after plus, minus after zero, plus
 after minus) decides within 8.3 nA of its DC threshold at both corners. On the equalized cell the
-same run at tt gives I_dz 17.97 nA (0.305 I_lsb, the plus reads' low edge) and no history shift at
-the 0.5 nA resolution (signoff sim of the thresholds bench at tt, commit 0221148). With the
-three-inverter equalizer the same bench gives I_dz 17.66 nA (0.300 I_lsb of 58.87 nA) at tt and
-16.09 nA (0.287 I_lsb of 56.16 nA) at slow, with no history shift at either corner (signoff sim of
-the thresholds bench, commit 7b2e08d). At fast it gives I_dz 18.91 nA (0.284 I_lsb of 66.57 nA),
-again with no history shift (``make thresholds CORNER=fast``, commit 11f698c, before the equalizer's
-last inverter was doubled). On the final cell, with that inverter doubled, the bench gives I_dz
-17.97 nA (0.305 I_lsb) at tt, 16.41 nA (0.292 I_lsb) at slow and 19.22 nA (0.289 I_lsb of 66.57 nA)
-at fast, with no history shift at any corner (``signoff sim signoff/desfuse.toml thresholds --corner
-tt,slow -j 2`` and ``--corner fast``, commit 8436a17, whose circuits are those of b4039d4). At the
-crossing of the fast process with wcs passives it gives 28.28 nA (0.441 I_lsb, doc/crossings.rst).
-The run covers one tile, not the eight cells of a row with the other row read between them, and it
-has not been run with mismatch.
+same run gives the schematic tile's I_dz as 17.97 nA at tt (0.305 I_lsb, the plus reads' low edge)
+and no history shift at the 0.5 nA resolution (signoff sim of the thresholds bench at tt, commit
+0221148). With the three-inverter equalizer it gives the schematic tile's I_dz as 17.66 nA
+(0.300 I_lsb of 58.87 nA) at tt and 16.09 nA (0.287 I_lsb of 56.16 nA) at slow, with no history
+shift at either corner (signoff sim of the thresholds bench, commit 7b2e08d), and 18.91 nA
+(0.284 I_lsb of 66.57 nA) at fast, again with no history shift (``make thresholds CORNER=fast``,
+commit 11f698c, before the equalizer's last inverter was doubled). On the final cell, with that
+inverter doubled, it gives the schematic tile's I_dz as 17.97 nA (0.305 I_lsb) at tt, 16.41 nA
+(0.292 I_lsb) at slow and 19.22 nA (0.289 I_lsb of 66.57 nA) at fast, with no history shift at any
+corner (``signoff sim signoff/desfuse.toml thresholds --corner tt,slow -j 2`` and ``--corner
+fast``, commit 8436a17, whose circuits are those of b4039d4). At the crossing of the fast process
+with wcs passives the schematic tile's I_dz is 28.28 nA (0.441 I_lsb, doc/crossings.rst). The run
+covers one tile, not the eight cells of a row with the other row read between them, and it has not
+been run with mismatch.
+
+The extracted tile misses the 0.5 I_lsb target at tt. A tile-alone deck of the extracted tile of
+commit a8c42b3 left its cell B undecided with 64 nA (1.09 I_lsb of 58.87 nA) into IN1 of each cell
+(design notes, "Extracted tile in the row bench").
 
 Supply stack
 ------------

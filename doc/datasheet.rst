@@ -30,7 +30,8 @@ Pins
    * - IREF
      - input
      - 2 uA reference current that you source into the pin while EN is high. The pin is an NMOS
-       diode, so its voltage does not follow VDD.
+       diode, so its voltage does not follow VDD. IREF must stop when EN falls, because its
+       current otherwise flows into the pin to VSS.
    * - CLK
      - input
      - 20 MHz clock of the sequencer
@@ -153,7 +154,7 @@ same corner (doc/model.rst).
      - 8.86 pJ
      - tt sample 1
      - schematic
-   * - Standby current, EN low, IREF on
+   * - VDD current in standby, EN low, IREF on
      - at most 500 nA
      - 79.10 nA
      - 420.90 nA
@@ -195,11 +196,12 @@ same corner (doc/model.rst).
      - 1263 ns
      - every corner and sample
      - model and sequencer
-   * - Headroom of the header, mirror and neuron stack
+   * - Headroom of the header, mirror and neuron stack (the winner state keeps less, which
+       this bench does not give)
      - at least 100 mV
      - 334.02 mV
      - 234.02 mV
-     - slow, 1.08 V, -20 C
+     - slow, 1.08 V, -20 C, balance state
      - schematic
    * - Header drop in the decision window of each read
      - at most 30 mV
@@ -417,19 +419,20 @@ Known limits
 
 These are open, and each stands in signoff/pending with its reason.
 
-- The masked fraction is 18.2 to 21.6% at TMAG 1 (run T), against the specification's stretch
-  bar of 10%. A bit is kept only when its imbalance exceeds I_lsb + I_dz, about 80 nA at tt, and
-  that band is 0.24 of the threshold sigma wide on each side (design notes, "Masked fraction
-  over its stretch bar").
+- The masked fraction is 18.2 to 21.6% at TMAG 1 (run T, the model fed by the schematic tile's
+  benches), against the specification's stretch bar of 10%. A bit is kept only when its imbalance
+  exceeds I_lsb + I_dz, about 80 nA at tt for the schematic tile, and that band is 0.24 of the
+  threshold sigma wide on each side (design notes, "Masked fraction over its stretch bar").
 - The main configuration simulates the schematic tile with estimated wire loads. The drawn tile
-  is judged alone in its own configuration, and the extracted tile in the row bench still fails
-  its function rows when the two bits of a tile decide opposite ways (design notes, "Extracted tile
-  in the row bench").
+  is judged alone in its own configuration. In the row bench the extracted tile leaves most reads
+  undecided whichever way the two bits of a tile decide, so it fails the function rows there
+  (design notes, "Extracted tile in the row bench").
 - The header, bias block and tilt DAC are not drawn, so their area is estimated.
 - At the crossing ff, 1.08 V, 105 C the bias block's mirror copy moves 1% at a 91 mV fall of VDDA,
-  short of the block's own 100 mV target, while the whole stack keeps 147.90 mV of headroom there.
-  The read path, with two mismatch samples, keeps every bit right at all four crossings of the
-  supply and temperature ranges (doc/crossings.rst, commit 8436a17).
+  short of the block's own 100 mV target, while the headroom bench, which does not give the winner
+  state, reads 147.90 mV for the whole stack there. The read path, with two mismatch samples, keeps
+  every bit right at all four crossings of the supply and temperature ranges (doc/crossings.rst,
+  commit 8436a17).
 - The unstable-bit figure takes each cell's zero-tilt sign from its DC threshold, not from a
   transient read.
 - ngspice's devices are silent in transient, so read noise enters only the model, as an estimate

@@ -796,6 +796,16 @@ Fix
    and the followers, which is a new placement of the input devices and the equalizer rather
    than a routing rule. signoff/desfuse.toml keeps the schematic tile (commit 13520e7).
 
+   The coupling between the bits is not the whole cause. The third attempt's mismatch-off run
+   pushed both bits of every tile the same way (+J into tiles 0 and 1, -J into tiles 2 and 3),
+   and every cell B's zero read still stayed undecided. A scratch read of rows 0 and 1 on the
+   extracted tile (not one of the benches) showed VBPC rising at every ON edge of the pair's six
+   reads, because PC's wiring is switched onto VBPC at each edge and VBPC's 1.5 uA sink does not
+   return that charge before the next read. The later, tilted reads therefore decide less, and
+   the row bench, which prints only the first read's kick, does not show the build-up. The
+   extracted tile in the row leaves most reads undecided whichever way the bits decide, so a
+   tile that reads in the row also needs less wiring on PC or a VBPC that recovers within a read.
+
 Header drop with the extracted tile
 -----------------------------------
 

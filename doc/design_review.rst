@@ -23,8 +23,9 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
      - The common node is level-shifted: M1 runs in strong inversion with its gates one NMOS
        diode above the common node, so the winner's input node sits at 0.57 V at ss, -20 C and
        VDDA = 0.944 V. See the design notes.
-     - headroom row at slow, balance and winner states; gm/ID tables at ss, -20 C in
-       doc/sizing_tables.rst
+     - headroom row at slow in the balance state (the bench's winner-state reading follows the
+       booster gate, not the input current, so the winner state's smaller headroom is not
+       measured); gm/ID tables at ss, -20 C in doc/sizing_tables.rst
    * - R2
      - A cell switched off by its cascodes keeps its input nodes charged, so a weak cell repeats
        its zero-tilt result at both tilts and is kept.

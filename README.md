@@ -46,14 +46,14 @@ simulated from its netlist, with the cells of rows 2 to 7 as lumped loads and es
 | The same at every corner | at most 0 | 0 | 0 | tt, slow, fast, 2 samples each | schematic |
 | Enable to masked row 0 valid | at most 1000 ns | 765.59 ns | 234.41 ns | tt sample 1 | schematic |
 | Start-up energy per key bit | at most 25 pJ | 16.14 pJ | 8.86 pJ | tt sample 1 | schematic |
-| Standby current, EN low, IREF on | at most 500 nA | 79.10 nA | 420.90 nA | fast | schematic |
+| VDD current in standby, EN low, IREF on | at most 500 nA | 79.10 nA | 420.90 nA | fast | schematic |
 | Systematic offset over the threshold sigma | at most 0.1 | 0.0003 | 0.0997 | tt and fast | schematic |
 | The same, drawn tile alone | at most 0.1 | 0.0073 | 0.0927 | fast | extracted |
 | Native unstable bits, mean of 4 samples of 50 cells | at most 5% | 3.0% | 2.0% | slow | schematic |
 | Kept-bit error, 2,000 instances | at most 1% | 0% | 1% | every corner, 4 samples | model |
 | Agreement of the model with the transistor reads | at least 95% | 99% | 4% | slow, mean of 4 samples | model |
 | Enable to full key valid | at most 3000 ns | 1737 ns | 1263 ns | every corner and sample | model and sequencer |
-| Headroom of the supply stack | at least 100 mV | 334.02 mV | 234.02 mV | slow | schematic |
+| Headroom of the supply stack (the winner state keeps less, which this bench does not give) | at least 100 mV | 334.02 mV | 234.02 mV | slow, balance state | schematic |
 | Header drop in the decision window | at most 30 mV | 9.76 mV | 20.24 mV | fast sample 1 | schematic |
 | Phase margin of every loop | at least 45 deg | 51.02 deg | 6.02 deg | tt | schematic |
 | Sequencer bench around the model, failed checks | at most 0 | 0 | 0 | | Icarus |
