@@ -1,5 +1,10 @@
 desfuse native unstable bits, one group of 10 cells over supply and temperature
 
+* Use SPICE3's fixed gmin ladder of 10 steps, which fails fast and hands over to source stepping.
+* With the nulling loop closed, ngspice's default dynamic gmin stepping crept for about an hour on
+* one group at tt sample 2.
+.options gminsteps=10
+
 * supply through package resistance; VDDA is taken straight from VDD instead of through the
 * header, so that every supply point is exact
 vsup vdd_pkg 0 {vdd}

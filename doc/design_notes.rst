@@ -1469,3 +1469,32 @@ Fix
    inter_hd 49.99 to 50.00% and masked 18.19 to 21.59%. The two random excursion tests of nistrng
    1.2.3 also fail on streams of numpy's PCG64 generator, because they do not follow SP 800-22
    ("Key metrics", section "Randomness tests"), so their failures say nothing of the keys.
+
+Population deck over its time-out at tt sample 2
+------------------------------------------------
+
+What failed
+   In the fresh-clone CI run of commit 50146da the unstable and model benches gave no value at
+   tt sample 2. The first group's deck of that sample took 56 minutes in the unstable bench and
+   had not finished after 60 minutes in the model bench, so both reached their time-out. Every
+   other group of the run took a few minutes, and the fresh-clone CI run of commit b4039d4, with
+   the same decks and seeds, had finished within the time-out.
+
+Cause
+   With the nulling loop closed, Newton's method fails at the operating point and at the first
+   point of each supply in the grid sweep, and ngspice then tries its dynamic gmin stepping
+   first. With that group's mismatch it crept through very small steps. Alone on an idle core
+   the operating point took 6 to 13 minutes, and the sweep had not finished 15 minutes later,
+   when it was stopped. The run's length then depended on how loaded the machine was.
+
+Fix
+   A first fix skipped gmin stepping (gminsteps 0). That group then ran in 17 s, but at fast
+   sample 2 the sweep stopped at 1.2 V when source stepping and the transient operating point
+   both failed, and the bench stopped with an error. The population deck now uses SPICE3's fixed
+   gmin ladder of 10 steps, which gives up quickly at every such point, and source stepping then
+   converges. The 60 group decks of the three corners' four samples, and the model bench's
+   tilt-step and mismatch-free decks of the eleven samples that CI run reached, each ran in 15 to
+   29 s (at most eight at a time). Every threshold came within 0.25 nA of the same deck under the
+   default stepping (in that CI run, or run alone for the three groups of tt sample 2 that it had
+   not reached), and no sign changed. At slow the mismatch-free deck reaches one sweep point
+   through the transient operating point, with the same thresholds.
