@@ -20,9 +20,11 @@ the comparator outputs and both booster outputs are held at VSS, and a transmiss
 two input nodes, so every read starts from the same state. When ON rises, the mirror cascode gates
 are switched from VDDA to VBPC and the tail, booster loads and level-shift source are switched on at
 their drains. The input nodes charge together through the closed gate while the boosters and the
-common-node loop start. About 13 ns after ON at slow (10 ns at fast) the gate opens, and from then
-on the difference of the two input currents is integrated on the input nodes until the two
-followers M2 steer the tail towards the winner. The tail has 9 units (4.5 uA), 1 uA of which feeds
+common-node loop start. About 20 ns after ON the gate opens (19.2, 20.7 and 22.1 ns at slow, tt
+and fast for the schematic tile in the offset bench of the fresh-clone CI run of commit 254b892,
+and 21.8 to 25.7 ns for the extracted tile in the same run). From then on the difference of the
+two input currents is integrated on the input nodes until the two followers M2 steer the tail
+towards the winner. The tail has 9 units (4.5 uA), 1 uA of which feeds
 the level shift, so each follower carries 1.75 uA at balance. The winner's follower current,
 mirrored, beats a sink of 4 units (2 uA) and its comparator output O rises; the loser's stays low.
 A cell that is not decided leaves both outputs low. Because the sink sits only 0.25 uA above the

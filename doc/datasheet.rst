@@ -62,7 +62,10 @@ Pins
    * - KEY_ERR
      - output
      - High until EN falls if BIAS_OK was low at the end of the wake time, which means the
-       reference current is missing or below about 0.6 to 0.8 uA. No key is read then.
+       reference current is missing or too low. No key is read then. The threshold is 0.675,
+       0.675 and 0.755 uA at tt, slow and fast (schematic, mismatch off, commit 0ec9628). With
+       mismatch it spreads from 0.53 to 1.04 uA (scratch runs of 20 seeds a corner, design
+       notes, "BIAS_OK threshold spread by mismatch").
 
 Operating conditions
 --------------------
@@ -94,8 +97,8 @@ Read protocol
 4. The rows are read in pairs (0 and 1, 2 and 3, ...). Each pair takes six reads of one clock
    each: zero tilt of both rows, plus tilt of both, minus tilt of both. A bit is kept when all
    three of its reads decide and give the same value.
-5. ROW_VALID pulses after each row's minus read, so row 0 is valid about 0.8 us after EN and the
-   rows follow in pairs every 300 ns.
+5. ROW_VALID pulses after each row's minus read, so row 0 is valid about 0.8 us after EN (765.59 ns
+   at worst in run T, schematic) and the rows follow in pairs every 300 ns.
 6. After row 7 the sequencer opens the header and raises KEY_VALID. Take KEY and KEY_MASK, then
    drop EN and stop IREF. The analog part draws only its standby current while EN is low.
 
@@ -104,8 +107,9 @@ plot below gives both against TMAG.
 
 .. image:: datasheet_timing.png
 
-The picture is the read of one model instance through the sequencer at 1.2 V and 42.5 C, TMAG 1.
-The model takes its wake time and read time from the transistor benches of the same corner.
+The picture is the read of one model instance through the sequencer at 1.2 V and 42.5 C, TMAG 1,
+drawn by ``make plots`` from tt sample 1 of run T (model). The model takes its wake time and read
+time from the transistor benches of the same corner.
 
 Characteristics
 ---------------
@@ -114,7 +118,8 @@ Every figure below is from one run, called run T here: ``bash .ci/run`` on a fre
 b4039d4 with an empty HOME. It ended with exit 0 after 5693 s, with ``SIGNOFF PASS desfuse`` and
 ``SIGNOFF OPEN desfuse_tile``. The tile's configuration is open only on the planted fault
 input_routed_longer, which its offset row does not catch and which stands in signoff/pending.
-Worst is the worst value over the corners and mismatch samples that the row names. Margin is its
+Run V, the same command on a fresh clone of commit 254b892, ended with exit 0 after 4102 s and gave
+the same figure in every row and for every planted fault. Worst is the worst value over the corners and mismatch samples that the row names. Margin is its
 distance from the limit. Schematic means the transistor netlists of every block, with the
 cells of rows 2 to 7 as lumped loads and estimated wiring. Extracted means the drawn tile with
 its extracted capacitance. Model means the real-number model fed by the transistor benches of the
@@ -260,8 +265,9 @@ same corner (doc/model.rst).
 
 The drawn tile is clean in the kit's KLayout DRC deck, matches its schematic in LVS and is
 extracted with capacitance in the same run. Run T also catches the planted faults
-compensation_on_rail (phase margin 33.63 deg at tt) and agree_without_decided (1206 failed checks),
-and in the tile's configuration input_beside_equalizer (offset 0.46 to 0.69 of sigma).
+compensation_on_rail (phase margin 33.63 deg at tt, schematic) and agree_without_decided (1206
+failed checks, Icarus), and in the tile's configuration input_beside_equalizer (offset 0.46 to 0.69
+of sigma, extracted).
 input_routed_longer is not caught and stays in signoff/pending.
 
 Key quality
@@ -354,8 +360,9 @@ bins of that state, not in the last bin alone, and the variant compares its test
 with 0.01 where SP 800-22 compares the statistic's complementary error function, so it fails the
 streams whose visits come closest to their expectation. The same two tests on 103,000 bits of
 numpy's PCG64 generator, seeds 0 to 5, failed random excursion with every seed (scores 0.0002 to
-0.0089) and the variant with seeds 0, 1 and 4, with a variant score as high as 1.3122. Their
-verdicts therefore do not judge the keys, and no corrected version of them was run.
+0.0089) and the variant with seeds 0, 1 and 4, with a variant score as high as 1.3122 (the lines
+that ran them are in doc/metrics.rst, section "Randomness tests"). Their verdicts therefore do not
+judge the keys, and no corrected version of them was run.
 
 The battery was also run on tt samples 2 to 4, slow sample 1 and fast sample 1 of run T. Besides
 the two random excursion tests, binary matrix rank failed once (tt sample 4, 0.0019) and the
@@ -381,7 +388,8 @@ The two-cell tile is drawn (doc/layout.rst). The array is 32 tiles. The header, 
 tilt DAC are not drawn yet, so their areas are estimates: each device's gate or body area times
 the ratio of the drawn tile's area to its own device area (113.6), except that devices of 10 um2
 or more (the header switch, decoupling and long resistors) take their own area plus 20%. The
-sequencer's area is its die in the OpenROAD flow (doc/flow.rst).
+sequencer's area is its die in the OpenROAD flow (doc/flow.rst). The tile's size is that of the
+layout drawn in run T, and its area that of run T's extraction (5,713.1 um2).
 
 .. list-table::
    :header-rows: 1
@@ -417,20 +425,22 @@ area.
 Known limits
 ------------
 
-These are open, and each stands in signoff/pending with its reason.
+These are open. Those that the specification asks for stand in signoff/pending with their
+reason.
 
 - The masked fraction is 18.2 to 21.6% at TMAG 1 (run T, the model fed by the schematic tile's
   benches), against the specification's stretch bar of 10%. A bit is kept only when its imbalance
-  exceeds I_lsb + I_dz, about 80 nA at tt for the schematic tile, and that band is 0.24 of the
-  threshold sigma wide on each side (design notes, "Masked fraction over its stretch bar").
+  exceeds I_lsb + I_dz, 82 nA at tt for the schematic tile, and that band is 0.25 of the
+  threshold sigma wide on each side (the model bench's fit at tt, commit afa3625, design notes,
+  "Masked fraction over its stretch bar").
 - The main configuration simulates the schematic tile with estimated wire loads. The drawn tile
   is judged alone in its own configuration. In the row bench the extracted tile leaves most reads
   undecided whichever way the two bits of a tile decide, so it fails the function rows there
   (design notes, "Extracted tile in the row bench").
 - The header, bias block and tilt DAC are not drawn, so their area is estimated.
-- At the crossing ff, 1.08 V, 105 C the bias block's mirror copy moves 1% at a 91 mV fall of VDDA,
-  short of the block's own 100 mV target, while the headroom bench, which does not give the winner
-  state, reads 147.90 mV for the whole stack there. The read path, with two mismatch samples, keeps
+- At the crossing ff, 1.08 V, 105 C the bias block's mirror copy (schematic) moves 1% at a 91 mV
+  fall of VDDA, short of the block's own 100 mV target, while the headroom bench, which does not
+  give the winner state, reads 147.90 mV for the whole stack there. The read path, with two mismatch samples, keeps
   every bit right at all four crossings of the supply and temperature ranges (doc/crossings.rst,
   commit 8436a17).
 - The unstable-bit figure takes each cell's zero-tilt sign from its DC threshold, not from a

@@ -1497,4 +1497,5 @@ Fix
    29 s (at most eight at a time). Every threshold came within 0.25 nA of the same deck under the
    default stepping (in that CI run, or run alone for the three groups of tt sample 2 that it had
    not reached), and no sign changed. At slow the mismatch-free deck reaches one sweep point
-   through the transient operating point, with the same thresholds.
+   through the transient operating point, with the same thresholds. The fresh-clone CI run of
+   commit 254b892 then ended with exit 0 after 4102 s, every figure unchanged.

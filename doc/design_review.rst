@@ -124,7 +124,7 @@ netlists, benches and sign-off logs, and A1 to A4 from a review of the amended r
    * - F3
      - Reads stay undecided up to 30 to 60 nA while the tilt step is 40 to 58 nA and sigma 122 nA, so half of every row is masked.
      - blocker
-     - Mirror pair of 0.2 um by 0.2 um, a ninth tail unit, tilt step 60 nA, and since the third unstable attempt an M1 of 0.3 um by 0.3 um. With mismatch, reads still kept a start-up difference that their DC thresholds never see, so the input nodes are now equalized for the first 10 to 13 ns of a read and the booster outputs reset to VSS (design notes). That raised the isolated dead zone from 6 to 9 nA to 15 to 20 nA (deadzone bench, commit 37363be). With the offset bench's sigma of 328, 359 and 283 nA (fresh-clone CI of commit e94f426, on the cell before the equalizer), I_lsb + I_dz is about 0.24 sigma at tt, 0.21 at slow and 0.28 at fast, over the 0.2 target. M1 carries about 70% of the variance, against the aim of at least 60% in the mirror pair, because a short M1 is what made the threshold's drift a common scale (design notes).
+     - Mirror pair of 0.2 um by 0.2 um, a ninth tail unit, tilt step 60 nA, and since the third unstable attempt an M1 of 0.3 um by 0.3 um. With mismatch, reads still kept a start-up difference that their DC thresholds never see, so the input nodes are now equalized for about the first 20 ns of a read (offset bench, fresh-clone CI of commit 254b892) and the booster outputs reset to VSS (design notes). That raised the isolated dead zone from 6 to 9 nA to 15 to 20 nA (deadzone bench, commit 37363be). With the offset bench's sigma of 328, 359 and 283 nA (fresh-clone CI of commit e94f426, on the cell before the equalizer), I_lsb + I_dz is about 0.24 sigma at tt, 0.21 at slow and 0.28 at fast, over the 0.2 target. M1 carries about 70% of the variance, against the aim of at least 60% in the mirror pair, because a short M1 is what made the threshold's drift a common scale (design notes).
      - deadzone bench at every corner; offset bench prints sigma_na; function rows; masked fraction waits for the model
    * - F4
      - The mismatch-off rows cannot fail, because with mismatch off the zero read never decides.

@@ -11,7 +11,8 @@ PMOS mirror pair (A Low Bit Instability CMOS PUF Based on Current Mirrors and WT
 and 3). Mirror and input-device mismatch picks the winner. The cell's common node is level-shifted
 so that the neuron stack fits a 1.08 V supply, and every bias derives from a 2 uA reference that the
 host sources while EN is high. The two input nodes of a cell are shorted while it is off and for
-the first 10 to 13 ns of a read, so every read starts balanced and follows its cell's DC threshold.
+the first 19 to 22 ns of a read (schematic tile in the offset bench of run V, below), so every read
+starts balanced and follows its cell's DC threshold.
 
 ```
  VDD ─┬──────────────────────────────────────────────────────────────────────┐
@@ -36,8 +37,10 @@ which CI prints.
 Every figure below is from run T: `bash .ci/run` on a fresh clone of commit b4039d4 with an empty
 HOME. It ended with exit 0 after 5693 s, with `SIGNOFF PASS desfuse` and `SIGNOFF OPEN
 desfuse_tile`. The tile's configuration stays open only on the planted fault input_routed_longer,
-a listed miss in `signoff/pending`. Worst is the worst value over the corners and mismatch samples
-that the row names, and margin is its distance from the limit. Schematic means every block
+a listed miss in `signoff/pending`. Run V, the same command on a fresh clone of commit 254b892,
+ended with exit 0 after 4102 s and gave the same figure in every row and for every planted fault.
+Worst is the worst value over the corners and mismatch samples that the row names, and margin is
+its distance from the limit. Schematic means every block
 simulated from its netlist, with the cells of rows 2 to 7 as lumped loads and estimated wiring.
 
 | Row | Limit | Worst | Margin | Where | Source |
@@ -65,12 +68,13 @@ simulated from its netlist, with the cells of rows 2 to 7 as lumped loads and es
 | Masked fraction (stretch) | at most 10% | 21.59% | missed by 11.59% | fast sample 4 | model |
 | Mismatch off, +J and -J injected: bits kept at TMAG 1 and 7, both read orders | at most 0 | 0 | 0 | every corner | schematic |
 | Mismatch off, the same injection: zero reads that decide | at least 8 | 8 | 0 | every corner | schematic |
-| Tile DRC, LVS and extraction | clean | clean, 5713.1 um2, 876.5 fF of wiring | | | drawn tile |
+| Tile DRC, LVS and extraction | clean | clean, 5713.1 um2, 876.5 fF of wiring | | | extracted |
 
-Run T caught the planted faults compensation_on_rail (phase margin 33.63 deg at tt),
-agree_without_decided (1206 failed checks) and input_beside_equalizer (offset 0.46 to 0.69 sigma).
-It did not catch input_routed_longer. The row bench also prints the largest VBPC and VBP excursion
-of the first read. In run T these were 9.5 to 13.2 mV and 3.7 to 7.4 mV.
+Run T caught the planted faults compensation_on_rail (phase margin 33.63 deg at tt, schematic),
+agree_without_decided (1206 failed checks, Icarus) and input_beside_equalizer (offset 0.46 to 0.69
+sigma, extracted). It did not catch input_routed_longer. The row bench also prints the largest VBPC
+and VBP excursion of the first read. In run T these were 9.5 to 13.2 mV and 3.7 to 7.4 mV
+(schematic).
 
 ## Quick start
 
@@ -83,7 +87,8 @@ make test     # the checks that CI runs, ending with the sign-off run
 
 `make read` runs the row bench at the typical corner, with mismatch off and with two fixed-seed
 mismatch samples, and prints, for each cell of row 0, its DC threshold and the masked outcome at
-TMAG = 1 and TMAG = 7; one row run took about 12 minutes on one core here.
+TMAG = 1 and TMAG = 7. In run V these three runs took 13 to 15 minutes each, with eight runs
+sharing the machine's eight cores.
 
 These targets run outside CI and their results are recorded in `doc/`:
 
